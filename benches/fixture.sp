@@ -1,0 +1,19 @@
+* ----------------------------------------------------------------------------
+* fixture.sp  Shared bench parts: supply, photodiodes, loads
+* ----------------------------------------------------------------------------
+.include ../circuit/pipnirsfront.sp
+
+* Bench photodiode: the kit's junction diode, so that an overload clamps as
+* a real photodiode does, made up to 10 pF, with dark current and shunt.
+.subckt photodiode anode cathode
+xjunction anode cathode dantenna l=20u w=20u
+cfill     cathode anode 9.6p
+idark     cathode anode 1n
+rshunt    cathode anode 1g
+.ends photodiode
+
+rsupply  vsrc    vdd     1
+xpd_lit  0       in_lit  photodiode
+xpd_dark 0       in_dark photodiode
+cload_p  out_p   0       2p
+cload_n  out_n   0       2p

@@ -1,0 +1,30 @@
+* ----------------------------------------------------------------------------
+* bias.sp  Beta-multiplier bias generator with static start-up
+* ----------------------------------------------------------------------------
+
+.subckt bias pbias nbias vdd vss
+
+* bias lines, 5 uA each at tt
+xmp_line pbias pbias vdd  vdd sg13_lv_pmos w=10u l=2u   $ pbias diode, gm/ID 11.3, |Vgs| 0.49 V
+xmp_copy nbias pbias vdd  vdd sg13_lv_pmos w=10u l=2u   $ mirrors the pbias branch into nbias
+xmn_line nbias nbias vss  vss sg13_lv_nmos w=2u  l=2u   $ nbias diode, gm/ID 10.5, Vgs 0.37 V
+
+* beta multiplier: four nbias fingers over 10 kOhm
+xmn_four pbias nbias src  vss sg13_lv_nmos w=8u  l=2u ng=4   $ K = 4, gm/ID 17.3, 0.10 V below nbias
+xrs      src   vss   vss  rppd w=0.5u l=38.8u b=0            $ 20 kOhm sets 5 uA at tt
+
+* start-up
+xms_pull sense vss   vdd  vdd sg13_lv_pmos w=0.15u l=30u   $ always-on pull-up, 0.19 uA at tt
+xms_sens sense nbias vss  vss sg13_lv_nmos w=2u    l=1u    $ sinks the pull-up once nbias is live
+xms_kick pbias sense vss  vss sg13_lv_nmos w=1u    l=1u    $ pulls pbias low while sense is high
+
+* decoupling
+xcp      pbias vdd   cap_cmim w=36u l=36u   $ 1.9 pF to vdd
+xcn      nbias vss   cap_cmim w=36u l=36u   $ 1.9 pF to vss
+
+* wire loads
+xw1 src   vss cparasitic c=2f
+xw2 sense vss cparasitic c=2f
+xw3 pbias vss cparasitic c=5f
+xw4 nbias vss cparasitic c=5f
+.ends bias

@@ -1,0 +1,64 @@
+* ----------------------------------------------------------------------------
+* core.sp  Matched inverter TIAs, feedback pair, FDA input pair
+* ----------------------------------------------------------------------------
+
+* ---------------------------------------------------------------- inverter
+.subckt inverter in out pbias vdd vss
+* head source: 4 units of the 10u/2u pbias diode, 20 uA
+xhead  head pbias vdd  vdd  sg13_lv_pmos w=40u l=2u ng=4
+* cascode of the head at signal frequencies; wide so that its Vsg leaves
+* 0.2 V across the head at slow; bulk on its own source
+xp     out  in    head head sg13_lv_pmos w=60u l=0.5u ng=6
+* gain device: gm/ID near 22 at 18 uA, sets the rest level
+xn     out  in    vss  vss  sg13_lv_nmos w=60u l=2u ng=6
+xwire  out  vss   cparasitic c=5f
+.ends inverter
+
+* ---------------------------------------------------------------- rfeed_pair
+* Each RF is 65 % rhigh and 35 % rppd in series, so that the corner spread
+* of 2 RF fits the transimpedance window. Units are equal segments to be
+* drawn common centroid.
+.subckt rfeed_pair in_lit rf_lit in_dark rf_dark vss
+xhl1  in_lit  hl1    vss rhigh w=0.5u l=55u
+xhl2  hl1     hl2    vss rhigh w=0.5u l=55u
+xhl3  hl2     hl3    vss rhigh w=0.5u l=55u
+xhl4  hl3     ml     vss rhigh w=0.5u l=55u
+xpl1  ml      pl1    vss rppd  w=0.5u l=85u
+xpl2  pl1     pl2    vss rppd  w=0.5u l=85u
+xpl3  pl2     pl3    vss rppd  w=0.5u l=85u
+xpl4  pl3     pl4    vss rppd  w=0.5u l=85u
+xpl5  pl4     pl5    vss rppd  w=0.5u l=85u
+xpl6  pl5     pl6    vss rppd  w=0.5u l=85u
+xpl7  pl6     pl7    vss rppd  w=0.5u l=85u
+xpl8  pl7     rf_lit vss rppd  w=0.5u l=85u
+
+xhd1  in_dark hd1     vss rhigh w=0.5u l=55u
+xhd2  hd1     hd2     vss rhigh w=0.5u l=55u
+xhd3  hd2     hd3     vss rhigh w=0.5u l=55u
+xhd4  hd3     md      vss rhigh w=0.5u l=55u
+xpd1  md      pd1     vss rppd  w=0.5u l=85u
+xpd2  pd1     pd2     vss rppd  w=0.5u l=85u
+xpd3  pd2     pd3     vss rppd  w=0.5u l=85u
+xpd4  pd3     pd4     vss rppd  w=0.5u l=85u
+xpd5  pd4     pd5     vss rppd  w=0.5u l=85u
+xpd6  pd5     pd6     vss rppd  w=0.5u l=85u
+xpd7  pd6     pd7     vss rppd  w=0.5u l=85u
+xpd8  pd7     rf_dark vss rppd  w=0.5u l=85u
+.ends rfeed_pair
+
+* ---------------------------------------------------------------- fda_pair
+* PMOS input pair, 8 uA a side. The gate at sum_p drives d_n, so that the
+* path from sum_n to out_n inverts. N-well on the common source.
+.subckt fda_pair sum_p sum_n tail d_p d_n
+xa  d_n sum_p tail tail sg13_lv_pmos w=40u l=1u ng=4
+xb  d_p sum_n tail tail sg13_lv_pmos w=40u l=1u ng=4
+.ends fda_pair
+
+* ---------------------------------------------------------------- core
+.subckt core in_lit in_dark tia_lit tia_dark rf_lit rf_dark pbias sum_p sum_n
++ tail d_p d_n vdd vss
+xinv_lit  in_lit  tia_lit  pbias vdd vss inverter
+xinv_dark in_dark tia_dark pbias vdd vss inverter
+xrf       in_lit  rf_lit   in_dark rf_dark vss rfeed_pair
+xpair     sum_p   sum_n    tail d_p d_n fda_pair
+.ends core

@@ -1,0 +1,51 @@
+* ----------------------------------------------------------------------------
+* fda.sp  Two-stage fully differential amplifier, gain network
+* ----------------------------------------------------------------------------
+
+* ---------------------------------------------------------------- rin_unit
+* 100 kOhm rppd unit; Rin is one unit and Rfb two, so the gain is a ratio
+.subckt rin_unit a b vss
+xr1 a  m1 vss rppd w=0.5u l=64u
+xr2 m1 m2 vss rppd w=0.5u l=64u
+xr3 m2 b  vss rppd w=0.5u l=64u
+.ends rin_unit
+
+* ---------------------------------------------------------------- fda
+.subckt fda tia_lit tia_dark sum_p sum_n tail d_p d_n out_p out_n ctl pbias
++ nbias vdd vss
+
+* tail: 3 pbias units, 15 uA
+xtail  tail  pbias vdd  vdd sg13_lv_pmos w=30u l=2u ng=3
+
+* first-stage loads: three fingers of the CMFB's ctl diode, 7.5 uA each.
+* Every mirror here repeats one finger, because narrow-width shifts
+* otherwise leave the CMFB with a standing imbalance.
+xld_p  d_p   ctl   vss  vss sg13_lv_nmos w=7.5u l=4u ng=3
+xld_n  d_n   ctl   vss  vss sg13_lv_nmos w=7.5u l=4u ng=3
+
+* second stage: 10 uA, gm/ID near 15 for an output pole above 10 MHz
+xcs_p  out_p d_p   vss  vss sg13_lv_nmos w=12u l=0.5u ng=2
+xcs_n  out_n d_n   vss  vss sg13_lv_nmos w=12u l=0.5u ng=2
+xsrc_p out_p pbias vdd  vdd sg13_lv_pmos w=20u l=2u ng=2
+xsrc_n out_n pbias vdd  vdd sg13_lv_pmos w=20u l=2u ng=2
+
+* Miller compensation, zero resistor near 1/gm of the second stage
+xcc_p  out_p zc_p  cap_cmim w=40u l=40u
+xrz_p  zc_p  d_p   vss rppd w=1u l=20u
+xcc_n  out_n zc_n  cap_cmim w=40u l=40u
+xrz_n  zc_n  d_n   vss rppd w=1u l=20u
+
+* gain network: Rin from each TIA, Rfb = 2 Rin
+xrin_n tia_lit  sum_n vss rin_unit
+xrf1_n sum_n    fb_n  vss rin_unit
+xrf2_n fb_n     out_n vss rin_unit
+xrin_p tia_dark sum_p vss rin_unit
+xrf1_p sum_p    fb_p  vss rin_unit
+xrf2_p fb_p     out_p vss rin_unit
+
+* wire loads
+xw1 sum_p vss cparasitic c=5f
+xw2 sum_n vss cparasitic c=5f
+xw3 out_p vss cparasitic c=10f
+xw4 out_n vss cparasitic c=10f
+.ends fda

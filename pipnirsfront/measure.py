@@ -1,0 +1,339 @@
+# ----------------------------------------------------------------------------
+# measure.py: THD, tone and settling from ngspice waveforms
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+MIN_ROWS          = 10       # rows a waveform must hold
+FINAL_FRACTION    = 0.02     # tail of the span that gives the final value
+FINAL_POINTS      = 5        # fewest samples in that tail
+SUPPLY_TOLERANCE  = 1e-3     # ramp end, relative to the final supply
+TONE_WINDOW       = 1e-6     # s, default span of a tone measurement
+
+# Linear interpolation onto 1024 points a period keeps the harmonic bins exact
+# for content below the 512th harmonic. What remains is the interpolation
+# between the simulator's own steps, at most (2 pi f dt)^2 / 8 of the amplitude,
+# which is below -60 dBc when the step is a hundredth of a period or finer.
+THD_POINTS        = 1024     # per fundamental period
+TONE_POINTS       = 1000     # per tone period, 20 points on a 1 ns edge at 20 MHz
+
+
+class MeasureError(Exception):
+    """A data file or a waveform that cannot be measured."""
+
+
+# ---------------------------------------------------------------- wrdata files
+
+def read_wrdata(path, columns):
+    """Return the named columns of an ngspice wrdata file as numpy arrays.
+
+    The file must come from ``set wr_singlescale``, ``set wr_vecnames`` and
+    ``wrdata``: one header line of vector names starting with ``time``, then
+    rows of numbers with a strictly increasing time.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+
+    # header
+    lines = text.splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: the header must begin with time "
+                           f"(wr_singlescale and wr_vecnames), found {lines[0][:60]!r}")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated names in the header {' '.join(names)}")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} "
+                           f"in the header {' '.join(names)}")
+
+    # ngspice ends every row with a newline, so a file without one was cut short
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: truncated, the last row has no line end")
+
+    # rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields "
+                               f"under a header of {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number "
+                               f"in {line.strip()[:60]!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path} line {number}: NaN or infinity")
+        rows.append(values)
+    if len(rows) < MIN_ROWS:
+        raise MeasureError(f"{path}: {len(rows)} rows, at least {MIN_ROWS} are needed")
+
+    # time order
+    data = np.array(rows)
+    steps = np.diff(data[:, 0])
+    if np.any(steps <= 0):
+        number = int(np.flatnonzero(steps <= 0)[0]) + 3
+        raise MeasureError(f"{path} line {number}: time does not increase "
+                           f"(repeated stamps call for a larger numdgt in the deck)")
+
+    return tuple(data[:, names.index(name)] for name in columns)
+
+
+# ---------------------------------------------------------------- spectra
+
+def _waveform(time, signal):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise MeasureError("time and signal must be vectors of one length")
+    if time.size < MIN_ROWS:
+        raise MeasureError(f"{time.size} samples, at least {MIN_ROWS} are needed")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("waveform holds NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return time, signal
+
+
+def _amplitudes(time, signal, frequency, periods, points, orders):
+    """Peak amplitudes of the given harmonic orders over the last whole periods."""
+    time, signal = _waveform(time, signal)
+    if periods != int(periods) or periods < 1:
+        raise MeasureError(f"periods must be a whole number, not {periods}")
+    periods = int(periods)
+
+    span = periods / frequency
+    begin = time[-1] - span
+    if begin < time[0] - 1e-9 * span:
+        raise MeasureError(f"record of {time[-1] - time[0]:.4g} s holds fewer than "
+                           f"{periods} periods of {frequency:.6g} Hz")
+
+    # uniform grid without its end point, so the window is exactly periodic
+    count = periods * points
+    grid = begin + span * np.arange(count) / count
+    samples = np.interp(grid, time, signal)
+    samples -= samples.mean()
+
+    bins = [periods * order for order in orders]
+    if min(bins) < 1 or max(bins) >= count // 2:
+        raise MeasureError(f"harmonic orders {orders} do not fit the resampled spectrum")
+    spectrum = np.fft.rfft(samples)
+    return [2 * abs(spectrum[index]) / count for index in bins]
+
+
+def thd_dbc(time, signal, fundamental_hz, periods=4, harmonics=range(2, 11)):
+    """Total harmonic distortion of the last whole periods, in dBc."""
+    orders = [1] + [int(order) for order in harmonics]
+    fundamental, *distortion = _amplitudes(time, signal, fundamental_hz, periods,
+                                           THD_POINTS, orders)
+    if fundamental == 0:
+        raise MeasureError(f"no component at {fundamental_hz:.6g} Hz")
+    total = math.sqrt(sum(amplitude ** 2 for amplitude in distortion))
+    if total == 0:
+        return -math.inf
+    return 20 * math.log10(total / fundamental)
+
+
+def fundamental_peak(time, signal, fundamental_hz, periods=4):
+    """Peak amplitude of the fundamental over the last whole periods."""
+    return _amplitudes(time, signal, fundamental_hz, periods, THD_POINTS, [1])[0]
+
+
+def tone_dbv(time, signal, tone_hz, periods=None):
+    """RMS of the tone_hz component over the last whole periods, in dBV.
+
+    By default the window is the last whole number of periods in 1 us.
+    """
+    if periods is None:
+        periods = max(1, math.floor(TONE_WINDOW * tone_hz * (1 + 1e-9)))
+    amplitude, = _amplitudes(time, signal, tone_hz, periods, TONE_POINTS, [1])
+    rms = amplitude / math.sqrt(2)
+    if rms == 0:
+        return -math.inf
+    return 20 * math.log10(rms)
+
+
+# ---------------------------------------------------------------- settling
+
+def final_value(time, signal):
+    """Time-weighted mean of the last 2 % of the span, widened to five samples."""
+    time, signal = _waveform(time, signal)
+    first = int(np.searchsorted(time, time[-1] - FINAL_FRACTION * (time[-1] - time[0])))
+    first = min(first, time.size - FINAL_POINTS)
+    tail_time = time[first:]
+    tail = signal[first:]
+    area = np.sum(0.5 * (tail[1:] + tail[:-1]) * np.diff(tail_time))
+    return float(area / (tail_time[-1] - tail_time[0]))
+
+
+def _crossing(time, deviation, outside, inside, edge):
+    """Linear interpolation of the time where deviation passes edge."""
+    fraction = (deviation[outside] - edge) / (deviation[outside] - deviation[inside])
+    return float(time[outside] + fraction * (time[inside] - time[outside]))
+
+
+def settle_time(time, signal, start, band=0.01):
+    """Time after start from which the signal stays within band of its final value.
+
+    Returns 0 when it settled before start, and None when the last sample is
+    still outside the band.
+    """
+    time, signal = _waveform(time, signal)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:.4g} s lies outside the record")
+
+    final = final_value(time, signal)
+    tolerance = band * abs(final)
+    deviation = signal - final
+    outside = np.flatnonzero(np.abs(deviation) > tolerance)
+    if outside.size == 0:
+        return 0.0
+    last = int(outside[-1])
+    if last == time.size - 1:
+        return None
+
+    edge = math.copysign(tolerance, deviation[last])
+    entry = _crossing(time, deviation, last, last + 1, edge)
+    return max(0.0, entry - start)
+
+
+def start_time(time, supply):
+    """End of the supply ramp: first time within 0.1 % of the final supply."""
+    time, supply = _waveform(time, supply)
+    final = final_value(time, supply)
+    if final <= 0 or supply[0] > 0.1 * final:
+        raise MeasureError(f"supply does not ramp up from zero "
+                           f"(from {supply[0]:.4g} V to {final:.4g} V)")
+
+    tolerance = SUPPLY_TOLERANCE * final
+    deviation = supply - final
+    within = np.flatnonzero(np.abs(deviation) <= tolerance)
+    if within.size == 0:
+        raise MeasureError("supply never comes within 0.1 % of its final value")
+    first = int(within[0])
+    edge = math.copysign(tolerance, deviation[first - 1])
+    return _crossing(time, deviation, first - 1, first, edge)
+
+
+def startup(time, vdd, current, vref,
+            vref_window=(0.42, 0.48), current_window=(40e-6, 250e-6)):
+    """Start-up time in us after the supply ramp, the later of current and vref.
+
+    Returns (time, None), or (None, reason) when the final vref or supply
+    current is outside its live window or never settles. A dead bias is flat
+    and so reads as settled, which the windows exclude.
+    """
+    begin = start_time(time, vdd)
+
+    # live windows
+    reasons = []
+    vref_final = final_value(time, vref)
+    low, high = vref_window
+    if not low <= vref_final <= high:
+        reasons.append(f"final vref {vref_final:.4g} V lies outside {low:g} V to {high:g} V")
+    current_final = final_value(time, current)
+    low, high = current_window
+    if not low <= current_final <= high:
+        reasons.append(f"final supply current {current_final * 1e6:.4g} uA lies outside "
+                       f"{low * 1e6:g} uA to {high * 1e6:g} uA")
+    if reasons:
+        return None, " and ".join(reasons)
+
+    # worst of both
+    settled = {"supply current": settle_time(time, current, begin),
+               "vref": settle_time(time, vref, begin)}
+    unsettled = [name for name, value in settled.items() if value is None]
+    if unsettled:
+        return None, f"{' and '.join(unsettled)} still outside the band at the end of the record"
+    return max(settled.values()) * 1e6, None
+
+
+# ---------------------------------------------------------------- noise parts
+
+NOISE_GROUPS = (
+    ("noise_rf",        (".xcore.xrf.",)),
+    ("noise_gain_res",  (".xfda.xrin_", ".xfda.xrf1_", ".xfda.xrf2_")),
+    ("noise_inverters", (".xcore.xinv_",)),
+    ("noise_fda",       (".xcore.xpair.", ".xfda.")),
+    ("noise_cmfb",      (".xcmfb.",)),
+    ("noise_bias",      (".xbias.", ".xref.", ".xamp.")),
+)
+OTHER_GROUP = "noise_bench"
+
+
+def read_raw_ascii(path):
+    """Return {name: value} of a one-point ngspice ASCII raw file."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+
+    header = {}
+    for index, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise MeasureError(f"{path}: no Variables section")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count in the header") from None
+    if points != 1:
+        raise MeasureError(f"{path}: {points} points, one is expected")
+
+    names = [line.split("\t")[2] for line in lines[index + 1:index + 1 + count] if line.count("\t") >= 3]
+    if len(names) != count or lines[index + 1 + count:index + 2 + count] != ["Values:"]:
+        raise MeasureError(f"{path}: the variable list does not hold {count} names")
+    fields = [line.split() for line in lines[index + 2 + count:] if line.strip()]
+    if len(fields) != count or fields[0][:1] != ["0"]:
+        raise MeasureError(f"{path}: {len(fields)} values under {count} variables")
+    try:
+        values = [float(field[-1]) for field in fields]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: NaN or infinity among the values")
+    return dict(zip(names, values))
+
+
+def noise_shares(values):
+    """Input-referred noise of each device group, in A/rtHz.
+
+    The total of each device is its onoise vector without a generator's
+    suffix. Their squares must add up to onoise_spectrum, so that a file
+    that lost a device is refused.
+    """
+    try:
+        output, referred = values["onoise_spectrum"], values["inoise_spectrum"]
+    except KeyError as error:
+        raise MeasureError(f"no {error.args[0]} among the noise vectors") from None
+    if output <= 0 or referred <= 0:
+        raise MeasureError("the noise spectra are not positive")
+    gain = output / referred
+
+    parts = sorted(name for name in values if name.startswith("onoise_") and name != "onoise_spectrum")
+    totals = [name for name in parts
+              if not any(name.startswith(other) and name[len(other)] in "_ " for other in parts if other != name
+                         and len(other) < len(name))]
+    power = {name: 0.0 for name, _ in NOISE_GROUPS} | {OTHER_GROUP: 0.0}
+    for name in totals:
+        group = next((group for group, keys in NOISE_GROUPS if any(key in name for key in keys)), OTHER_GROUP)
+        power[group] += (values[name] / gain) ** 2
+
+    whole = sum(power.values())
+    if abs(whole - referred ** 2) > 0.02 * referred ** 2:
+        raise MeasureError(f"the device parts add up to {math.sqrt(whole):.4g} A/rtHz, "
+                           f"not the {referred:.4g} A/rtHz of inoise_spectrum")
+    return {group: math.sqrt(value) for group, value in power.items()}

@@ -1,0 +1,166 @@
+# ----------------------------------------------------------------------------
+# post.py: bench post scripts for THD, spur and start-up
+# ----------------------------------------------------------------------------
+"""Post scripts of the ngspice benches.
+
+A post runs from the project's root as ``python -m pipnirsfront.post NAME``
+after its deck, with $SIGNOFF_DIR naming the run folder (``--dir`` overrides
+it). It reads the files that the deck wrote there and prints its figures on
+standard output. Diagnostics go to standard error.
+
+The deck writes each file with ``set wr_singlescale``, ``set wr_vecnames`` and
+``wrdata FILE`` followed by the vectors below, spelled exactly so, because
+ngspice heads each column with the vector's name as written. The supply current
+is a positive current drawn from the rail, made in the deck with
+``let isupply = -i(vdd)`` for a source named vdd. ``set numdgt=12`` is advised,
+because the default nine digits can print two close time steps alike, and a
+repeated time stamp fails the file.
+
+The posts read the following files and print the following figures.
+
+    post       file                vectors after time              figure
+    thd        thd.txt             v(out_p) v(out_n)               thd (dBc)
+    aggressor  aggressor.txt       v(out_p) v(out_n)               spur (dBV)
+    noise      noise_parts.raw     (ASCII raw file, one point)     noise_* (pA/rtHz)
+    startup    startup_fast.txt    v(vdd) isupply v(xdut.vref)     t_start (us)
+               startup_slow.txt    v(vdd) isupply v(xdut.vref)     t_start (us)
+
+THD is taken on v(out_p) - v(out_n) over the last four periods of 10 kHz,
+so the record must end with 400 us of steady state, at a transient step of
+1 us or finer. The spur is the 20 MHz component of the same difference over
+the last 1 us. A start-up file whose final vref or supply current lies outside
+its live window gets no t_start line, and the reason goes to standard error.
+A missing, truncated or garbled file, or a missing column, ends the post with
+exit status 1.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from pipnirsfront import measure
+
+THD_FREQUENCY     = 10e3     # Hz
+THD_PERIODS       = 4
+MIN_FUNDAMENTAL   = 0.1      # V peak, differential
+SPUR_FREQUENCY    = 20e6     # Hz
+VREF_WINDOW       = (0.42, 0.48)       # V
+CURRENT_WINDOW    = (40e-6, 250e-6)    # A
+OUTPUTS           = ("v(out_p)", "v(out_n)")
+STARTUP_FILES     = ("startup_fast.txt", "startup_slow.txt")
+
+
+def _note(text):
+    # the sign-off tool takes any "word = value" line as a figure
+    print(text.replace("=", ":"), file=sys.stderr, flush=True)
+
+
+def _figure(name, value, digits):
+    print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+# ---------------------------------------------------------------- benches
+
+def post_thd(folder, args):
+    time, positive, negative = measure.read_wrdata(folder / "thd.txt", ("time",) + OUTPUTS)
+    output = positive - negative
+    # A dead output is linear too, so THD is judged only above half of the
+    # 0.195 V peak that 150 nA gives at the lowest transimpedance.
+    peak = measure.fundamental_peak(time, output, THD_FREQUENCY, THD_PERIODS)
+    if peak < args.min_fundamental:
+        _note(f"thd not printed, the fundamental is {peak:.4g} V peak, "
+              f"below {args.min_fundamental:g} V")
+        return
+    value = measure.thd_dbc(time, output, THD_FREQUENCY, THD_PERIODS)
+    if not math.isfinite(value):
+        _note("thd not printed, no harmonic content at all")
+        return
+    _figure("thd", value, 2)
+
+
+def post_noise(folder, args):
+    shares = measure.noise_shares(measure.read_raw_ascii(folder / "noise_parts.raw"))
+    for name, value in shares.items():
+        _figure(name, value * 1e12, 4)
+
+
+def post_aggressor(folder, args):
+    time, positive, negative = measure.read_wrdata(folder / "aggressor.txt",
+                                                   ("time",) + OUTPUTS)
+    value = measure.tone_dbv(time, positive - negative, SPUR_FREQUENCY)
+    if not math.isfinite(value):
+        _note("spur not printed, the output holds no 20 MHz component at all")
+        return
+    _figure("spur", value, 2)
+
+
+def post_startup(folder, args):
+    columns = ("time", "v(vdd)", "isupply", args.vref)
+    for name in STARTUP_FILES:
+        time, vdd, current, vref = measure.read_wrdata(folder / name, columns)
+        value, reason = measure.startup(time, vdd, current, vref,
+                                        vref_window=tuple(args.vref_window),
+                                        current_window=tuple(args.current_window))
+        if value is None:
+            _note(f"{name}: no t_start, {reason}")
+            continue
+        _figure("t_start", value, 3)
+
+
+# ---------------------------------------------------------------- command line
+
+def _parser():
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default: $SIGNOFF_DIR)")
+
+    parser = argparse.ArgumentParser(prog="python -m pipnirsfront.post",
+                                     description="Figures from the bench data files.")
+    benches = parser.add_subparsers(dest="bench", required=True)
+
+    thd = benches.add_parser("thd", parents=[common], help="thd in dBc from thd.txt")
+    thd.add_argument("--min-fundamental", type=float, default=MIN_FUNDAMENTAL,
+                     metavar="VOLTS", help="smallest fundamental judged, V peak")
+    thd.set_defaults(run=post_thd)
+
+    noise = benches.add_parser("noise", parents=[common],
+                               help="input-referred noise of each device group, pA/rtHz")
+    noise.set_defaults(run=post_noise)
+
+    aggressor = benches.add_parser("aggressor", parents=[common],
+                                   help="spur in dBV from aggressor.txt")
+    aggressor.set_defaults(run=post_aggressor)
+
+    startup = benches.add_parser("startup", parents=[common],
+                                 help="t_start in us from the fast and slow ramps")
+    startup.add_argument("--vref-window", type=float, nargs=2, default=VREF_WINDOW,
+                         metavar=("LOW", "HIGH"), help="live final vref, V")
+    startup.add_argument("--current-window", type=float, nargs=2, default=CURRENT_WINDOW,
+                         metavar=("LOW", "HIGH"), help="live final supply current, A")
+    startup.add_argument("--vref", default="v(xdut.vref)", metavar="VECTOR",
+                         help="column of the reference voltage")
+    startup.set_defaults(run=post_startup)
+    return parser
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    if args.dir is None:
+        _note(f"post {args.bench}: SIGNOFF_DIR is not set and no --dir was given")
+        return 1
+    try:
+        args.run(Path(args.dir), args)
+    except measure.MeasureError as error:
+        _note(f"post {args.bench}: {error}")
+        return 1
+    except Exception as error:
+        # a traceback quotes source lines, which could read as figures
+        _note(f"post {args.bench}: {type(error).__name__}: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,288 @@
+# ----------------------------------------------------------------------------
+# test_measure.py: measurement and post script tests
+# ----------------------------------------------------------------------------
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pipnirsfront import measure, post
+from pipnirsfront.measure import MeasureError
+
+CASES             = Path(__file__).parent / "cases"
+RC_DECK           = CASES / "measure_rc.sp"
+RC_DATA           = CASES / "measure_rc.txt"
+RC_COLUMNS        = ("time", "v(vdd)", "isupply", "v(xdut.vref)")
+
+
+# ---------------------------------------------------------------- helpers
+
+def uneven_time(stop, step, seed=1):
+    """Simulator-like time axis with steps between half and 1.5 times step."""
+    steps = step * np.random.default_rng(seed).uniform(0.5, 1.5, int(stop / step) + 10)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def write_wrdata(path, names, columns):
+    """Write columns the way ngspice wrdata does."""
+    lines = [" " + "".join(f"{name:<15} " for name in names)]
+    for row in zip(*columns):
+        lines.append("".join(f"{value: .8e} " for value in row))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def ramp_record(stop, ramp, current, vref, step=20e-9):
+    """Supply ramp from 0 to 1.2 V with the given current and vref waveforms."""
+    time = uneven_time(stop, step)
+    vdd = 1.2 * np.clip(time / ramp, 0, 1)
+    return time, vdd, current(time), vref(time)
+
+
+def rise(final, begin, tau):
+    return lambda time: final * np.where(time > begin, 1 - np.exp(-(time - begin) / tau), 0)
+
+
+# ---------------------------------------------------------------- THD and tones
+
+def test_thd_reads_second_harmonic_and_pure_sine():
+    omega = 2 * math.pi * 10e3
+    time = uneven_time(5e-4, 5e-8)
+    sine = np.sin(omega * time + 0.3)
+    distorted = sine + 0.01 * np.sin(2 * omega * time + 1.1)
+    assert measure.thd_dbc(time, distorted, 10e3) == pytest.approx(-40, abs=0.2)
+    assert measure.thd_dbc(time, 0.7 + sine, 10e3) < -100
+
+
+def test_thd_needs_the_periods_asked():
+    time = uneven_time(3.5e-4, 5e-8)
+    with pytest.raises(MeasureError):
+        measure.thd_dbc(time, np.sin(2 * math.pi * 10e3 * time), 10e3)
+
+
+def test_tone_rms_scale_and_frequency():
+    time = uneven_time(2e-6, 1.25e-10)
+    tone = 0.1 * np.sin(2 * math.pi * 20e6 * time + 0.4)
+    level = measure.tone_dbv(time, tone, 20e6)
+    assert level == pytest.approx(20 * math.log10(0.1 / math.sqrt(2)), abs=0.1)
+    assert measure.tone_dbv(time, 2 * tone, 20e6) - level == pytest.approx(6.02, abs=0.05)
+
+    neighbour = 0.1 * np.sin(2 * math.pi * 21e6 * time + 0.4)
+    assert measure.tone_dbv(time, neighbour, 20e6) < level - 60
+
+
+def test_tone_of_square_wave_with_1ns_edges():
+    period, edge, height = 50e-9, 1e-9, 0.1
+    corners = np.arange(0, 2e-6 + period, period)[:, None] + [0, edge, period / 2, period / 2 + edge]
+    corners = corners.ravel()
+    levels = np.tile([-height, height, height, -height], corners.size // 4)
+    time = np.union1d(corners[corners <= 2e-6], uneven_time(2e-6, 5e-9))
+    square = np.interp(time, corners, levels)
+
+    # fundamental of a trapezoid, sinc-weighted by its edge
+    x = math.pi * edge / period
+    expected = 4 * height / math.pi * math.sin(x) / x / math.sqrt(2)
+    assert measure.tone_dbv(time, square, 20e6) == pytest.approx(20 * math.log10(expected), abs=0.02)
+
+
+# ---------------------------------------------------------------- settling
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_settling_from_above_and_below(side):
+    time = uneven_time(1e-4, 5e-8)
+    start, tau = 1e-5, 2e-6
+    signal = np.where(time < start, 0, 1 + side * 0.5 * np.exp(-(time - start) / tau))
+    assert measure.settle_time(time, signal, start) == pytest.approx(tau * math.log(50), abs=2e-8)
+    assert measure.settle_time(time, signal, 5e-5) == 0
+
+
+def test_settling_judged_at_last_entry():
+    time = uneven_time(1e-4, 5e-8)
+    start = 1e-5
+    bump = 0.05 * np.interp(time, [3e-5, 3.1e-5, 3.3e-5], [0, 1, 0])
+    signal = np.where(time < start, 0, 1 + 0.5 * np.exp(-(time - start) / 2e-6)) + bump
+    assert measure.settle_time(time, signal, start) == pytest.approx(3.26e-5 - start, abs=1e-8)
+
+
+def test_falling_ramp_gives_no_start():
+    time = uneven_time(2e-3, 1e-6)
+    falling = 1.2 * np.clip(1 - time / 1e-3, 0, 1)
+    with pytest.raises(MeasureError):
+        measure.start_time(time, falling)
+    with pytest.raises(MeasureError):
+        measure.startup(time, falling, np.full_like(time, 1e-4), np.full_like(time, 0.45))
+
+
+@pytest.mark.parametrize("tau_current, tau_vref", [(3e-6, 1e-6), (1e-6, 3e-6)])
+def test_startup_takes_the_later(tau_current, tau_vref):
+    record = ramp_record(1e-4, 1e-5, rise(100e-6, 1e-5, tau_current), rise(0.45, 1e-5, tau_vref))
+    assert measure.start_time(record[0], record[1]) == pytest.approx(9.99e-6, abs=1e-9)
+
+    value, reason = measure.startup(*record)
+    assert reason is None
+    assert value == pytest.approx(3 * math.log(100) + 0.01, abs=0.02)
+
+
+def test_dead_bias_gives_no_start():
+    record = ramp_record(2e-3, 1e-3, lambda t: np.full_like(t, 1e-9),
+                         lambda t: np.full_like(t, 1e-3), step=1e-6)
+    value, reason = measure.startup(*record)
+    assert value is None
+    assert "vref" in reason and "current" in reason
+
+
+# ---------------------------------------------------------------- files
+
+def garble(text, kind):
+    lines = text.splitlines(keepends=True)
+    if kind == "truncated":
+        return text[: text.index(lines[60]) + 30]
+    if kind == "garbled":
+        lines[60] = lines[60].replace("e-0", "e-O", 1)
+    if kind == "nan":
+        fields = lines[60].split()
+        lines[60] = " ".join(fields[:2] + ["nan"] + fields[3:]) + "\n"
+    if kind == "short row":
+        lines[60] = " ".join(lines[60].split()[:-1]) + "\n"
+    if kind == "time order":
+        lines[60], lines[61] = lines[61], lines[60]
+    if kind == "few rows":
+        lines = lines[:4]
+    if kind == "no header":
+        lines = lines[1:]
+    return "".join(lines)
+
+
+@pytest.mark.parametrize("kind", ["missing", "truncated", "garbled", "nan", "short row",
+                                  "time order", "few rows", "no header", "column"])
+def test_bad_file_fails(tmp_path, kind):
+    path = tmp_path / "data.txt"
+    columns = RC_COLUMNS + ("v(out_p)",) if kind == "column" else RC_COLUMNS
+    if kind != "missing":
+        path.write_text(garble(RC_DATA.read_text(), kind))
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, columns)
+
+
+def test_post_fails_on_missing_file(tmp_path, capsys):
+    assert post.main(["thd", "--dir", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# ---------------------------------------------------------------- posts
+
+def test_post_thd_and_spur(tmp_path, capsys):
+    omega = 2 * math.pi * 10e3
+    time = uneven_time(6e-4, 2e-7)
+    half = 0.2 * np.sin(omega * time) + 0.002 * np.sin(2 * omega * time)
+    write_wrdata(tmp_path / "thd.txt", ("time",) + post.OUTPUTS, (time, 0.45 + half, 0.45 - half))
+    assert post.main(["thd", "--dir", str(tmp_path)]) == 0
+
+    time = uneven_time(3e-6, 1e-10)
+    half = 0.005 * np.sin(2 * math.pi * 20e6 * time)
+    write_wrdata(tmp_path / "aggressor.txt", ("time",) + post.OUTPUTS, (time, 0.45 + half, 0.45 - half))
+    assert post.main(["aggressor", "--dir", str(tmp_path)]) == 0
+
+    thd, spur = capsys.readouterr().out.splitlines()
+    assert thd.startswith("thd = ") and float(thd[6:]) == pytest.approx(-40, abs=0.2)
+    assert spur.startswith("spur = ") and float(spur[7:]) == pytest.approx(20 * math.log10(0.01 / math.sqrt(2)), abs=0.1)
+
+
+def test_post_startup_skips_a_dead_ramp(tmp_path, capsys):
+    shutil.copy(RC_DATA, tmp_path / "startup_fast.txt")
+    dead = ramp_record(2e-3, 1e-3, lambda t: np.full_like(t, 1e-9),
+                       lambda t: np.full_like(t, 1e-3), step=1e-6)
+    write_wrdata(tmp_path / "startup_slow.txt", RC_COLUMNS, dead)
+    assert post.main(["startup", "--dir", str(tmp_path)]) == 0
+
+    captured = capsys.readouterr()
+    assert len(captured.out.splitlines()) == 1 and captured.out.startswith("t_start = ")
+    assert "startup_slow.txt: no t_start" in captured.err
+    assert " = " not in captured.err
+
+
+# ---------------------------------------------------------------- ngspice
+
+def rc_expected_us():
+    """Start-up of the RC divider deck: vref settles last, tau after the ramp."""
+    ratio, tau, slope = 0.375, 375e-9, 1.2e6
+    lag = ratio * slope * tau * (1 - math.exp(-1e-6 / tau))
+    return (tau * math.log(lag / (0.01 * ratio * 1.2)) + 1e-9) * 1e6
+
+
+def test_ngspice_wrdata_reads_back(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the PATH"
+    shutil.copy(RC_DECK, tmp_path)
+    run = subprocess.run([ngspice, "-b", RC_DECK.name], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    fresh = measure.read_wrdata(tmp_path / "measure_rc.txt", RC_COLUMNS)
+    stored = measure.read_wrdata(RC_DATA, RC_COLUMNS)
+    for new, old in zip(fresh, stored):
+        np.testing.assert_allclose(new, old, rtol=1e-6, atol=1e-12)
+
+    value, reason = measure.startup(*fresh)
+    assert reason is None
+    assert value == pytest.approx(rc_expected_us(), rel=0.01)
+
+
+# ---------------------------------------------------------------- noise parts
+
+def write_raw(path, values):
+    lines = ["Title: noise parts", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(values) + 1}", "No. Points: 1", "Variables:",
+             "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(values, start=1)]
+    lines += ["Values:", " 0\t1.000000000000000e+04"] + [f"\t{value:.15e}" for value in values.values()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def noise_case(gain=2e6):
+    # input-referred parts: RF 0.18, gain resistors 0.07, FDA 0.05 pA/rtHz
+    parts = {"onoise_n.xdut.xchain.xcore.xrf.xhl1.nr1": 0.18e-12,
+             "onoise_n.xdut.xchain.xfda.xrin_n.xr1.nr1": 0.07e-12,
+             "onoise_n.xdut.xchain.xcore.xpair.xa.nsg13_lv_pmos": 0.05e-12}
+    total = math.sqrt(sum(value ** 2 for value in parts.values()))
+    values = {"inoise_spectrum": total, "onoise_spectrum": total * gain}
+    values |= {name: value * gain for name, value in parts.items()}
+    # a generator inside a device is not counted twice
+    values["onoise_n.xdut.xchain.xcore.xrf.xhl1.nr1_body thermal noise"] = 0.18e-12 * gain
+    return values
+
+
+def test_noise_shares_known_parts(tmp_path):
+    write_raw(tmp_path / "noise_parts.raw", noise_case())
+    shares = measure.noise_shares(measure.read_raw_ascii(tmp_path / "noise_parts.raw"))
+    assert shares["noise_rf"] == pytest.approx(0.18e-12, rel=1e-6)
+    assert shares["noise_gain_res"] == pytest.approx(0.07e-12, rel=1e-6)
+    assert shares["noise_fda"] == pytest.approx(0.05e-12, rel=1e-6)
+
+
+def test_noise_shares_refuse_a_lost_device(tmp_path):
+    values = noise_case()
+    del values["onoise_n.xdut.xchain.xfda.xrin_n.xr1.nr1"]
+    write_raw(tmp_path / "noise_parts.raw", values)
+    with pytest.raises(MeasureError):
+        measure.noise_shares(measure.read_raw_ascii(tmp_path / "noise_parts.raw"))
+
+
+@pytest.mark.parametrize("kind", ["missing", "truncated", "garbled"])
+def test_noise_raw_bad_file_fails(tmp_path, kind):
+    path = tmp_path / "noise_parts.raw"
+    write_raw(path, noise_case())
+    text = path.read_text()
+    if kind == "missing":
+        path.unlink()
+    elif kind == "truncated":
+        path.write_text(text[: len(text) // 2])
+    else:
+        head, _, tail = text.rpartition("e-")
+        path.write_text(head + "x-" + tail)
+    with pytest.raises(MeasureError):
+        measure.read_raw_ascii(path)
