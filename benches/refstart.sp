@@ -34,34 +34,40 @@ cload  vref  0     50f
 .control
 set num_threads=1
 
-* 10 us ramp, settled by 60 us
+* 10 us ramp; figures only from a run that reached its end
 tran 20n 70u
-let vref_fast = -1
-let isup_fast = 1
-meas tran vref_fast avg v(vref) from=65u to=70u
-meas tran isup_fast avg i(vsup) from=65u to=70u
-if vref_fast > -1
-  print vref_fast
-end
-if isup_fast < 1
-  let isupply_fast = -1e6*isup_fast
-  print isupply_fast
+let vref_avg = -1
+let isup_avg = 1
+meas tran vref_avg avg v(vref) from=65u to=70u
+meas tran isup_avg avg i(vsup) from=65u to=70u
+if time[length(time)-1] gt 69.9u
+  if vref_avg gt -1
+    let vref_fast = vref_avg
+    print vref_fast
+  end
+  if isup_avg lt 1
+    let isupply_fast = -1e6*isup_avg
+    print isupply_fast
+  end
 end
 
 * 1 ms ramp
 alterparam tramp=1m
 reset
 tran 100n 1.07m
-let vref_slow = -1
-let isup_slow = 1
-meas tran vref_slow avg v(vref) from=1.065m to=1.07m
-meas tran isup_slow avg i(vsup) from=1.065m to=1.07m
-if vref_slow > -1
-  print vref_slow
-end
-if isup_slow < 1
-  let isupply_slow = -1e6*isup_slow
-  print isupply_slow
+let vref_avg = -1
+let isup_avg = 1
+meas tran vref_avg avg v(vref) from=1.065m to=1.07m
+meas tran isup_avg avg i(vsup) from=1.065m to=1.07m
+if time[length(time)-1] gt 1.0699m
+  if vref_avg gt -1
+    let vref_slow = vref_avg
+    print vref_slow
+  end
+  if isup_avg lt 1
+    let isupply_slow = -1e6*isup_avg
+    print isupply_slow
+  end
 end
 .endc
 .end

@@ -129,13 +129,13 @@ alter ifp acmag = 0
 alter ifn acmag = 0
 let lg = -1/(1-1/(2*(ac7.tip*tvx-ac7.tvx*tip)+ac7.tvx+tip))
 let lg_db = db(lg)
-let lg_deg = 180/pi*cph(lg)
-let ph_fda_cm = -1000
-meas ac lg0_fda_cm find lg_db at=100
-meas ac ph_fda_cm find lg_deg when lg_db=0 fall=last
-if ph_fda_cm gt -999
-  let pm_fda_cm = 180 + ph_fda_cm
-  print pm_fda_cm lg0_fda_cm
+* The common-mode path through the summing nodes passes only the tail's
+* output conductance, so it has no crossover; its peak gain is printed.
+let cm_peak = -1000
+meas ac cm_peak max lg_db
+if cm_peak gt -999
+  let lgmax_fda_cm = cm_peak
+  print lgmax_fda_cm
 end
 
 * ---------------------------------------------------------------- common-mode feedback

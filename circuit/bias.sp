@@ -9,7 +9,7 @@ xmp_line pbias pbias vdd  vdd sg13_lv_pmos w=10u l=2u   $ pbias diode, gm/ID 11.
 xmp_copy nbias pbias vdd  vdd sg13_lv_pmos w=10u l=2u   $ mirrors the pbias branch into nbias
 xmn_line nbias nbias vss  vss sg13_lv_nmos w=2u  l=2u   $ nbias diode, gm/ID 10.5, Vgs 0.37 V
 
-* beta multiplier: four nbias fingers over 10 kOhm
+* beta multiplier: four nbias fingers over 20 kOhm
 xmn_four pbias nbias src  vss sg13_lv_nmos w=8u  l=2u ng=4   $ K = 4, gm/ID 17.3, 0.10 V below nbias
 xrs      src   vss   vss  rppd w=0.5u l=38.8u b=0            $ 20 kOhm sets 5 uA at tt
 

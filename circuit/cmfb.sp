@@ -16,8 +16,13 @@ xrb3 mb2   cm  vss rppd w=0.5u l=64u
 xtail  tcm   pbias vdd  vdd  sg13_lv_pmos w=10u l=2u
 
 * PMOS pair in weak inversion, 2.5 uA a side; cm rising starves the ctl diode
-xsa    ctl   cm    tcm  tcm  sg13_lv_pmos w=20u l=1u ng=2
-xsb    rdio  vref  tcm  tcm  sg13_lv_pmos w=20u l=1u ng=2
+xsa    ctl   cm    sa   tcm  sg13_lv_pmos w=20u l=1u ng=2
+xsb    rdio  vref  sb   tcm  sg13_lv_pmos w=20u l=1u ng=2
+
+* degeneration halves the pair's gm, so that the common-mode loop, which
+* has the ctl pole more than the differential loop, crosses over lower
+xdga   sa    tcm   vss  rppd w=0.5u l=38u
+xdgb   sb    tcm   vss  rppd w=0.5u l=38u
 
 * ctl diode: one finger of an FDA load, so the FDA tail (3 units) and this
 * tail (1 unit) balance at exactly a 3:1 mirror

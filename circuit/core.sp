@@ -19,31 +19,31 @@ xwire  out  vss   cparasitic c=5f
 * of 2 RF fits the transimpedance window. Units are equal segments to be
 * drawn common centroid.
 .subckt rfeed_pair in_lit rf_lit in_dark rf_dark vss
-xhl1  in_lit  hl1    vss rhigh w=0.5u l=55u
-xhl2  hl1     hl2    vss rhigh w=0.5u l=55u
-xhl3  hl2     hl3    vss rhigh w=0.5u l=55u
-xhl4  hl3     ml     vss rhigh w=0.5u l=55u
-xpl1  ml      pl1    vss rppd  w=0.5u l=85u
-xpl2  pl1     pl2    vss rppd  w=0.5u l=85u
-xpl3  pl2     pl3    vss rppd  w=0.5u l=85u
-xpl4  pl3     pl4    vss rppd  w=0.5u l=85u
-xpl5  pl4     pl5    vss rppd  w=0.5u l=85u
-xpl6  pl5     pl6    vss rppd  w=0.5u l=85u
-xpl7  pl6     pl7    vss rppd  w=0.5u l=85u
-xpl8  pl7     rf_lit vss rppd  w=0.5u l=85u
+xhl1  in_lit  hl1    vss rhigh w=0.5u l=53.5u
+xhl2  hl1     hl2    vss rhigh w=0.5u l=53.5u
+xhl3  hl2     hl3    vss rhigh w=0.5u l=53.5u
+xhl4  hl3     ml     vss rhigh w=0.5u l=53.5u
+xpl1  ml      pl1    vss rppd  w=0.5u l=83u
+xpl2  pl1     pl2    vss rppd  w=0.5u l=83u
+xpl3  pl2     pl3    vss rppd  w=0.5u l=83u
+xpl4  pl3     pl4    vss rppd  w=0.5u l=83u
+xpl5  pl4     pl5    vss rppd  w=0.5u l=83u
+xpl6  pl5     pl6    vss rppd  w=0.5u l=83u
+xpl7  pl6     pl7    vss rppd  w=0.5u l=83u
+xpl8  pl7     rf_lit vss rppd  w=0.5u l=83u
 
-xhd1  in_dark hd1     vss rhigh w=0.5u l=55u
-xhd2  hd1     hd2     vss rhigh w=0.5u l=55u
-xhd3  hd2     hd3     vss rhigh w=0.5u l=55u
-xhd4  hd3     md      vss rhigh w=0.5u l=55u
-xpd1  md      pd1     vss rppd  w=0.5u l=85u
-xpd2  pd1     pd2     vss rppd  w=0.5u l=85u
-xpd3  pd2     pd3     vss rppd  w=0.5u l=85u
-xpd4  pd3     pd4     vss rppd  w=0.5u l=85u
-xpd5  pd4     pd5     vss rppd  w=0.5u l=85u
-xpd6  pd5     pd6     vss rppd  w=0.5u l=85u
-xpd7  pd6     pd7     vss rppd  w=0.5u l=85u
-xpd8  pd7     rf_dark vss rppd  w=0.5u l=85u
+xhd1  in_dark hd1     vss rhigh w=0.5u l=53.5u
+xhd2  hd1     hd2     vss rhigh w=0.5u l=53.5u
+xhd3  hd2     hd3     vss rhigh w=0.5u l=53.5u
+xhd4  hd3     md      vss rhigh w=0.5u l=53.5u
+xpd1  md      pd1     vss rppd  w=0.5u l=83u
+xpd2  pd1     pd2     vss rppd  w=0.5u l=83u
+xpd3  pd2     pd3     vss rppd  w=0.5u l=83u
+xpd4  pd3     pd4     vss rppd  w=0.5u l=83u
+xpd5  pd4     pd5     vss rppd  w=0.5u l=83u
+xpd6  pd5     pd6     vss rppd  w=0.5u l=83u
+xpd7  pd6     pd7     vss rppd  w=0.5u l=83u
+xpd8  pd7     rf_dark vss rppd  w=0.5u l=83u
 .ends rfeed_pair
 
 * ---------------------------------------------------------------- fda_pair

@@ -24,16 +24,16 @@ xld_p  d_p   ctl   vss  vss sg13_lv_nmos w=7.5u l=4u ng=3
 xld_n  d_n   ctl   vss  vss sg13_lv_nmos w=7.5u l=4u ng=3
 
 * second stage: 10 uA, gm/ID near 15 for an output pole above 10 MHz
-xcs_p  out_p d_p   vss  vss sg13_lv_nmos w=12u l=0.5u ng=2
-xcs_n  out_n d_n   vss  vss sg13_lv_nmos w=12u l=0.5u ng=2
+xcs_p  out_p d_p   vss  vss sg13_lv_nmos w=5u l=1u
+xcs_n  out_n d_n   vss  vss sg13_lv_nmos w=5u l=1u
 xsrc_p out_p pbias vdd  vdd sg13_lv_pmos w=20u l=2u ng=2
 xsrc_n out_n pbias vdd  vdd sg13_lv_pmos w=20u l=2u ng=2
 
 * Miller compensation, zero resistor near 1/gm of the second stage
 xcc_p  out_p zc_p  cap_cmim w=40u l=40u
-xrz_p  zc_p  d_p   vss rppd w=1u l=20u
+xrz_p  zc_p  d_p   vss rppd w=1u l=46u
 xcc_n  out_n zc_n  cap_cmim w=40u l=40u
-xrz_n  zc_n  d_n   vss rppd w=1u l=20u
+xrz_n  zc_n  d_n   vss rppd w=1u l=46u
 
 * gain network: Rin from each TIA, Rfb = 2 Rin
 xrin_n tia_lit  sum_n vss rin_unit
