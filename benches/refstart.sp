@@ -12,7 +12,6 @@ pipnirsfront reference start-up bench
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
 .lib cornerDIO.lib dio_tt
-.temp 27
 
 .param vdd=1.2 vos=0
 .param tramp=10u

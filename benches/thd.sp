@@ -4,9 +4,12 @@ pipnirsfront thd bench
 * ----------------------------------------------------------------------------
 .include fixture.sp
 
-* unipolar photocurrent, 0 to 150 nA: 75n*(1 - cos(2*pi*10k*t))
-vsup     vsrc   0 dc {vdd}
-iph      in_lit 0 dc 0 sin(75n 75n 10k 0 0 -90)
+* The chain starts from a supply ramp, not from an operating point, because
+* a transient that starts from ngspice's fallback operating point is not
+* to be trusted. The unipolar photocurrent, 75n*(1 - cos(2*pi*10k*t)) from
+* 0 to 150 nA, starts once everything has settled.
+vsup     vsrc   0 dc 0 pwl(0 0 10u {vdd})
+iph      in_lit 0 dc 0 sin(75n 75n 10k 200u 0 -90)
 xdut     in_lit in_dark out_p out_n vdd 0 pipnirsfront
 .options method=gear reltol=1e-4
 .save v(out_p) v(out_n) v(vdd) v(xdut.tia_lit) v(xdut.xchain.tail) v(xdut.sum_p)
@@ -15,15 +18,15 @@ xdut     in_lit in_dark out_p out_n vdd 0 pipnirsfront
 .control
 set num_threads=1
 set numdgt=12
-tran 0.1u 600u 0 0.2u
+tran 0.1u 800u 0 0.2u
 
 * headroom at full scale over the captured periods
 let tail_drop = v(vdd)-v(xdut.xchain.tail)
-meas tran tail_vsd_min min tail_drop from=200u to=600u
-meas tran tia_lit_max max v(xdut.tia_lit) from=200u to=600u
-meas tran sum_max max v(xdut.sum_n) from=200u to=600u
-meas tran out_p_max max v(out_p) from=200u to=600u
-meas tran out_n_min min v(out_n) from=200u to=600u
+meas tran tail_vsd_min min tail_drop from=400u to=800u
+meas tran tia_lit_max max v(xdut.tia_lit) from=400u to=800u
+meas tran sum_max max v(xdut.sum_n) from=400u to=800u
+meas tran out_p_max max v(out_p) from=400u to=800u
+meas tran out_n_min min v(out_n) from=400u to=800u
 
 set wr_singlescale
 set wr_vecnames

@@ -12,22 +12,22 @@ xrb1 out_n mb1 vss rppd w=0.5u l=64u
 xrb2 mb1   mb2 vss rppd w=0.5u l=64u
 xrb3 mb2   cm  vss rppd w=0.5u l=64u
 
-* error amplifier tail: one pbias unit, 5 uA
-xtail  tcm   pbias vdd  vdd  sg13_lv_pmos w=10u l=2u
+* error amplifier
+xtail  tcm   pbias vdd  vdd  sg13_lv_pmos w=10u l=2u   $ one pbias unit, 5 uA
 
-* PMOS pair in weak inversion, 2.5 uA a side; cm rising starves the ctl diode
-xsa    ctl   cm    sa   tcm  sg13_lv_pmos w=20u l=1u ng=2
-xsb    rdio  vref  sb   tcm  sg13_lv_pmos w=20u l=1u ng=2
+* cm rising starves the ctl diode
+xsa    ctl   cm    sa   tcm  sg13_lv_pmos w=20u l=1u ng=2   $ gm/ID 22.2 at 2.5 uA, |Vgs| 0.37 V
+xsb    rdio  vref  sb   tcm  sg13_lv_pmos w=20u l=1u ng=2   $ as xsa
 
 * degeneration halves the pair's gm, so that the common-mode loop, which
 * has the ctl pole more than the differential loop, crosses over lower
-xdga   sa    tcm   vss  rppd w=0.5u l=38u
-xdgb   sb    tcm   vss  rppd w=0.5u l=38u
+xdga   sa    tcm   vss  rppd w=0.5u l=38u   $ 20 kOhm, 50 mV
+xdgb   sb    tcm   vss  rppd w=0.5u l=38u   $ as xdga
 
 * ctl diode: one finger of an FDA load, so the FDA tail (3 units) and this
 * tail (1 unit) balance at exactly a 3:1 mirror
-xdc    ctl   ctl   vss  vss  sg13_lv_nmos w=2.5u l=4u
-xdr    rdio  rdio  vss  vss  sg13_lv_nmos w=2.5u l=4u
+xdc    ctl   ctl   vss  vss  sg13_lv_nmos w=2.5u l=4u   $ one finger of an FDA load
+xdr    rdio  rdio  vss  vss  sg13_lv_nmos w=2.5u l=4u   $ as xdc, keeps the pair symmetric
 
 xw1 cm  vss cparasitic c=5f
 xw2 ctl vss cparasitic c=10f

@@ -4,13 +4,9 @@
 
 * ---------------------------------------------------------------- inverter
 .subckt inverter in out pbias vdd vss
-* head source: 4 units of the 10u/2u pbias diode, 20 uA
-xhead  head pbias vdd  vdd  sg13_lv_pmos w=40u l=2u ng=4
-* cascode of the head at signal frequencies; wide so that its Vsg leaves
-* 0.2 V across the head at slow; bulk on its own source
-xp     out  in    head head sg13_lv_pmos w=60u l=0.5u ng=6
-* gain device: gm/ID near 22 at 18 uA, sets the rest level
-xn     out  in    vss  vss  sg13_lv_nmos w=60u l=2u ng=6
+xhead  head pbias vdd  vdd  sg13_lv_pmos w=40u l=2u ng=4    $ 4 pbias units, 20 uA, gm/ID 11.3
+xp     out  in    head head sg13_lv_pmos w=60u l=0.5u ng=6  $ |Vgs| 0.39 V at gm/ID 20, leaves 0.35 V on the head at slow
+xn     out  in    vss  vss  sg13_lv_nmos w=60u l=2u ng=6    $ gm/ID 20.4, gm/gds 25, rests at 0.24 V
 xwire  out  vss   cparasitic c=5f
 .ends inverter
 
@@ -50,8 +46,8 @@ xpd8  pd7     rf_dark vss rppd  w=0.5u l=83u
 * PMOS input pair, 8 uA a side. The gate at sum_p drives d_n, so that the
 * path from sum_n to out_n inverts. N-well on the common source.
 .subckt fda_pair sum_p sum_n tail d_p d_n
-xa  d_n sum_p tail tail sg13_lv_pmos w=40u l=1u ng=4
-xb  d_p sum_n tail tail sg13_lv_pmos w=40u l=1u ng=4
+xa  d_n sum_p tail tail sg13_lv_pmos w=40u l=1u ng=4   $ gm/ID 19.9; |Vgs| 0.459 V at ss and -20 C
+xb  d_p sum_n tail tail sg13_lv_pmos w=40u l=1u ng=4   $ as xa
 .ends fda_pair
 
 * ---------------------------------------------------------------- core

@@ -14,26 +14,26 @@ xr3 m2 b  vss rppd w=0.5u l=64u
 .subckt fda tia_lit tia_dark sum_p sum_n tail d_p d_n out_p out_n ctl pbias
 + nbias vdd vss
 
-* tail: 3 pbias units, 15 uA
-xtail  tail  pbias vdd  vdd sg13_lv_pmos w=30u l=2u ng=3
+* tail
+xtail  tail  pbias vdd  vdd sg13_lv_pmos w=30u l=2u ng=3   $ 3 pbias units, 15 uA, gm/ID 11.3
 
 * first-stage loads: three fingers of the CMFB's ctl diode, 7.5 uA each.
 * Every mirror here repeats one finger, because narrow-width shifts
 * otherwise leave the CMFB with a standing imbalance.
-xld_p  d_p   ctl   vss  vss sg13_lv_nmos w=7.5u l=4u ng=3
-xld_n  d_n   ctl   vss  vss sg13_lv_nmos w=7.5u l=4u ng=3
+xld_p  d_p   ctl   vss  vss sg13_lv_nmos w=7.5u l=4u ng=3   $ gm/ID 11.5, gm/gds 35
+xld_n  d_n   ctl   vss  vss sg13_lv_nmos w=7.5u l=4u ng=3   $ as xld_p
 
-* second stage: 10 uA, gm/ID near 15 for an output pole above 10 MHz
-xcs_p  out_p d_p   vss  vss sg13_lv_nmos w=5u l=1u
-xcs_n  out_n d_n   vss  vss sg13_lv_nmos w=5u l=1u
-xsrc_p out_p pbias vdd  vdd sg13_lv_pmos w=20u l=2u ng=2
-xsrc_n out_n pbias vdd  vdd sg13_lv_pmos w=20u l=2u ng=2
+* second stage
+xcs_p  out_p d_p   vss  vss sg13_lv_nmos w=5u l=1u         $ gm/ID 14.5, Vgs 0.32 V lifts d_p for the loads
+xcs_n  out_n d_n   vss  vss sg13_lv_nmos w=5u l=1u         $ as xcs_p
+xsrc_p out_p pbias vdd  vdd sg13_lv_pmos w=20u l=2u ng=2   $ 2 pbias units, 10 uA
+xsrc_n out_n pbias vdd  vdd sg13_lv_pmos w=20u l=2u ng=2   $ as xsrc_p
 
-* Miller compensation, zero resistor near 1/gm of the second stage
-xcc_p  out_p zc_p  cap_cmim w=40u l=40u
-xrz_p  zc_p  d_p   vss rppd w=1u l=46u
-xcc_n  out_n zc_n  cap_cmim w=40u l=40u
-xrz_n  zc_n  d_n   vss rppd w=1u l=46u
+* Miller compensation
+xcc_p  out_p zc_p  cap_cmim w=40u l=40u   $ 2.4 pF, pm_fda 57 deg at tt
+xrz_p  zc_p  d_p   vss rppd w=1u l=46u    $ 12 kOhm, (1 + CL/Cc)/gm2 puts the zero on the output pole
+xcc_n  out_n zc_n  cap_cmim w=40u l=40u   $ as xcc_p
+xrz_n  zc_n  d_n   vss rppd w=1u l=46u    $ as xrz_p
 
 * gain network: Rin from each TIA, Rfb = 2 Rin
 xrin_n tia_lit  sum_n vss rin_unit

@@ -162,6 +162,13 @@ def tone_dbv(time, signal, tone_hz, periods=None):
     return 20 * math.log10(rms)
 
 
+def worst_tone_dbv(time, signals, tone_hz, periods=None):
+    """The largest of tone_dbv over several signals, such as the two outputs."""
+    if not signals:
+        raise MeasureError("no signal to measure")
+    return max(tone_dbv(time, signal, tone_hz, periods) for signal in signals)
+
+
 # ---------------------------------------------------------------- settling
 
 def final_value(time, signal):

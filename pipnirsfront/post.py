@@ -20,7 +20,7 @@ The posts read the following files and print the following figures.
 
     post       file                vectors after time              figure
     thd        thd.txt             v(out_p) v(out_n)               thd (dBc)
-    aggressor  aggressor.txt       v(out_p) v(out_n)               spur (dBV)
+    aggressor  aggressor.txt       v(out_p) v(out_n)               spur, spur_single (dBV)
     noise      noise_parts.raw     (ASCII raw file, one point)     noise_* (pA/rtHz)
     startup    startup_fast.txt    v(vdd) isupply v(xdut.vref)     t_start (us)
                startup_slow.txt    v(vdd) isupply v(xdut.vref)     t_start (us)
@@ -63,6 +63,26 @@ def _figure(name, value, digits):
 
 # ---------------------------------------------------------------- benches
 
+def _check_operating_point(folder):
+    # After ngspice's transient fallback the node voltages are right, but the
+    # kit's r3_cmc resistors then give small-signal values up to 40 % off
+    # (ac bench at slow: 1.16 to 1.80 Mohm against 2.50), so such a run has
+    # no valid small-signal figure.
+    log = folder / "run.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise measure.MeasureError(f"{log}: cannot be read ({error})") from None
+    if "Transient op started" in text:
+        raise measure.MeasureError("the operating point converged only by ngspice's "
+                                   "transient fallback, so its small-signal figures are void")
+
+
+def post_opcheck(folder, args):
+    _check_operating_point(folder)
+
+
+
 def post_thd(folder, args):
     time, positive, negative = measure.read_wrdata(folder / "thd.txt", ("time",) + OUTPUTS)
     output = positive - negative
@@ -81,12 +101,14 @@ def post_thd(folder, args):
 
 
 def post_noise(folder, args):
+    _check_operating_point(folder)
     shares = measure.noise_shares(measure.read_raw_ascii(folder / "noise_parts.raw"))
     for name, value in shares.items():
         _figure(name, value * 1e12, 4)
 
 
 def post_aggressor(folder, args):
+    _check_operating_point(folder)
     time, positive, negative = measure.read_wrdata(folder / "aggressor.txt",
                                                    ("time",) + OUTPUTS)
     value = measure.tone_dbv(time, positive - negative, SPUR_FREQUENCY)
@@ -94,6 +116,11 @@ def post_aggressor(folder, args):
         _note("spur not printed, the output holds no 20 MHz component at all")
         return
     _figure("spur", value, 2)
+
+    # the larger of the two single-ended spurs shows that the aggressor got in
+    single = measure.worst_tone_dbv(time, (positive, negative), SPUR_FREQUENCY)
+    if math.isfinite(single):
+        _figure("spur_single", single, 2)
 
 
 def post_startup(folder, args):
@@ -124,6 +151,10 @@ def _parser():
     thd.add_argument("--min-fundamental", type=float, default=MIN_FUNDAMENTAL,
                      metavar="VOLTS", help="smallest fundamental judged, V peak")
     thd.set_defaults(run=post_thd)
+
+    opcheck = benches.add_parser("opcheck", parents=[common],
+                                 help="fail a small-signal run whose operating point fell back to a transient")
+    opcheck.set_defaults(run=post_opcheck)
 
     noise = benches.add_parser("noise", parents=[common],
                                help="input-referred noise of each device group, pA/rtHz")

@@ -75,6 +75,15 @@ def test_tone_rms_scale_and_frequency():
     assert measure.tone_dbv(time, neighbour, 20e6) < level - 60
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_tone_takes_the_larger_output(order):
+    time = uneven_time(2e-6, 1.25e-10)
+    small = 0.01 * np.sin(2 * math.pi * 20e6 * time)
+    large = 0.03 * np.sin(2 * math.pi * 20e6 * time + 1.0)
+    worst = measure.worst_tone_dbv(time, (small, large)[::order], 20e6)
+    assert worst == pytest.approx(20 * math.log10(0.03 / math.sqrt(2)), abs=0.1)
+
+
 def test_tone_of_square_wave_with_1ns_edges():
     period, edge, height = 50e-9, 1e-9, 0.1
     corners = np.arange(0, 2e-6 + period, period)[:, None] + [0, edge, period / 2, period / 2 + edge]
@@ -185,11 +194,14 @@ def test_post_thd_and_spur(tmp_path, capsys):
     time = uneven_time(3e-6, 1e-10)
     half = 0.005 * np.sin(2 * math.pi * 20e6 * time)
     write_wrdata(tmp_path / "aggressor.txt", ("time",) + post.OUTPUTS, (time, 0.45 + half, 0.45 - half))
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
     assert post.main(["aggressor", "--dir", str(tmp_path)]) == 0
 
-    thd, spur = capsys.readouterr().out.splitlines()
+    thd, spur, single = capsys.readouterr().out.splitlines()
     assert thd.startswith("thd = ") and float(thd[6:]) == pytest.approx(-40, abs=0.2)
     assert spur.startswith("spur = ") and float(spur[7:]) == pytest.approx(20 * math.log10(0.01 / math.sqrt(2)), abs=0.1)
+    assert single.startswith("spur_single = ")
+    assert float(single[14:]) == pytest.approx(20 * math.log10(0.005 / math.sqrt(2)), abs=0.1)
 
 
 def test_post_startup_skips_a_dead_ramp(tmp_path, capsys):
@@ -286,3 +298,17 @@ def test_noise_raw_bad_file_fails(tmp_path, kind):
         path.write_text(head + "x-" + tail)
     with pytest.raises(MeasureError):
         measure.read_raw_ascii(path)
+
+
+# ---------------------------------------------------------------- operating point
+
+@pytest.mark.parametrize("log, status", [
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", 0),
+    ("Warning: source stepping failed\nNote: Transient op started\n"
+     "Note: Transient op finished successfully\n", 1),
+    (None, 1),
+])
+def test_opcheck_refuses_transient_fallback(tmp_path, log, status):
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    assert post.main(["opcheck", "--dir", str(tmp_path)]) == status

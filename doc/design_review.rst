@@ -1,0 +1,211 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Findings of the plan reviews and their cover
+.. ---------------------------------------------------------------------------
+
+============================
+pipnirsfront design review
+============================
+
+1. Scope
+--------
+
+The plan was reviewed before design work by reviewers who had no part in it
+and got only the specification and the plan. They worked concrete cases by
+hand and with small simulations, and reported only faults that they could
+show. The plan was fixed as given below. A later change of the plan (section
+4) got a review of its own on the same terms. Figures named "schematic"
+come from the transistor netlists at the corner given; runs are named by
+their bench and corner in the sign-off configuration.
+
+2. First review
+---------------
+
+The findings of the first review are listed below with their cover in this
+first transistor cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The TIA outputs are high-impedance at the FDA's unity-gain
+       frequency, so the FDA loses 25 to 30 degrees of margin, and a probe at
+       one summing node reads a false margin.
+     - serious
+     - FDA sized against the real TIA source. Its loop is opened by a matched
+       probe pair at sum_p and sum_n inside the whole chain, driven in
+       differential and common mode.
+     - stb.pm_fda (row stability_fda): 57.3 deg at tt, 53.9 at fast,
+       schematic. Not measured at slow (see R12).
+   * - R2
+     - The psrr row passes on a dead operating point.
+     - serious
+     - The psrr deck prints nothing unless the supply current (50 to 250 uA)
+       and the output common mode (0.35 to 0.55 V) show a live chain.
+     - Fault bias_resistor_shorted: the patched copy draws 1.24 mA with the
+       outputs at 0.17 V, the deck refuses it, and the supply_rejection row
+       fails (sign-off check faults).
+   * - R3
+     - pm_tia cannot be taken from the extracted core, because the TIA loop
+       closes inside it.
+     - serious
+     - The feedback resistors end at core ports rf_lit and rf_dark. The top
+       cell joins them to tia_lit and tia_dark through the cell
+       pipnirsfront_loops, whose pairs the stb bench opens.
+     - stb.pm_tia on the schematic: 92.2 deg at tt, 92.4 at fast. The run
+       on the extracted core waits for the layout (pending).
+   * - R4
+     - At slow full scale a 20u/1u PMOS pair leaves 0.10 V across the FDA
+       tail.
+     - serious
+     - Pair 40u/1u in four 10 um fingers, Vsg 0.459 V at ss and -20 C and
+       7.5 uA (gm/ID table).
+     - thd bench prints tail_vsd_min: 0.235 V at slow with 150 nA,
+       schematic.
+   * - R5
+     - The inverter head source leaves saturation at slow.
+     - serious
+     - Head 40u/2u at gm/ID 11, inverter PMOS 60u/0.5u.
+     - op bench prints head_vsd: 0.346 V at slow, schematic.
+   * - R6
+     - The reference OTA's input pair is near triode at slow.
+     - serious
+     - Diodes near 1 uA, sense nodes 0.688 V at slow, pgate 0.656 V, OTA
+       pair Vds 0.27 V.
+     - op bench prints sense_a and pgate at every corner; output_cm
+       0.442 to 0.446 V over the corners, schematic.
+   * - R7
+     - The transimpedance window had 3.4 % of margin at the slow end.
+     - serious
+     - 35 % rppd in RF, RF set for equal margin with the real loop gain
+       (section 4).
+     - ac.zt_1k 2.501 Mohm at slow and 1.411 Mohm at fast; func.zt_step
+       2.508 and 1.419 Mohm, schematic.
+   * - R8
+     - Start-up judged on 1 % of a bias voltage passes with currents 10 to
+       20 % off.
+     - serious
+     - t_start is taken on the supply current and vref.
+     - startup.t_start for both ramps at every corner (2.4 us worst, slow).
+   * - R9
+     - FDA transistor noise was referred with the signal gain, not the noise
+       gain of 3.
+     - minor
+     - Budget restated.
+     - noise bench prints each group's share: FDA devices 0.092 pA/rtHz at
+       tt, 0.133 at fast, schematic.
+   * - R10
+     - The supply rejection mechanism was misstated.
+     - minor
+     - Heads are a matched pair on one pbias line.
+     - psrr prints each side's supply gain (lit_100k, dark_100k) over 20
+       mismatch samples: worst psrr_100k 54.4 dB, schematic.
+   * - R11
+     - The bench photodiode had no junction, so overload was unphysical.
+     - minor
+     - The fixture's photodiode holds the kit's dantenna junction.
+     - Recovery from 2 and 10 times full scale is not run yet (pending).
+
+3. Second review
+----------------
+
+A second reading of the plan found two start-up cases. Both held for the
+plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A start-up that needs a fast edge leaves the bias dead on the 1 ms
+       ramp, and a dead circuit reads t_start of about 0 us, because its
+       signals are flat at leakage level.
+     - serious
+     - The start-up measurement prints t_start for a ramp only when the
+       final vref lies in 0.42 to 0.48 V and the final supply current in 40
+       to 250 uA. The bias start-up is static (a weak pull-up senses the
+       dead state).
+     - startup bench at every corner; tests of the measurement code with a
+       dead record, which gives no t_start.
+   * - S2
+     - Below diode turn-on the bandgap's sense nodes are both I*R, so the
+       OTA offset decides the direction, and a start-up that releases early
+       lets a chip with the wrong offset sign fall back to zero.
+     - serious
+     - R2a is 15 % larger than R2b, so sense_a leads by at least 17 mV from
+       a tenth of the final current up, and the start-up holds until a third
+       of the current flows. Pair sigma is 1.0 mV.
+     - Own rows reference_start_offset and reference_start_offset_fast:
+       refstart bench with a 10 mV offset of either sign at every corner,
+       both ramps; vref 0.421 to 0.478 V, schematic.
+
+4. Review of the first transistor cut
+-------------------------------------
+
+The first cut changed the plan in five places: the inverter gain is about
+17 instead of at least 40 (C1), the rest level at fast is 0.165 V (C2), every
+mirror repeats 10 um fingers of a 5 uA pbias unit (C3), the CMFB error
+amplifier is a weak-inversion PMOS pair (C4), and the top cell holds a cell
+with the loops brought out (C5). The reviewer found no serious fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The common-mode loop has 82 uS of load transconductance against the
+       differential loop's 50 uS and an extra pole at ctl near 10 MHz, so
+       pm_cmfb can fall to about 38 deg at fast.
+     - minor
+     - Confirmed at 41.5 deg at fast. The CMFB pair is degenerated by
+       20 kOhm of rppd, and the Miller zero resistor was raised to 12 kOhm.
+     - stb.pm_cmfb 70.1 deg at tt, 66.9 at fast, schematic.
+   * - D2
+     - The CMFB static error at fast (-8 mV) breaks the plan's 5 mV line of
+       the common-mode budget.
+     - minor
+     - Budget line restated. The mismatch share is taken by vref, whose
+       sigma is 5.1 mV (30 reference samples); the psrr samples show the
+       output common mode from 0.426 to 0.455 V.
+     - op.vocm at every corner (0.442 to 0.446 V); mismatch spread of the
+       common mode is not yet a row (pending).
+   * - D3
+     - The FDA cannot reach 60 dB of open-loop gain, so its gain error is
+       0.6 to 1 %.
+     - minor
+     - RF was centred on whole-chain runs with the transistor FDA. The model
+       will carry the FDA gain.
+     - ac.zt_1k at slow and fast with the transistor FDA.
+   * - D4
+     - The common-mode injection at the FDA probe pair has no crossover.
+     - minor
+     - pm_fda is taken from the differential injection alone. The common
+       mode run prints its peak loop gain (lgmax_fda_cm).
+     - stb.lgmax_fda_cm: -35.6 dB at tt, -36.6 dB at fast.
+
+5. Open findings of the runs
+----------------------------
+
+R12. At slow, the stability bench's operating point converges only by
+ngspice's transient fallback. The node voltages then agree with a converged
+operating point to a few microvolts, but the kit's r3_cmc resistors give
+small-signal values up to 40 % off (the ac bench at slow read 1.16 to
+1.80 Mohm after the fallback, against 2.50 Mohm after a converged operating
+point). Every small-signal bench now fails a run that used the fallback, and
+the option noopiter brings the ac, noise and psrr benches to a converged
+operating point at every corner. The stability rows stay pending at slow.
