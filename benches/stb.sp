@@ -2,28 +2,37 @@ pipnirsfront stb bench
 * ----------------------------------------------------------------------------
 * stb.sp  Loop gain of every loop by Tian's two injections
 * ----------------------------------------------------------------------------
+* Written by make_stb.py; edit that script, not this file.
 .include fixture.sp
 
-* Each loop is opened between its driving net and its receiving net: a
-* probe voltage in series, plus at the receiving side, and a probe current
-* into the receiving side. The FDA loop is opened at both summing nodes
-* by a matched pair, driven in differential and in common mode.
+* Each loop is opened between its driving net and its receiving net by a
+* 1 Ohm resistor. A current iv across it is the Norton form of a series
+* voltage injection (1 A into 1 Ohm is 1 V), and a current ii injects into
+* the receiving side. A series voltage source would be the textbook probe,
+* but its branch equation kept the operating point at slow from converging.
+* The FDA loop is opened at both summing nodes by a matched pair.
 vsup     vsrc   0 dc {vdd}
 xdut     in_lit in_dark out_p out_n vdd 0
 +        tia_lit rf_lit tia_dark rf_dark sum_p gate_p sum_n gate_n ctl ctl_load
 +        pgate pgate_ref pipnirsfront_loops
-vtl      rf_lit    tia_lit  dc 0 ac 0
-itl      0         rf_lit   dc 0 ac 0
-vtd      rf_dark   tia_dark dc 0 ac 0
-itd      0         rf_dark  dc 0 ac 0
-vfp      gate_p    sum_p    dc 0 ac 0
-ifp      0         gate_p   dc 0 ac 0
-vfn      gate_n    sum_n    dc 0 ac 0
-ifn      0         gate_n   dc 0 ac 0
-vcm      ctl_load  ctl      dc 0 ac 0
-icm      0         ctl_load dc 0 ac 0
-vrf      pgate_ref pgate    dc 0 ac 0
-irf      0         pgate_ref dc 0 ac 0
+rtl      rf_lit    tia_lit   1
+ivtl     tia_lit   rf_lit    dc 0 ac 0
+iitl     0         rf_lit    dc 0 ac 0
+rtd      rf_dark   tia_dark  1
+ivtd     tia_dark  rf_dark   dc 0 ac 0
+iitd     0         rf_dark   dc 0 ac 0
+rfp      gate_p    sum_p     1
+ivfp     sum_p     gate_p    dc 0 ac 0
+iifp     0         gate_p    dc 0 ac 0
+rfn      gate_n    sum_n     1
+ivfn     sum_n     gate_n    dc 0 ac 0
+iifn     0         gate_n    dc 0 ac 0
+rcm      ctl_load  ctl       1
+ivcm     ctl       ctl_load  dc 0 ac 0
+iicm     0         ctl_load  dc 0 ac 0
+rrf      pgate_ref pgate     1
+ivrf     pgate     pgate_ref dc 0 ac 0
+iirf     0         pgate_ref dc 0 ac 0
 .options method=gear reltol=1e-4
 
 .control
@@ -31,18 +40,16 @@ set num_threads=1
 op
 
 * ---------------------------------------------------------------- TIA, lit side
-alter vtl acmag = 1
+alter ivtl acmag = 1
 ac dec 20 100 1g
-let tip = i(vtl)
-let tvx = v(rf_lit)
-alter vtl acmag = 0
-alter itl acmag = 0
-alter itl acmag = 1
+let tip = ((v(rf_lit)-v(tia_lit)-1))/1
+let tvx = (v(rf_lit))/1
+alter ivtl acmag = 0
+alter iitl acmag = 1
 ac dec 20 100 1g
-let tip = i(vtl)
-let tvx = v(rf_lit)
-alter vtl acmag = 0
-alter itl acmag = 0
+let tip = ((v(rf_lit)-v(tia_lit)))/1
+let tvx = (v(rf_lit))/1
+alter iitl acmag = 0
 let lg = -1/(1-1/(2*(ac1.tip*tvx-ac1.tvx*tip)+ac1.tvx+tip))
 let lg_db = db(lg)
 let lg_deg = 180/pi*cph(lg)
@@ -55,18 +62,16 @@ if ph_tia gt -999
 end
 
 * ---------------------------------------------------------------- TIA, dark side
-alter vtd acmag = 1
+alter ivtd acmag = 1
 ac dec 20 100 1g
-let tip = i(vtd)
-let tvx = v(rf_dark)
-alter vtd acmag = 0
-alter itd acmag = 0
-alter itd acmag = 1
+let tip = ((v(rf_dark)-v(tia_dark)-1))/1
+let tvx = (v(rf_dark))/1
+alter ivtd acmag = 0
+alter iitd acmag = 1
 ac dec 20 100 1g
-let tip = i(vtd)
-let tvx = v(rf_dark)
-alter vtd acmag = 0
-alter itd acmag = 0
+let tip = ((v(rf_dark)-v(tia_dark)))/1
+let tvx = (v(rf_dark))/1
+alter iitd acmag = 0
 let lg = -1/(1-1/(2*(ac3.tip*tvx-ac3.tvx*tip)+ac3.tvx+tip))
 let lg_db = db(lg)
 let lg_deg = 180/pi*cph(lg)
@@ -79,24 +84,20 @@ if ph_tia gt -999
 end
 
 * ---------------------------------------------------------------- FDA, differential
-alter vfp acmag = 1
-alter vfn acmag = -1
+alter ivfp acmag = 1
+alter ivfn acmag = -1
 ac dec 20 100 1g
-let tip = (i(vfp)-i(vfn))/2
+let tip = ((v(gate_p)-v(sum_p)-1)-(v(gate_n)-v(sum_n)+1))/2
 let tvx = (v(gate_p)-v(gate_n))/2
-alter vfp acmag = 0
-alter vfn acmag = 0
-alter ifp acmag = 0
-alter ifn acmag = 0
-alter ifp acmag = 1
-alter ifn acmag = -1
+alter ivfp acmag = 0
+alter ivfn acmag = 0
+alter iifp acmag = 1
+alter iifn acmag = -1
 ac dec 20 100 1g
-let tip = (i(vfp)-i(vfn))/2
+let tip = ((v(gate_p)-v(sum_p))-(v(gate_n)-v(sum_n)))/2
 let tvx = (v(gate_p)-v(gate_n))/2
-alter vfp acmag = 0
-alter vfn acmag = 0
-alter ifp acmag = 0
-alter ifn acmag = 0
+alter iifp acmag = 0
+alter iifn acmag = 0
 let lg = -1/(1-1/(2*(ac5.tip*tvx-ac5.tvx*tip)+ac5.tvx+tip))
 let lg_db = db(lg)
 let lg_deg = 180/pi*cph(lg)
@@ -109,48 +110,42 @@ if ph_fda gt -999
 end
 
 * ---------------------------------------------------------------- FDA, common mode
-alter vfp acmag = 1
-alter vfn acmag = 1
+alter ivfp acmag = 1
+alter ivfn acmag = 1
 ac dec 20 100 1g
-let tip = (i(vfp)+i(vfn))/2
+let tip = ((v(gate_p)-v(sum_p)-1)+(v(gate_n)-v(sum_n)-1))/2
 let tvx = (v(gate_p)+v(gate_n))/2
-alter vfp acmag = 0
-alter vfn acmag = 0
-alter ifp acmag = 0
-alter ifn acmag = 0
-alter ifp acmag = 1
-alter ifn acmag = 1
+alter ivfp acmag = 0
+alter ivfn acmag = 0
+alter iifp acmag = 1
+alter iifn acmag = 1
 ac dec 20 100 1g
-let tip = (i(vfp)+i(vfn))/2
+let tip = ((v(gate_p)-v(sum_p))+(v(gate_n)-v(sum_n)))/2
 let tvx = (v(gate_p)+v(gate_n))/2
-alter vfp acmag = 0
-alter vfn acmag = 0
-alter ifp acmag = 0
-alter ifn acmag = 0
+alter iifp acmag = 0
+alter iifn acmag = 0
 let lg = -1/(1-1/(2*(ac7.tip*tvx-ac7.tvx*tip)+ac7.tvx+tip))
 let lg_db = db(lg)
 * The common-mode path through the summing nodes passes only the tail's
 * output conductance, so it has no crossover; its peak gain is printed.
-let cm_peak = -1000
-meas ac cm_peak max lg_db
-if cm_peak gt -999
-  let lgmax_fda_cm = cm_peak
+let peak_fda_cm = -1000
+meas ac peak_fda_cm max lg_db
+if peak_fda_cm gt -999
+  let lgmax_fda_cm = peak_fda_cm
   print lgmax_fda_cm
 end
 
 * ---------------------------------------------------------------- common-mode feedback
-alter vcm acmag = 1
+alter ivcm acmag = 1
 ac dec 20 100 1g
-let tip = i(vcm)
-let tvx = v(ctl_load)
-alter vcm acmag = 0
-alter icm acmag = 0
-alter icm acmag = 1
+let tip = ((v(ctl_load)-v(ctl)-1))/1
+let tvx = (v(ctl_load))/1
+alter ivcm acmag = 0
+alter iicm acmag = 1
 ac dec 20 100 1g
-let tip = i(vcm)
-let tvx = v(ctl_load)
-alter vcm acmag = 0
-alter icm acmag = 0
+let tip = ((v(ctl_load)-v(ctl)))/1
+let tvx = (v(ctl_load))/1
+alter iicm acmag = 0
 let lg = -1/(1-1/(2*(ac9.tip*tvx-ac9.tvx*tip)+ac9.tvx+tip))
 let lg_db = db(lg)
 let lg_deg = 180/pi*cph(lg)
@@ -163,18 +158,16 @@ if ph_cmfb gt -999
 end
 
 * ---------------------------------------------------------------- reference
-alter vrf acmag = 1
+alter ivrf acmag = 1
 ac dec 20 100 1g
-let tip = i(vrf)
-let tvx = v(pgate_ref)
-alter vrf acmag = 0
-alter irf acmag = 0
-alter irf acmag = 1
+let tip = ((v(pgate_ref)-v(pgate)-1))/1
+let tvx = (v(pgate_ref))/1
+alter ivrf acmag = 0
+alter iirf acmag = 1
 ac dec 20 100 1g
-let tip = i(vrf)
-let tvx = v(pgate_ref)
-alter vrf acmag = 0
-alter irf acmag = 0
+let tip = ((v(pgate_ref)-v(pgate)))/1
+let tvx = (v(pgate_ref))/1
+alter iirf acmag = 0
 let lg = -1/(1-1/(2*(ac11.tip*tvx-ac11.tvx*tip)+ac11.tvx+tip))
 let lg_db = db(lg)
 let lg_deg = 180/pi*cph(lg)

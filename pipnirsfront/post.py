@@ -108,7 +108,6 @@ def post_noise(folder, args):
 
 
 def post_aggressor(folder, args):
-    _check_operating_point(folder)
     time, positive, negative = measure.read_wrdata(folder / "aggressor.txt",
                                                    ("time",) + OUTPUTS)
     value = measure.tone_dbv(time, positive - negative, SPUR_FREQUENCY)

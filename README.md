@@ -47,10 +47,10 @@ bcs).
 | Output common mode (op) | 0.42 to 0.48 V | 0.444 | 0.446 | 0.442 |
 | Power (op) | <= 180 uW at tt | 119.8 | | |
 | Start-up after 10 us and 1 ms ramps (startup) | <= 20 us | 0.0 | 2.4 | 0.0 |
-| Phase margin, TIA loop (stb) | >= 45 deg | 92.2 | pending | 92.4 |
-| Phase margin, FDA loop (stb) | >= 45 deg | 57.3 | pending | 53.9 |
-| Phase margin, CMFB loop (stb) | >= 45 deg | 70.1 | pending | 66.9 |
-| Phase margin, reference loop (stb) | >= 45 deg | 64.3 | pending | 64.2 |
+| Phase margin, TIA loop (stb) | >= 45 deg | 92.2 | 92.2 | 92.4 |
+| Phase margin, FDA loop (stb) | >= 45 deg | 57.3 | 60.2 | 53.9 |
+| Phase margin, CMFB loop (stb) | >= 45 deg | 70.1 | 71.8 | 66.9 |
+| Phase margin, reference loop (stb) | >= 45 deg | 64.3 | 65.7 | 64.2 |
 
 Supply rejection at tt over 20 fixed-seed mismatch samples (psrr,
 schematic) is 54.4 dB at worst at 100 kHz (limit 34 dB) and 53.7 dB at worst
