@@ -4,11 +4,9 @@ pipnirsfront aggressor bench
 * ----------------------------------------------------------------------------
 .include fixture.sp
 
-* The chain starts from a supply ramp, because the operating point at slow
-* converges only by the transient fallback. After 40 us the aggressor, a
-* 100 mV square with 1 ns edges, rides on the rail through 10 Ohm.
-vsup     vdc    0    dc 0 pwl(0 0 10u {vdd})
-vagg     vsq    vdc  pulse(0 100m 40u 1n 1n 24n 50n)
+* 100 mV peak to peak about the rail, 1 ns edges, through 10 Ohm
+vsup     vdc    0    dc {vdd}
+vagg     vsq    vdc  pulse(-50m 50m 0 1n 1n 24n 50n)
 ragg     vsq    vsrc 10
 xdut     in_lit in_dark out_p out_n vdd 0 pipnirsfront
 .options method=gear reltol=1e-4
@@ -17,7 +15,7 @@ xdut     in_lit in_dark out_p out_n vdd 0 pipnirsfront
 .control
 set num_threads=1
 set numdgt=12
-tran 1n 43u 0 1n
+tran 0.05n 3u 0 0.1n
 set wr_singlescale
 set wr_vecnames
 wrdata aggressor.txt v(out_p) v(out_n)

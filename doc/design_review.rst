@@ -49,7 +49,9 @@ first transistor cut.
        and the output common mode (0.35 to 0.55 V) show a live chain.
      - Fault bias_resistor_shorted: the patched copy draws 1.24 mA with the
        outputs at 0.17 V, the deck refuses it, and the supply_rejection row
-       fails (sign-off check faults).
+       fails (sign-off check faults). A copy with a dead bias could not be
+       made: with the start-up pull-down cut, .op still found the live
+       point at tt, and the deck printed its figures as it should.
    * - R3
      - pm_tia cannot be taken from the extracted core, because the TIA loop
        closes inside it.
@@ -210,6 +212,6 @@ operating point). The option noopiter brings the ac, noise and psrr benches
 to a converged operating point. The stability bench opens each loop with a
 1 Ohm resistor and a Norton current injection instead of a series voltage
 source, whose branch equation kept its operating point from converging; it
-gives the same margins at tt to 0.01 deg. The thd and aggressor benches start
-from a supply ramp. Every small-signal post fails a run whose log shows the
-fallback.
+gives the same margins at tt to 0.01 deg. The thd bench starts from a supply
+ramp. Every small-signal post, the aggressor's too, fails a run whose log
+shows the fallback, so the stretch spur at slow is not measured (pending).

@@ -108,6 +108,7 @@ def post_noise(folder, args):
 
 
 def post_aggressor(folder, args):
+    _check_operating_point(folder)
     time, positive, negative = measure.read_wrdata(folder / "aggressor.txt",
                                                    ("time",) + OUTPUTS)
     value = measure.tone_dbv(time, positive - negative, SPUR_FREQUENCY)
@@ -151,17 +152,11 @@ def _parser():
                      metavar="VOLTS", help="smallest fundamental judged, V peak")
     thd.set_defaults(run=post_thd)
 
-    opcheck = benches.add_parser("opcheck", parents=[common],
-                                 help="fail a small-signal run whose operating point fell back to a transient")
-    opcheck.set_defaults(run=post_opcheck)
-
-    noise = benches.add_parser("noise", parents=[common],
-                               help="input-referred noise of each device group, pA/rtHz")
-    noise.set_defaults(run=post_noise)
-
-    aggressor = benches.add_parser("aggressor", parents=[common],
-                                   help="spur in dBV from aggressor.txt")
-    aggressor.set_defaults(run=post_aggressor)
+    for name, run, text in (
+            ("opcheck", post_opcheck, "fail a small-signal run whose operating point fell back to a transient"),
+            ("noise", post_noise, "input-referred noise of each device group, pA/rtHz"),
+            ("aggressor", post_aggressor, "spur in dBV from aggressor.txt")):
+        benches.add_parser(name, parents=[common], help=text).set_defaults(run=run)
 
     startup = benches.add_parser("startup", parents=[common],
                                  help="t_start in us from the fast and slow ramps")

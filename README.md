@@ -55,7 +55,7 @@ bcs).
 Supply rejection at tt over 20 fixed-seed mismatch samples (psrr,
 schematic) is 54.4 dB at worst at 100 kHz (limit 34 dB) and 53.7 dB at worst
 at 1 MHz (stretch limit 40 dB). The 20 MHz aggressor spur is printed beside
-these rows and gates nothing. The project's own rows hold vref between
+these rows at tt and fast and gates nothing; at slow it is not measured yet. The project's own rows hold vref between
 0.421 and 0.478 V after both ramps with a 10 mV offset of either sign in
 the reference OTA, at every corner (refstart, schematic). What is not met or
 not built yet is listed in `signoff/pending`, with its reason.
