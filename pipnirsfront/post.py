@@ -82,7 +82,6 @@ def post_opcheck(folder, args):
     _check_operating_point(folder)
 
 
-
 def post_thd(folder, args):
     time, positive, negative = measure.read_wrdata(folder / "thd.txt", ("time",) + OUTPUTS)
     output = positive - negative

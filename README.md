@@ -55,7 +55,10 @@ bcs).
 Supply rejection at tt over 20 fixed-seed mismatch samples (psrr,
 schematic) is 54.4 dB at worst at 100 kHz (limit 34 dB) and 53.7 dB at worst
 at 1 MHz (stretch limit 40 dB). The 20 MHz aggressor spur is printed beside
-these rows at tt and fast and gates nothing; at slow it is not measured yet. The project's own rows hold vref between
+these rows at tt and fast and gates nothing; at slow it is not measured yet.
+Without mismatch the schematic is exactly symmetric, so the differential
+spur sits at the numerical floor (-230 dBV at tt); each output alone carries
+-72 dBV. The project's own rows hold vref between
 0.421 and 0.478 V after both ramps with a 10 mV offset of either sign in
 the reference OTA, at every corner (refstart, schematic). What is not met or
 not built yet is listed in `signoff/pending`, with its reason.
@@ -71,6 +74,10 @@ that failed is listed in `signoff/pending`.
 make test       # pytest, then the sign-off run
 make signoff    # signoff run on every configuration in signoff/
 ```
+
+A whole `.ci/run` on a clean clone took 1 min 22 s of wall time on 8 cores
+(6 min 43 s of CPU time), most of it the sign-off run. On a 2-core machine
+the same CPU time gives about 4 minutes.
 
 Both commands set up their own Python environment in `build/venv` (numpy,
 scipy, matplotlib, pytest, gdstk from the package registry) and sweep the
