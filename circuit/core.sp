@@ -43,7 +43,7 @@ xpd8  pd7     rf_dark vss rppd  w=0.5u l=83u
 .ends rfeed_pair
 
 * ---------------------------------------------------------------- fda_pair
-* PMOS input pair, 8 uA a side. The gate at sum_p drives d_n, so that the
+* PMOS input pair, 7.5 uA a side. The gate at sum_p drives d_n, so that the
 * path from sum_n to out_n inverts. N-well on the common source.
 .subckt fda_pair sum_p sum_n tail d_p d_n
 xa  d_n sum_p tail tail sg13_lv_pmos w=40u l=1u ng=4   $ gm/ID 19.9; |Vgs| 0.459 V at ss and -20 C

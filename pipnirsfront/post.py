@@ -24,6 +24,7 @@ The posts read the following files and print the following figures.
     noise      noise_parts.raw     (ASCII raw file, one point)     noise_* (pA/rtHz)
     startup    startup_fast.txt    v(vdd) isupply v(xdut.vref)     t_start (us)
                startup_slow.txt    v(vdd) isupply v(xdut.vref)     t_start (us)
+    opcheck    run.log             (the deck's own log)            none
 
 THD is taken on v(out_p) - v(out_n) over the last four periods of 10 kHz,
 so the record must end with 400 us of steady state, at a transient step of
