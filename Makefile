@@ -40,5 +40,13 @@ signoff: venv gmid
 test: pytest
 	$(MAKE) signoff
 
+# ---------------------------------------------------------------- records
+# Crossings of the ranges and overload recovery, outside CI. The run's own
+# verdict is recorded in the table, so a failing row does not stop it.
+crossings: venv gmid
+	signoff run records/crossings.toml --only spec; \
+	  echo "crossings: signoff run exited with $$?"
+	$(PYTHON) records/table.py build/signoff/crossings doc/crossings_table.rst
+
 clean:
 	rm -rf build

@@ -195,12 +195,25 @@ def settle_time(time, signal, start, band=0.01):
     still outside the band.
     """
     time, signal = _waveform(time, signal)
+    final = final_value(time, signal)
+    return _entry_time(time, signal - final, band * abs(final), start)
+
+
+def recovery_time(time, signal, start, target, tolerance):
+    """Time after start from which the signal stays within tolerance of target.
+
+    Returns 0 when it was already there at start, and None when the last
+    sample is still outside.
+    """
+    time, signal = _waveform(time, signal)
+    if not tolerance > 0:
+        raise MeasureError(f"tolerance {tolerance:.4g} must be positive")
+    return _entry_time(time, signal - target, tolerance, start)
+
+
+def _entry_time(time, deviation, tolerance, start):
     if not time[0] <= start < time[-1]:
         raise MeasureError(f"start {start:.4g} s lies outside the record")
-
-    final = final_value(time, signal)
-    tolerance = band * abs(final)
-    deviation = signal - final
     outside = np.flatnonzero(np.abs(deviation) > tolerance)
     if outside.size == 0:
         return 0.0
@@ -211,6 +224,20 @@ def settle_time(time, signal, start, band=0.01):
     edge = math.copysign(tolerance, deviation[last])
     entry = _crossing(time, deviation, last, last + 1, edge)
     return max(0.0, entry - start)
+
+
+def mean_between(time, signal, begin, end):
+    """Time-weighted mean of the signal from begin to end."""
+    time, signal = _waveform(time, signal)
+    if not time[0] <= begin < end <= time[-1]:
+        raise MeasureError(f"span {begin:.4g} s to {end:.4g} s lies outside the record")
+    inside = (time > begin) & (time < end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"span {begin:.4g} s to {end:.4g} s holds fewer than two samples")
+    span_time = np.concatenate(([begin], time[inside], [end]))
+    span = np.interp(span_time, time, signal)
+    area = np.sum(0.5 * (span[1:] + span[:-1]) * np.diff(span_time))
+    return float(area / (end - begin))
 
 
 def start_time(time, supply):

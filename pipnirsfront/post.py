@@ -21,6 +21,7 @@ The posts read the following files and print the following figures.
     post       file                vectors after time              figure
     thd        thd.txt             v(out_p) v(out_n)               thd (dBc)
     aggressor  aggressor.txt       v(out_p) v(out_n)               spur, spur_single (dBV)
+    overload   overload.txt        v(out_p) v(out_n)               full_scale (V), t_recover (us)
     noise      noise_parts.raw     (ASCII raw file, one point)     noise_* (pA/rtHz)
     startup    startup_fast.txt    v(vdd) isupply v(xdut.vref)     t_start (us)
                startup_slow.txt    v(vdd) isupply v(xdut.vref)     t_start (us)
@@ -29,7 +30,10 @@ The posts read the following files and print the following figures.
 THD is taken on v(out_p) - v(out_n) over the last four periods of 10 kHz,
 so the record must end with 400 us of steady state, at a transient step of
 1 us or finer. The spur is the 20 MHz component of the same difference over
-the last 1 us. A start-up file whose final vref or supply current lies outside
+the last 1 us. Overload recovery is the time from the end of the overload
+until v(out_p) - v(out_n) stays within 1 % of full scale of its level before
+the overload, full scale being the step that 150 nA gave earlier in the same
+record. A start-up file whose final vref or supply current lies outside
 its live window gets no t_start line, and the reason goes to standard error.
 A missing, truncated or garbled file, or a missing column, ends the post with
 exit status 1.
@@ -51,6 +55,13 @@ VREF_WINDOW       = (0.42, 0.48)       # V
 CURRENT_WINDOW    = (40e-6, 250e-6)    # A
 OUTPUTS           = ("v(out_p)", "v(out_n)")
 STARTUP_FILES     = ("startup_fast.txt", "startup_slow.txt")
+
+# overload record, s
+FULL_SCALE_SPAN   = (230e-6, 250e-6)   # 150 nA applied
+REST_SPAN         = (380e-6, 400e-6)   # dark, before the overload
+OVERLOAD_END      = 461e-6
+RECOVERY_BAND     = 0.01               # of full scale
+MIN_FULL_SCALE    = 0.1                # V, below it the chain is not live
 
 
 def _note(text):
@@ -123,6 +134,25 @@ def post_aggressor(folder, args):
         _figure("spur_single", single, 2)
 
 
+def post_overload(folder, args):
+    time, positive, negative = measure.read_wrdata(folder / "overload.txt",
+                                                   ("time",) + OUTPUTS)
+    output = positive - negative
+    rest = measure.mean_between(time, output, *REST_SPAN)
+    full_scale = measure.mean_between(time, output, *FULL_SCALE_SPAN) - rest
+    if full_scale < MIN_FULL_SCALE:
+        raise measure.MeasureError(f"full scale is {full_scale:.4g} V, below "
+                                   f"{MIN_FULL_SCALE:g} V, so the chain is not live")
+    _figure("full_scale", full_scale, 4)
+
+    value = measure.recovery_time(time, output, OVERLOAD_END, rest,
+                                  RECOVERY_BAND * full_scale)
+    if value is None:
+        _note("t_recover not printed, the output is still outside the band at the end")
+        return
+    _figure("t_recover", value * 1e6, 3)
+
+
 def post_startup(folder, args):
     columns = ("time", "v(vdd)", "isupply", args.vref)
     for name in STARTUP_FILES:
@@ -155,7 +185,8 @@ def _parser():
     for name, run, text in (
             ("opcheck", post_opcheck, "fail a small-signal run whose operating point fell back to a transient"),
             ("noise", post_noise, "input-referred noise of each device group, pA/rtHz"),
-            ("aggressor", post_aggressor, "spur in dBV from aggressor.txt")):
+            ("aggressor", post_aggressor, "spur in dBV from aggressor.txt"),
+            ("overload", post_overload, "recovery in us from overload.txt")):
         benches.add_parser(name, parents=[common], help=text).set_defaults(run=run)
 
     startup = benches.add_parser("startup", parents=[common],

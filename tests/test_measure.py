@@ -117,6 +117,29 @@ def test_settling_judged_at_last_entry():
     assert measure.settle_time(time, signal, start) == pytest.approx(3.26e-5 - start, abs=1e-8)
 
 
+@pytest.mark.parametrize("side", [1, -1])
+def test_recovery_to_a_target_band(side):
+    time = uneven_time(2e-4, 5e-8)
+    start, tau, target = 5e-5, 4e-6, 0.02
+    signal = target + np.where(time < start, 0.9, side * 0.9 * np.exp(-(time - start) / tau))
+    value = measure.recovery_time(time, signal, start, target, 0.003)
+    assert value == pytest.approx(tau * math.log(300), abs=2e-8)
+    assert measure.recovery_time(time, signal, start, target, 0.006) == pytest.approx(
+        value - tau * math.log(2), abs=2e-8)
+    assert measure.recovery_time(time, signal, start, target + 0.5, 0.003) is None
+    with pytest.raises(MeasureError):
+        measure.recovery_time(time, signal, start, target, 0)
+
+
+def test_mean_between_weights_time():
+    time = np.array([0, 1, 2, 10, 11, 12, 13, 14, 15, 20], dtype=float)
+    signal = np.where(time < 10, 0.0, 1.0)
+    assert measure.mean_between(time, signal, 12, 15) == pytest.approx(1.0)
+    assert measure.mean_between(time, 2 * time, 11, 15) == pytest.approx(26.0)
+    with pytest.raises(MeasureError):
+        measure.mean_between(time, signal, 15, 25)
+
+
 def test_falling_ramp_gives_no_start():
     time = uneven_time(2e-3, 1e-6)
     falling = 1.2 * np.clip(1 - time / 1e-3, 0, 1)
@@ -215,6 +238,42 @@ def test_post_startup_skips_a_dead_ramp(tmp_path, capsys):
     assert len(captured.out.splitlines()) == 1 and captured.out.startswith("t_start = ")
     assert "startup_slow.txt: no t_start" in captured.err
     assert " = " not in captured.err
+
+
+def overload_record(tau, level, swap=False):
+    """Full scale of 0.3 V, then an overload that decays with tau after 461 us."""
+    time = uneven_time(7e-4, 1e-7)
+    full = np.where((time > 151e-6) & (time < 251e-6), 0.3, 0.0)
+    held = (time > 401e-6) & (time <= 461e-6)
+    tail = np.where(time > 461e-6, level * np.exp(-(time - 461e-6) / tau), 0.0)
+    half = (0.01 + full + np.where(held, level, 0.0) + tail) / 2
+    outputs = (0.45 - half, 0.45 + half) if swap else (0.45 + half, 0.45 - half)
+    return (time,) + outputs
+
+
+@pytest.mark.parametrize("tau", [3e-6, 6e-6])
+def test_post_overload(tmp_path, capsys, tau):
+    write_wrdata(tmp_path / "overload.txt", ("time",) + post.OUTPUTS, overload_record(tau, 1.0))
+    assert post.main(["overload", "--dir", str(tmp_path)]) == 0
+    full_scale, recover = capsys.readouterr().out.splitlines()
+    assert full_scale.startswith("full_scale = ") and float(full_scale[13:]) == pytest.approx(0.3, abs=1e-3)
+    assert recover.startswith("t_recover = ")
+    assert float(recover[12:]) == pytest.approx(tau * 1e6 * math.log(1.0 / 0.003), rel=0.01)
+
+
+@pytest.mark.parametrize("kind", ["swapped", "missing", "stuck"])
+def test_post_overload_refuses(tmp_path, capsys, kind):
+    if kind == "swapped":
+        write_wrdata(tmp_path / "overload.txt", ("time",) + post.OUTPUTS,
+                     overload_record(3e-6, 1.0, swap=True))
+        assert post.main(["overload", "--dir", str(tmp_path)]) == 1
+    elif kind == "stuck":
+        write_wrdata(tmp_path / "overload.txt", ("time",) + post.OUTPUTS,
+                     overload_record(1e-3, 1.0))
+        assert post.main(["overload", "--dir", str(tmp_path)]) == 0
+    else:
+        assert post.main(["overload", "--dir", str(tmp_path)]) == 1
+    assert "t_recover" not in capsys.readouterr().out
 
 
 # ---------------------------------------------------------------- ngspice
