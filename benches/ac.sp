@@ -3,6 +3,7 @@ pipnirsfront ac bench
 * ac.sp  Differential transimpedance, bandwidth and peaking
 * ----------------------------------------------------------------------------
 .include fixture.sp
+.include opstart.sp
 
 vsup     vsrc   0 dc {vdd}
 iph      in_lit 0 dc 0 ac 1

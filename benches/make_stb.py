@@ -4,7 +4,10 @@
 # ----------------------------------------------------------------------------
 """Write benches/stb.sp, one Tian measurement per loop of the chain."""
 
+import re
 from pathlib import Path
+
+OPSTART = Path(__file__).with_name("opstart.sp")
 
 # probe: (name, receiving net, driving net)
 PROBES = [
@@ -45,6 +48,29 @@ xdut     in_lit in_dark out_p out_n vdd 0
 +        tia_lit rf_lit tia_dark rf_dark sum_p gate_p sum_n gate_n ctl ctl_load
 +        pgate pgate_ref pipnirsfront_loops
 """
+
+
+def start_lines():
+    """The small-signal benches' operating-point start, renamed for the loops cell.
+
+    Those benches place the top cell, whose chain is xdut.xchain and whose
+    joined loop nets are xdut.NET. Here the chain is xdut itself and each
+    loop net is the pair of bench nets on either side of its probe.
+    """
+    pairs = {driving: (driving, receiving) for _, receiving, driving in PROBES}
+    entries = re.findall(r"v\(([^)]+)\)=(\S+)", OPSTART.read_text())
+    if not entries:
+        raise SystemExit(f"{OPSTART}: no nodeset found")
+    lines = ["", "* operating-point start, renamed from opstart.sp", ".options noopiter=0"]
+    for net, value in entries:
+        if net.startswith("xdut.xchain."):
+            nets = ["xdut." + net.removeprefix("xdut.xchain.")]
+        elif net.startswith("xdut."):
+            nets = pairs[net.removeprefix("xdut.")]
+        else:
+            nets = [net]
+        lines += [f".nodeset v({name})={value}" for name in nets]
+    return lines
 
 
 def probe_lines():
@@ -111,7 +137,7 @@ def loop_lines(index, title, figure, probes, reading):
 
 
 def main():
-    lines = HEAD.rstrip("\n").split("\n") + probe_lines()
+    lines = HEAD.rstrip("\n").split("\n") + probe_lines() + start_lines()
     lines += [".options method=gear reltol=1e-4", "", ".control", "set num_threads=1", "op"]
     for index, loop in enumerate(LOOPS):
         lines += loop_lines(index, *loop)

@@ -3,6 +3,7 @@ pipnirsfront noise bench
 * noise.sp  Input-referred noise current at 10 kHz
 * ----------------------------------------------------------------------------
 .include fixture.sp
+.include opstart.sp
 
 vsup     vsrc   0 dc {vdd}
 iph      in_lit 0 dc 0 ac 1

@@ -3,6 +3,7 @@ pipnirsfront psrr bench
 * psrr.sp  Supply rejection to the differential output
 * ----------------------------------------------------------------------------
 .include fixture.sp
+.include opstart.sp
 
 vsup     vsrc   0 dc {vdd} ac 1
 xdut     in_lit in_dark out_p out_n vdd 0 pipnirsfront

@@ -33,6 +33,47 @@ iicm     0         ctl_load  dc 0 ac 0
 rrf      pgate_ref pgate     1
 ivrf     pgate     pgate_ref dc 0 ac 0
 iirf     0         pgate_ref dc 0 ac 0
+
+* operating-point start, renamed from opstart.sp
+.options noopiter=0
+.nodeset v(in_lit)=0.235
+.nodeset v(in_dark)=0.235
+.nodeset v(tia_lit)=0.236
+.nodeset v(rf_lit)=0.236
+.nodeset v(tia_dark)=0.236
+.nodeset v(rf_dark)=0.236
+.nodeset v(sum_p)=0.306
+.nodeset v(gate_p)=0.306
+.nodeset v(sum_n)=0.306
+.nodeset v(gate_n)=0.306
+.nodeset v(out_p)=0.445
+.nodeset v(out_n)=0.445
+.nodeset v(ctl)=0.36
+.nodeset v(ctl_load)=0.36
+.nodeset v(pgate)={vdd-0.35}
+.nodeset v(pgate_ref)={vdd-0.35}
+.nodeset v(xdut.xcore.xinv_lit.head)=0.63
+.nodeset v(xdut.xcore.xinv_dark.head)=0.63
+.nodeset v(xdut.tail)=0.69
+.nodeset v(xdut.d_p)=0.32
+.nodeset v(xdut.d_n)=0.32
+.nodeset v(xdut.xcmfb.cm)=0.445
+.nodeset v(xdut.xcmfb.tcm)=0.87
+.nodeset v(xdut.xcmfb.sa)=0.82
+.nodeset v(xdut.xcmfb.sb)=0.82
+.nodeset v(xdut.xcmfb.rdio)=0.355
+.nodeset v(xdut.pbias)={vdd-0.49}
+.nodeset v(xdut.nbias)=0.40
+.nodeset v(xdut.xbias.src)=0.10
+.nodeset v(xdut.xbias.sense)=0.0
+.nodeset v(xdut.vref)=0.45
+.nodeset v(xdut.sense_a)=0.65
+.nodeset v(xdut.sense_b)=0.65
+.nodeset v(xdut.xref.emit)=0.56
+.nodeset v(xdut.xref.copy)=0.25
+.nodeset v(xdut.xref.kick)=0.02
+.nodeset v(xdut.xamp.mirror)={vdd-0.35}
+.nodeset v(xdut.xamp.tail)=0.37
 .options method=gear reltol=1e-4
 
 .control

@@ -26,6 +26,10 @@ The posts read the following files and print the following figures.
                startup_slow.txt    v(vdd) isupply v(xdut.vref)     t_start (us)
     opcheck    run.log             (the deck's own log)            none
 
+The opcheck, noise and aggressor posts fail a run whose operating point
+converged only by ngspice's transient fallback, or whose log shows a nodeset
+on a net that does not exist.
+
 THD is taken on v(out_p) - v(out_n) over the last four periods of 10 kHz,
 so the record must end with 400 us of steady state, at a transient step of
 1 us or finer. The spur is the 20 MHz component of the same difference over
@@ -77,6 +81,11 @@ def _check_operating_point(folder):
     if "Transient op started" in text:
         raise measure.MeasureError("the operating point converged only by ngspice's "
                                    "transient fallback, so its small-signal figures are void")
+
+    # ngspice drops a nodeset on a net that is not there with only a warning,
+    # and the start that opstart.sp gives is then incomplete
+    if "Nodeset on non-existent node" in text:
+        raise measure.MeasureError("a nodeset names a net that the deck does not have")
 
 
 def post_opcheck(folder, args):

@@ -306,9 +306,10 @@ def test_noise_raw_bad_file_fails(tmp_path, kind):
     ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", 0),
     ("Warning: source stepping failed\nNote: Transient op started\n"
      "Note: Transient op finished successfully\n", 1),
+    ("Warning : Nodeset on non-existent node - xdut.xchain.pbias, ignored\n", 1),
     (None, 1),
 ])
-def test_opcheck_refuses_transient_fallback(tmp_path, log, status):
+def test_opcheck_refuses_fallback_and_lost_nodeset(tmp_path, log, status):
     if log is not None:
         (tmp_path / "run.log").write_text(log)
     assert post.main(["opcheck", "--dir", str(tmp_path)]) == status
