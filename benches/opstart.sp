@@ -3,9 +3,9 @@
 * ----------------------------------------------------------------------------
 * Newton starts from the nodesets below, so noopiter, which the sign-off
 * configuration sets for every run, is turned off here. With it ngspice goes
-* straight to gmin stepping, which ignores the nodesets and failed in most
-* runs. The sense nodes start at 0.65 V, above their level at 27 C, because
-* a start below the diode voltage at -20 C does not converge.
+* straight to gmin stepping, which failed in most runs even from these
+* nodesets. The sense nodes start at 0.65 V, above their level at 27 C,
+* because a start below the diode voltage at -20 C does not converge.
 
 .options noopiter=0
 
