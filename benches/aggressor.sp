@@ -8,7 +8,8 @@ pipnirsfront aggressor bench
 * 100 mV peak to peak about the rail, 1 ns edges, through 10 Ohm. The
 * square wave starts halfway up its first edge, so the operating point is
 * taken at the rail itself, where the nodesets of opstart.sp hold. A pulse
-* source would start it 50 mV low, and Newton then failed at slow.
+* source would start it 50 mV low, and Newton then failed at slow
+* (aggressor bench, schematic).
 vsup     vdc    0    dc {vdd}
 vagg     vsq    vdc  pwl(0 0 0.5n 50m 24.5n 50m 25.5n -50m 49.5n -50m 50n 0) r=0
 ragg     vsq    vsrc 10

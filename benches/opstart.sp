@@ -4,8 +4,9 @@
 * Newton starts from the nodesets below, so noopiter, which the sign-off
 * configuration sets for every run, is turned off here. With it ngspice goes
 * straight to gmin stepping, which failed in most runs even from these
-* nodesets. The sense nodes start at 0.65 V, above their level at 27 C,
-* because a start below the diode voltage at -20 C does not converge.
+* nodesets and left sample 16 of the aggressor bench at tt to the transient
+* fallback (schematic). The sense nodes start at 0.65 V. From 0.61 V, their
+* level at tt, Newton failed at ss, -20 C and 1.08 V (schematic).
 
 .options noopiter=0
 
