@@ -6,9 +6,10 @@ PYTHON_BASE ?= python3
 VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 PACKAGES    := numpy scipy matplotlib pytest gdstk
+PYTHON_EXE  ?= /opt/eda/bin/python3
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid pytest signoff test crossings clean
+.PHONY: all venv gmid layout pytest signoff test crossings clean
 
 all: test
 
@@ -27,11 +28,20 @@ build/gmid/.ready: pipnirsfront/gmid.py $(VENV)/.ready
 	$(PYTHON) -m pipnirsfront.gmid sweep --out build/gmid
 	touch $@
 
+# ---------------------------------------------------------------- layout
+layout: build/gds/core.gds
+
+build/gds/devices.gds: layout/devices.py
+	$(PYTHON_EXE) layout/devices.py $@
+
+build/gds/core.gds: layout/core.py build/gds/devices.gds $(VENV)/.ready
+	$(PYTHON) layout/core.py build/gds/devices.gds $@
+
 # ---------------------------------------------------------------- checks
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv gmid
+signoff: venv gmid layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \

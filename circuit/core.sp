@@ -7,13 +7,13 @@
 xhead  head pbias vdd  vdd  sg13_lv_pmos w=40u l=2u ng=4    $ 4 pbias units, 20 uA, gm/ID 11.3
 xp     out  in    head head sg13_lv_pmos w=60u l=0.5u ng=6  $ |Vgs| 0.39 V at gm/ID 20, leaves 0.35 V on the head at slow
 xn     out  in    vss  vss  sg13_lv_nmos w=60u l=2u ng=6    $ gm/ID 20.4, gm/gds 25, rests at 0.24 V
-xwire  out  vss   cparasitic c=5f
 .ends inverter
 
 * ---------------------------------------------------------------- rfeed_pair
 * Each RF is 65 % rhigh and 35 % rppd in series, so that the corner spread
-* of 2 RF fits the transimpedance window. Units are equal segments to be
-* drawn common centroid.
+* of 2 RF fits the transimpedance window. Units are equal segments drawn
+* common centroid, lit and dark interleaved A B B A, with one dummy strip at
+* each row end whose both ends sit on vss.
 .subckt rfeed_pair in_lit rf_lit in_dark rf_dark vss
 xhl1  in_lit  hl1    vss rhigh w=0.5u l=53.5u
 xhl2  hl1     hl2    vss rhigh w=0.5u l=53.5u
@@ -40,14 +40,23 @@ xpd5  pd4     pd5     vss rppd  w=0.5u l=83u
 xpd6  pd5     pd6     vss rppd  w=0.5u l=83u
 xpd7  pd6     pd7     vss rppd  w=0.5u l=83u
 xpd8  pd7     rf_dark vss rppd  w=0.5u l=83u
+
+xhx1  vss     vss     vss rhigh w=0.5u l=53.5u   $ row-end dummies
+xhx2  vss     vss     vss rhigh w=0.5u l=53.5u
+xpx1  vss     vss     vss rppd  w=0.5u l=83u
+xpx2  vss     vss     vss rppd  w=0.5u l=83u
 .ends rfeed_pair
 
 * ---------------------------------------------------------------- fda_pair
 * PMOS input pair, 7.5 uA a side. The gate at sum_p drives d_n, so that the
-* path from sum_n to out_n inverts. N-well on the common source.
+* path from sum_n to out_n inverts. N-well on the common source. Each side
+* is drawn as four single fingers, A B B A A B B A, between two dummies
+* whose every terminal is on tail.
 .subckt fda_pair sum_p sum_n tail d_p d_n
 xa  d_n sum_p tail tail sg13_lv_pmos w=40u l=1u ng=4   $ gm/ID 19.9; |Vgs| 0.459 V at ss and -20 C
 xb  d_p sum_n tail tail sg13_lv_pmos w=40u l=1u ng=4   $ as xa
+xx1 tail tail tail tail sg13_lv_pmos w=10u l=1u        $ row-end dummies
+xx2 tail tail tail tail sg13_lv_pmos w=10u l=1u
 .ends fda_pair
 
 * ---------------------------------------------------------------- core

@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# devices.py  Kit device cells for the drawn core
+# ----------------------------------------------------------------------------
+"""Run with the kit's Python ($PYTHON_EXE): python layout/devices.py OUT.gds"""
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# ---------------------------------------------------------------- devices
+DEVICES = {
+    "dev_head":      ("pmos",  {"w": "40u",   "l": "2u",    "ng": "4"}),
+    "dev_pinv":      ("pmos",  {"w": "60u",   "l": "0.5u",  "ng": "6"}),
+    "dev_ninv":      ("nmos",  {"w": "60u",   "l": "2u",    "ng": "6"}),
+    "dev_pair":      ("pmos",  {"w": "10u",   "l": "1u",    "ng": "1"}),
+    "dev_rhigh":     ("rhigh", {"w": "0.5u",  "l": "53.5u"}),
+    "dev_rppd":      ("rppd",  {"w": "0.5u",  "l": "83u"}),
+    "tap_ninv":      ("ptap1", {"w": "14.58u", "l": "0.78u"}),
+    "tap_array":     ("ptap1", {"w": "38.78u", "l": "0.78u"}),
+    "tap_side_low":  ("ptap1", {"w": "0.78u", "l": "92.5u"}),
+    "tap_side_high": ("ptap1", {"w": "0.78u", "l": "57.6u"}),
+    "well_head":     ("ntap1", {"w": "9.82u", "l": "1u"}),
+    "well_pinv":     ("ntap1", {"w": "5.58u", "l": "1u"}),
+    "well_pair":     ("ntap1", {"w": "24u",   "l": "1u"}),
+}
+
+
+def main(path):
+    library = db.Layout()
+    library.dbu = 0.001
+    for name, (pcell, parameters) in DEVICES.items():
+        # one PCell at a time, each in its own scratch layout
+        scratch = db.Layout()
+        scratch.dbu = 0.001
+        device = scratch.create_cell(pcell, "SG13_dev", parameters)
+        if device is None:
+            sys.exit(f"devices: the kit has no PCell {pcell}")
+        holder = scratch.create_cell(name)
+        holder.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+        holder.flatten(-1, True)
+        library.create_cell(name).copy_tree(holder)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    library.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/devices.gds")
