@@ -45,7 +45,9 @@ signoff: venv gmid layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) -m pipnirsfront.latchup build/gds/core.gds || status=1; \
+	exit $$status
 
 test: pytest
 	$(MAKE) signoff
