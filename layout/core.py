@@ -156,7 +156,7 @@ def inverter(library):
 
 
 # ---------------------------------------------------------------- feedback array
-def heads(row, strip):
+def heads(row):
     top0, top1, bottom0, bottom1 = RPPD_HEAD if row == "rppd" else RHIGH_HEAD
     return (top0 + top1) / 2, (bottom0 + bottom1) / 2
 
@@ -168,7 +168,7 @@ def strip_x(row, strip):
 
 def link(cell, row, a, b, end, outer):
     """Series link between the ends of two strips; outer links run on a track beyond the heads."""
-    top, bottom = heads(row, a)
+    top, bottom = heads(row)
     y = top if end == "top" else bottom
     xa, xb = strip_x(row, a), strip_x(row, b)
     if not outer:
@@ -208,20 +208,20 @@ def feedback_array(cell, library):
 
     # mid-links from the rhigh chain to the rppd chain on Metal2
     for start, turn, end in ((-5.0, -11.0, -13.0), (7.0, 11.0, 15.0)):
-        top = heads("rhigh", 0)[0]
+        top = heads("rhigh")[0]
         via(cell, start, top, 0, 1)
         vline(cell, METAL2, start, top, 146.6)
         hline(cell, METAL2, start, turn, 146.6)
         vline(cell, METAL2, turn, 146.6, 86.0)
         hline(cell, METAL2, turn, end, 86.0)
-        vline(cell, METAL2, end, 86.0, heads("rppd", 0)[0])
-        via(cell, end, heads("rppd", 0)[0], 0, 1)
+        vline(cell, METAL2, end, 86.0, heads("rppd")[0])
+        via(cell, end, heads("rppd")[0], 0, 1)
 
     # dummies at both row ends, both ends on vss
     for side in (-1, 1):
         for row, strip, tie in (("rppd", 0, 19.0), ("rhigh", 0, 13.0)):
             x = side * abs(strip_x(row, strip))
-            for y in heads(row, strip):
+            for y in heads(row):
                 rect(cell, METAL1, x - side * 0.23, y - 0.13, side * tie, y + 0.13)
 
 
@@ -301,7 +301,7 @@ def build(devices_path, out_path):
     core.add(gdstk.Reference(half, rotation=math.pi, x_reflection=True))
 
     # inputs into the first rhigh strip of each side; lit takes a jog to match lengths
-    top = heads("rhigh", 0)[0]
+    top = heads("rhigh")[0]
     vline(core, METAL1, -7.0, top, IN_Y)
     hline(core, METAL1, -17.05, -11.0, IN_Y)
     vline(core, METAL1, -11.0, IN_Y, IN_Y + 1.0)
@@ -314,8 +314,8 @@ def build(devices_path, out_path):
     # feedback outputs on Metal3, both 20 um long
     for strip, end in ((1, -35.0), (15, 33.0)):
         x = strip_x("rppd", strip)
-        via(core, x, heads("rppd", strip)[0], 0, 2)
-        hline(core, METAL3, x, end, heads("rppd", strip)[0])
+        via(core, x, heads("rppd")[0], 0, 2)
+        hline(core, METAL3, x, end, heads("rppd")[0])
 
     # shared lines
     hline(core, METAL2, -16.75, 16.75, HEAD_AT[1] - 0.75)
@@ -326,8 +326,8 @@ def build(devices_path, out_path):
     label(core, "in_dark", METAL1, 14.0, IN_Y)
     label(core, "tia_lit", METAL3, OUTER_X, IN_Y)
     label(core, "tia_dark", METAL3, -OUTER_X, IN_Y)
-    label(core, "rf_lit", METAL3, -34.5, heads("rppd", 1)[0])
-    label(core, "rf_dark", METAL3, 32.5, heads("rppd", 1)[0])
+    label(core, "rf_lit", METAL3, -34.5, heads("rppd")[0])
+    label(core, "rf_dark", METAL3, 32.5, heads("rppd")[0])
     label(core, "pbias", METAL2, 0.0, HEAD_AT[1] - 0.75)
     label(core, "vdd", METAL2, 0.0, HEAD_AT[1] + 12.1)
     label(core, "vss", METAL1, 0.0, -4.39)
