@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- inverter
-.subckt inverter in out head pbias vdd vss
+.subckt inverter in out pbias vdd vss
 xhead  head pbias vdd  vdd  sg13_lv_pmos w=40u l=2u ng=4    $ 4 pbias units, 20 uA, gm/ID 11.3
 xp     out  in    head head sg13_lv_pmos w=60u l=0.5u ng=6  $ |Vgs| 0.39 V at gm/ID 20, leaves 0.35 V on the head at slow
 xn     out  in    vss  vss  sg13_lv_nmos w=60u l=2u ng=6    $ gm/ID 20.4, gm/gds 25, rests at 0.24 V
@@ -62,10 +62,8 @@ xx2 tail tail tail tail sg13_lv_pmos w=10u l=1u
 * ---------------------------------------------------------------- core
 .subckt core in_lit in_dark tia_lit tia_dark rf_lit rf_dark pbias sum_p sum_n
 + tail d_p d_n vdd vss
-* The head nodes are core-level nets, so that a bench probes them by one
-* name in the schematic and in the extracted netlist.
-xinv_lit  in_lit  tia_lit  head_lit  pbias vdd vss inverter
-xinv_dark in_dark tia_dark head_dark pbias vdd vss inverter
+xinv_lit  in_lit  tia_lit  pbias vdd vss inverter
+xinv_dark in_dark tia_dark pbias vdd vss inverter
 xrf       in_lit  rf_lit   in_dark rf_dark vss rfeed_pair
 xpair     sum_p   sum_n    tail d_p d_n fda_pair
 .ends core
