@@ -8,7 +8,7 @@ vsup     vsrc 0 dc 0 pwl(0 0 10u {vdd})
 xdut     in_lit in_dark out_p out_n vdd 0 pipnirsfront
 .options method=gear reltol=1e-4
 .save v(vdd) v(out_p) v(out_n) i(vsup) v(in_lit) v(xdut.tia_lit) v(xdut.tia_dark)
-+ v(xdut.xchain.xcore.xinv_lit.head) v(xdut.xchain.tail) v(xdut.xchain.vref)
++ v(xdut.xchain.xcore.xinv_lit_head) v(xdut.xchain.tail) v(xdut.xchain.vref)
 + v(xdut.xchain.sense_a) v(xdut.xchain.sense_b) v(xdut.pgate)
 
 .control
@@ -18,7 +18,7 @@ tran 20n 200u
 let out_cm = (v(out_p)+v(out_n))/2
 let out_dm = v(out_p)-v(out_n)
 let isupply = -i(vsup)
-let head_drop = v(vdd)-v(xdut.xchain.xcore.xinv_lit.head)
+let head_drop = v(vdd)-v(xdut.xchain.xcore.xinv_lit_head)
 let tail_drop = v(vdd)-v(xdut.xchain.tail)
 
 * sentinels: a failed measure keeps the value it had

@@ -18,8 +18,10 @@
 .nodeset v(xdut.ctl)=0.36          v(xdut.pgate)={vdd-0.35}
 
 * ---------------------------------------------------------------- core, FDA
-.nodeset v(xdut.xchain.xcore.xinv_lit.head)=0.63
-.nodeset v(xdut.xchain.xcore.xinv_dark.head)=0.63
+* The core's inner nets go by their extracted names (xinv_lit_head), because
+* the chain is simulated with the drawn core.
+.nodeset v(xdut.xchain.xcore.xinv_lit_head)=0.63
+.nodeset v(xdut.xchain.xcore.xinv_dark_head)=0.63
 .nodeset v(xdut.xchain.tail)=0.69  v(xdut.xchain.d_p)=0.32   v(xdut.xchain.d_n)=0.32
 
 * ---------------------------------------------------------------- CMFB

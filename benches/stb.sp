@@ -52,8 +52,8 @@ iirf     0         pgate_ref dc 0 ac 0
 .nodeset v(ctl_load)=0.36
 .nodeset v(pgate)={vdd-0.35}
 .nodeset v(pgate_ref)={vdd-0.35}
-.nodeset v(xdut.xcore.xinv_lit.head)=0.63
-.nodeset v(xdut.xcore.xinv_dark.head)=0.63
+.nodeset v(xdut.xcore.xinv_lit_head)=0.63
+.nodeset v(xdut.xcore.xinv_dark_head)=0.63
 .nodeset v(xdut.tail)=0.69
 .nodeset v(xdut.d_p)=0.32
 .nodeset v(xdut.d_n)=0.32

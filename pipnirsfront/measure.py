@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -302,6 +303,15 @@ NOISE_GROUPS = (
     ("noise_bias",      (".xbias.", ".xref.", ".xamp.")),
 )
 OTHER_GROUP = "noise_bench"
+CORE_PATH   = ".xcore."
+
+# An extracted core has its devices renumbered X0, X1 and so on, so they are
+# grouped by model and gate net instead of by path.
+CORE_GATES = (
+    ("noise_inverters", {"in_lit", "in_dark", "pbias"}),
+    ("noise_fda",       {"sum_p", "sum_n", "tail"}),
+)
+CORE_RESISTORS = {"rhigh", "rppd"}
 
 
 def read_raw_ascii(path):
@@ -342,13 +352,52 @@ def read_raw_ascii(path):
     return dict(zip(names, values))
 
 
-def noise_shares(values):
+def extracted_core_groups(netlist_text, cell="core"):
+    """{path key: group} for the numbered devices of an extracted core.
+
+    Returns an empty map when the cell holds no numbered device (a schematic
+    core). A numbered device that fits no group is refused.
+    """
+    groups, inside = {}, False
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not (inside and keyword[:1] == "x" and keyword[1:].isdigit()):
+            continue
+
+        nets = [field for field in fields[1:] if "=" not in field]
+        model = nets[-1].lower() if nets else ""
+        if model in CORE_RESISTORS:
+            group = "noise_rf"
+        elif "mos" in model and len(nets) == 5:
+            group = next((name for name, gates in CORE_GATES if nets[1] in gates), None)
+        else:
+            group = None
+        if group is None:
+            raise MeasureError(f"extracted device {fields[0]} of {cell} fits no noise group")
+        groups[f"{CORE_PATH}{keyword}."] = group
+    return groups
+
+
+def noise_shares(values, core_groups=None):
     """Input-referred noise of each device group, in A/rtHz.
 
     The total of each device is its onoise vector without a generator's
     suffix. Their squares must add up to onoise_spectrum, so that a file
-    that lost a device is refused.
+    that lost a device is refused. core_groups maps the devices of an
+    extracted core (extracted_core_groups), and a numbered core device that
+    lands in no group is refused. The sign-off tool's 1e15 Ohm ties on
+    floating extracted nets fall to the bench group.
     """
+    core_groups = core_groups or {}
     try:
         output, referred = values["onoise_spectrum"], values["inoise_spectrum"]
     except KeyError as error:
@@ -363,7 +412,11 @@ def noise_shares(values):
                          and len(other) < len(name))]
     power = {name: 0.0 for name, _ in NOISE_GROUPS} | {OTHER_GROUP: 0.0}
     for name in totals:
-        group = next((group for group, keys in NOISE_GROUPS if any(key in name for key in keys)), OTHER_GROUP)
+        group = next((group for key, group in core_groups.items() if key in name), None)
+        if group is None:
+            group = next((group for group, keys in NOISE_GROUPS if any(key in name for key in keys)), OTHER_GROUP)
+        if group == OTHER_GROUP and re.search(r"\.xcore\.x\d+\.", name):
+            raise MeasureError(f"core device {name} fits no noise group")
         power[group] += (values[name] / gain) ** 2
 
     whole = sum(power.values())

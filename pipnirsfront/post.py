@@ -23,6 +23,7 @@ The posts read the following files and print the following figures.
     aggressor  aggressor.txt       v(out_p) v(out_n)               spur, spur_single (dBV)
     overload   overload.txt        v(out_p) v(out_n)               full_scale (V), t_recover (us)
     noise      noise_parts.raw     (ASCII raw file, one point)     noise_* (pA/rtHz)
+               cells.spice         (the run's cells, when present)
     startup    startup_fast.txt    v(vdd) isupply v(xdut.vref)     t_start (us)
                startup_slow.txt    v(vdd) isupply v(xdut.vref)     t_start (us)
     opcheck    run.log             (the deck's own log)            none
@@ -122,7 +123,12 @@ def post_thd(folder, args):
 
 def post_noise(folder, args):
     _check_operating_point(folder)
-    shares = measure.noise_shares(measure.read_raw_ascii(folder / "noise_parts.raw"))
+    netlist = folder / "cells.spice"
+    try:
+        groups = measure.extracted_core_groups(netlist.read_text()) if netlist.exists() else {}
+    except (OSError, UnicodeDecodeError) as error:
+        raise measure.MeasureError(f"{netlist}: cannot be read ({error})") from None
+    shares = measure.noise_shares(measure.read_raw_ascii(folder / "noise_parts.raw"), groups)
     for name, value in shares.items():
         _figure(name, value * 1e12, 4)
 

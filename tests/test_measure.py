@@ -342,6 +342,48 @@ def test_noise_shares_refuse_a_lost_device(tmp_path):
     with pytest.raises(MeasureError):
         measure.noise_shares(measure.read_raw_ascii(tmp_path / "noise_parts.raw"))
 
+EXTRACTED_CORE = """* extracted
+.subckt core in_lit in_dark tia_lit tia_dark rf_lit rf_dark pbias sum_p sum_n tail d_p d_n vdd vss
+X0 xinv_lit_head in_lit tia_lit xinv_lit_head sg13_lv_pmos ad=1.9p w=10u l=0.5u
+X1 tia_lit in_lit vss vss sg13_lv_nmos w=10u l=2u
+X2 in_lit net_7 vss rhigh l=53.5u w=0.5u b=0
+X3 d_n sum_p tail tail sg13_lv_pmos w=10u l=1u
+X4 vdd pbias xinv_lit_head vdd sg13_lv_pmos w=10u l=2u
+C0 in_lit vss 1f
+.ends
+.subckt fda a b
+X9 a b c d sg13_lv_nmos w=1u l=1u
+.ends
+"""
+
+
+def test_extracted_core_grouped_by_gate():
+    groups = measure.extracted_core_groups(EXTRACTED_CORE)
+    assert groups == {".xcore.x0.": "noise_inverters", ".xcore.x1.": "noise_inverters",
+                      ".xcore.x2.": "noise_rf", ".xcore.x3.": "noise_fda",
+                      ".xcore.x4.": "noise_inverters"}
+    assert measure.extracted_core_groups(EXTRACTED_CORE.replace("core", "other")) == {}
+    with pytest.raises(MeasureError):
+        measure.extracted_core_groups(EXTRACTED_CORE.replace("d_n sum_p", "d_n d_p"))
+
+
+def test_noise_shares_of_an_extracted_core():
+    gain = 2e6
+    parts = {"onoise_n.xdut.xchain.xcore.x2.nr1": 0.18e-12,
+             "onoise_n.xdut.xchain.xcore.x1.nsg13_lv_nmos": 0.03e-12,
+             "onoise_n.xdut.xchain.xcore.x10.nsg13_lv_nmos": 0.04e-12}
+    total = math.sqrt(sum(value ** 2 for value in parts.values()))
+    values = {"inoise_spectrum": total, "onoise_spectrum": total * gain}
+    values.update({name: value * gain for name, value in parts.items()})
+    groups = {".xcore.x2.": "noise_rf", ".xcore.x1.": "noise_inverters", ".xcore.x10.": "noise_fda"}
+    shares = measure.noise_shares(values, groups)
+    assert shares["noise_rf"] == pytest.approx(0.18e-12, rel=1e-6)
+    assert shares["noise_inverters"] == pytest.approx(0.03e-12, rel=1e-6)
+    assert shares["noise_fda"] == pytest.approx(0.04e-12, rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.noise_shares(values)
+
+
 
 @pytest.mark.parametrize("kind", ["missing", "truncated", "garbled"])
 def test_noise_raw_bad_file_fails(tmp_path, kind):
