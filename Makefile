@@ -55,7 +55,7 @@ test: pytest
 # ---------------------------------------------------------------- records
 # Crossings of the ranges and overload recovery, outside CI. The run's own
 # verdict is recorded in the table, so a failing row does not stop it.
-crossings: venv gmid
+crossings: venv gmid layout
 	signoff run records/crossings.toml --only spec; \
 	  echo "crossings: signoff run exited with $$?"
 	$(PYTHON) records/table.py build/signoff/crossings doc/crossings_table.rst

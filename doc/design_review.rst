@@ -59,8 +59,8 @@ first transistor cut.
      - The feedback resistors end at core ports rf_lit and rf_dark. The top
        cell joins them to tia_lit and tia_dark through the cell
        pipnirsfront_loops, whose pairs the stb bench opens.
-     - stb.pm_tia on the schematic: 92.2 deg at tt, 92.2 at slow, 92.4 at
-       fast. The run on the extracted core waits for the layout (pending).
+     - stb.pm_tia on the extracted core (sign-off run of the front end):
+       91.9 deg at tt, 92.0 at slow, 92.2 at fast.
    * - R4
      - At slow full scale a 20u/1u PMOS pair leaves 0.10 V across the FDA
        tail.
@@ -111,7 +111,9 @@ first transistor cut.
      - The bench photodiode had no junction, so overload was unphysical.
      - minor
      - The fixture's photodiode holds the kit's dantenna junction.
-     - Recovery from 2 and 10 times full scale is not run yet (pending).
+     - Recovery from 2 and 10 times full scale at every corner and crossing
+       (overload bench, make crossings, extracted core), recorded in the
+       crossings record.
 
 3. Second review
 ----------------
@@ -184,8 +186,9 @@ with the loops brought out (C5). The reviewer found no serious fault.
      - Budget line restated. The mismatch share is taken by vref, whose
        sigma is 5.1 mV (30 reference samples); the psrr samples show the
        output common mode from 0.426 to 0.455 V.
-     - op.vocm at every corner (0.442 to 0.446 V); mismatch spread of the
-       common mode is not yet a row (pending).
+     - op.vocm at every corner (0.442 to 0.446 V) and the own row
+       output_cm_mismatch on 20 samples at tt (0.437 to 0.454 V, extracted
+       core).
    * - D3
      - The FDA cannot reach 60 dB of open-loop gain, so its gain error is
        0.6 to 1 %.
@@ -214,4 +217,90 @@ to a converged operating point. The stability bench opens each loop with a
 source, whose branch equation kept its operating point from converging; it
 gives the same margins at tt to 0.01 deg. The thd bench starts from a supply
 ramp. Every small-signal post, the aggressor's too, fails a run whose log
-shows the fallback, so the stretch spur at slow is not measured (pending).
+shows the fallback.
+
+R13. Under mismatch, sample 16 of the aggressor bench still fell back, and
+without mismatch the crossing of ss, -20 C and 1.08 V with bcs passives fell
+back in the ac and noise benches. With noopiter, ngspice goes straight to
+gmin stepping, which failed even from the exact solution. The small-signal
+benches now start plain Newton from nodesets near every main net's level
+(opstart.sp), and every operating point of the ac, noise, psrr, aggressor
+and stb benches converged that way at the three corners and the five
+crossings, each without mismatch and on 20 samples (schematic), and in the
+sign-off run with the extracted core. The aggressor spur is now measured on
+all 20 samples.
+
+6. Review of the layout plan
+----------------------------
+
+The layout plan was reviewed before it was drawn, by a reviewer who had no
+part in it and got the plan, the as-built core netlist, the kit's PCells and
+rule decks and the sign-off tool's rules for drawn blocks. The findings and
+their cover in the drawn core are listed below. The runs named are the
+sign-off runs of the core configuration and of the front end, on the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The inverter PMOS body was drawn on vdd, while the netlist has it on
+       head, so LVS fails on both sides.
+     - serious
+     - Each inverter PMOS sits in its own n-well tied to head, 2.0 um from
+       the vdd well, with a 1 um wide ntap 1.6 um from P+ active.
+     - LVS of the core matches, and the kit's DRC deck, as the sign-off
+       tool runs it, finds no error.
+   * - L2
+     - Input pair dummies with only the gate tied to the source survive
+       LVS and load d_n alone.
+     - serious
+     - Two separate single-finger dummies, one at each end of the row
+       D A B B A A B B A D, with drain, gate, source and well on tail. The
+       netlist holds the same two dummies.
+     - LVS of the core matches.
+   * - L3
+     - The specification asks for two of the kit's rules to be measured by
+       the project's own script.
+     - serious
+     - The wide-line spacings (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) are checked
+       by the kit's DRC deck as the sign-off tool runs it, which implements
+       them as the rule states them, so the project writes no copy of that
+       check. LU.b differs, because the deck flags only an N+ area with no
+       part within 20 um of a tie, so pipnirsfront/latchup.py measures every
+       point of N+ active outside an n-well, under a pending row whose
+       reason starts with 'tool:'.
+     - DRC of the core (kit deck) finds no error. latchup.py gives 11.26 um
+       at worst (limit 20 um), and its tests fail a strip tied at one end
+       only. The resistor array holds no active, so its side ties lie 38 um
+       apart across the rppd row, which LU.b allows.
+   * - L4
+     - 1 fF from vdd to an input gives about -64 dB per side at 100 kHz.
+     - minor
+     - The inputs are kept away from vdd and the wide supply lines, and the
+       two sides are mirror images.
+     - layout/coupling.py on the extracted core: vdd to in_lit and to
+       in_dark 0 fF (Magic extracts no element between them, and its
+       smallest element in the netlist is 6 aF), vss 18.118 and 18.161 fF
+       (difference 0.043 fF), pbias 0.008 fF to each, tail 0 fF. The whole
+       extracted wiring of in_lit and in_dark is 27.00 and 27.03 fF.
+   * - L5
+     - A B B A is not mirror-symmetric, so the two resistor chains cannot
+       be wired alike.
+     - minor
+     - Each side's link from the rhigh row to the rppd row runs on Metal2,
+       and rf_lit and rf_dark leave the array on Metal3, 20 um each.
+     - LVS of the core matches. Extracted rf_lit and rf_dark wiring is 1.59
+       and 1.63 fF, and the lit TIA alone gives 0.973 Mohm at tt (row
+       core_transimpedance, limits 0.65 to 1.35 Mohm, met at every corner).
+
+The layout fault rppd_link_crossed links dark rppd strip 14 to lit strip 13
+instead of strip 15, a slip in the array's series links. LVS of the patched
+copy finds four rppd resistors where the schematic has two, and the sign-off
+run of the core counts the fault as caught.

@@ -30,37 +30,62 @@ only as the reference's diodes). The supply is 1.08 to 1.32 V over -20 to
 
 ## 1. Results
 
-The table below gives the first transistor cut's figures from the
-sign-off run of `signoff/pipnirsfront.toml` (`make signoff`), every figure
-simulated on the schematic netlists (no layout exists yet). The corners are
-tt (1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs) and fast (ff, 1.32 V, 85 C,
+The table below gives the figures of the sign-off run of
+`signoff/pipnirsfront.toml` (`make signoff`). Every bench of that run
+simulates the whole chain with the drawn core extracted (capacitance only,
+Magic through `signoff`) and every other block as its schematic netlist, so
+the column View reads "core extracted" for each figure. The corners are tt
+(1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs) and fast (ff, 1.32 V, 85 C,
 bcs).
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Transimpedance at 1 kHz (ac) | 1.3 to 2.7 Mohm | 1.928 | 2.501 | 1.411 |
-| Step transimpedance, whole chain (func) | 1.3 to 2.7 Mohm | 1.933 | 2.508 | 1.419 |
-| -3 dB bandwidth (ac) | >= 150 kHz | 235.7 | 191.4 | 285.0 |
-| Peaking (ac) | <= 1 dB | 0.0 | 0.0 | 0.0 |
-| Input noise at 10 kHz (noise) | <= 0.35 pA/rtHz | 0.217 | 0.170 | 0.288 |
-| THD, 150 nA peak at 10 kHz (thd) | <= -40 dBc | -59.6 | -57.8 | -58.6 |
-| Output common mode (op) | 0.42 to 0.48 V | 0.444 | 0.446 | 0.442 |
-| Power (op) | <= 180 uW at tt | 119.8 | | |
-| Start-up after 10 us and 1 ms ramps (startup) | <= 20 us | 0.0 | 2.4 | 0.0 |
-| Phase margin, TIA loop (stb) | >= 45 deg | 92.2 | 92.2 | 92.4 |
-| Phase margin, FDA loop (stb) | >= 45 deg | 57.3 | 60.2 | 53.9 |
-| Phase margin, CMFB loop (stb) | >= 45 deg | 70.1 | 71.8 | 66.9 |
-| Phase margin, reference loop (stb) | >= 45 deg | 64.3 | 65.7 | 64.2 |
+| Row | Limit | tt | slow | fast | View |
+|---|---|---|---|---|---|
+| Transimpedance at 1 kHz (ac) | 1.3 to 2.7 Mohm | 1.928 | 2.501 | 1.412 | core extracted |
+| Step transimpedance, whole chain (func) | 1.3 to 2.7 Mohm | 1.933 | 2.508 | 1.419 | core extracted |
+| -3 dB bandwidth (ac) | >= 150 kHz | 235.1 | 190.8 | 284.6 | core extracted |
+| Peaking (ac) | <= 1 dB | 0.0 | 0.0 | 0.0 | core extracted |
+| Input noise at 10 kHz (noise) | <= 0.35 pA/rtHz | 0.217 | 0.170 | 0.288 | core extracted |
+| THD, 150 nA peak at 10 kHz (thd) | <= -40 dBc | -59.6 | -57.8 | -58.6 | core extracted |
+| Output common mode (op) | 0.42 to 0.48 V | 0.444 | 0.446 | 0.442 | core extracted |
+| Power (op) | <= 180 uW at tt | 119.8 | | | core extracted |
+| Start-up after 10 us and 1 ms ramps (startup) | <= 20 us | 0.0 | 2.5 | 0.0 | core extracted |
+| Phase margin, TIA loop (stb) | >= 45 deg | 91.9 | 92.0 | 92.2 | core extracted |
+| Phase margin, FDA loop (stb) | >= 45 deg | 57.4 | 60.2 | 54.0 | core extracted |
+| Phase margin, CMFB loop (stb) | >= 45 deg | 70.1 | 71.8 | 66.9 | core extracted |
+| Phase margin, reference loop (stb) | >= 45 deg | 64.3 | 65.7 | 64.2 | core extracted |
 
-Supply rejection at tt over 20 fixed-seed mismatch samples (psrr,
-schematic) is 54.4 dB at worst at 100 kHz (limit 34 dB) and 53.7 dB at worst
-at 1 MHz (stretch limit 40 dB). The 20 MHz aggressor spur is printed beside
-these rows at tt and fast and gates nothing; at slow it is not measured yet.
-Without mismatch the schematic is exactly symmetric, so the differential
-spur sits at the numerical floor (-230 dBV at tt); each output alone carries
--72 dBV. The project's own rows hold vref between
-0.421 and 0.478 V after both ramps with a 10 mV offset of either sign in
-the reference OTA, at every corner (refstart, schematic). What is not met or
+The rows below are judged on 20 fixed-seed mismatch samples at tt in the
+same run. The spurs, the offset and vref are stretch rows, printed and
+gating nothing.
+
+| Row | Limit | Mean | Sigma | Range | View |
+|---|---|---|---|---|---|
+| Supply rejection at 100 kHz (psrr) | >= 34 dB | 64.1 | 7.8 | 52.9 to 81.3 | core extracted |
+| Supply rejection at 1 MHz (psrr, stretch) | >= 40 dB | 64.0 | 7.8 | 54.2 to 80.9 | core extracted |
+| 20 MHz aggressor spur (aggressor, stretch) | none, dBV | -103.3 | 1.9 | -107.7 to -101.0 | core extracted |
+| Output common mode (op) | 0.42 to 0.48 V | 0.4440 | 0.0049 | 0.4368 to 0.4543 | core extracted |
+| Step transimpedance (func) | 1.3 to 2.7 Mohm | 1.942 | 0.009 | 1.929 to 1.959 | core extracted |
+| Differential offset at rest (op, stretch) | none, mV | -0.82 | 2.98 | -5.64 to 4.43 | core extracted |
+| vref at rest (op, stretch) | 0.42 to 0.48 V | 0.4493 | 0.0042 | 0.4436 to 0.4585 | core extracted |
+| vref after either ramp (refstart) | 0.40 to 0.50 V | 0.4508 | 0.0048 | 0.4433 to 0.4602 | schematic |
+
+The refstart bench holds the bias, reference and refamp blocks alone, so
+its rows are schematic. With a 10 mV offset of either sign added in front of
+the reference OTA, vref still lands between 0.421 and 0.479 V after both
+ramps at every corner (rows reference_start_offset and
+reference_start_offset_fast).
+
+The drawn core has a configuration of its own, `signoff/core.toml`, run by
+the same `make signoff`. It passes the kit's KLayout DRC with no error and
+LVS with a match, and the lit TIA alone (rf_lit joined to tia_lit, one Rin
+unit as load, the real bias block) gives 0.973, 1.261 and 0.714 Mohm at tt,
+slow and fast on the extracted core (limit 0.65 to 1.35 Mohm). The core is
+13,773 um2. LU.b, measured on every point of N+ active by
+`pipnirsfront/latchup.py`, gives 11.26 um at worst (limit 20 um). The layout
+is shown in `doc/core_layout.png`.
+
+The crossings that the specification's ranges allow and the overload
+recovery are recorded outside CI in `doc/crossings.rst`. What is not met or
 not built yet is listed in `signoff/pending`, with its reason.
 
 ## 2. Use
@@ -72,7 +97,10 @@ that failed is listed in `signoff/pending`.
 
 ```
 make test       # pytest, then the sign-off run
-make signoff    # signoff run on every configuration in signoff/
+make signoff    # the core's layout, signoff run on every configuration in
+                # signoff/, then the LU.b measurement of the core
+make layout     # build/gds/core.gds from the kit's PCells
+make crossings  # crossings and overload recovery, outside CI
 ```
 
 A whole `.ci/run` on a clean clone took 1 min 22 s of wall time on 8 cores
@@ -80,8 +108,11 @@ A whole `.ci/run` on a clean clone took 1 min 22 s of wall time on 8 cores
 the same CPU time gives about 4 minutes.
 
 Both commands set up their own Python environment in `build/venv` (numpy,
-scipy, matplotlib, pytest, gdstk from the package registry) and sweep the
-gm/ID tables into `build/gmid` before the sign-off run. `.ci/run` calls
+scipy, matplotlib, pytest, gdstk from the package registry), sweep the
+gm/ID tables into `build/gmid` and draw the core before the sign-off run.
+The core's device cells are made by the kit's KLayout PCells through
+`$PYTHON_EXE` (default `/opt/eda/bin/python3`, which has the klayout
+module). No GDS is kept in the repository. `.ci/run` calls
 `make test` with an empty HOME and prints `signoff/pending`.
 
 ## 3. Layout of the repository
@@ -90,10 +121,12 @@ gm/ID tables into `build/gmid` before the sign-off run. `.ci/run` calls
 |---|---|
 | circuit/ | one block a file: core, fda, cmfb, bias, reference, refamp, and the top cell pipnirsfront |
 | benches/ | ngspice decks and the shared fixture |
-| pipnirsfront/ | gm/ID sweeper, THD, spur, settling and noise measurement, bench post scripts |
-| signoff/ | sign-off configuration, the specification's limits, the pending list |
+| pipnirsfront/ | gm/ID sweeper, THD, spur, settling, recovery and noise measurement, bench post scripts, LU.b measurement |
+| layout/ | gdstk script of the core, the PCell device maker, the supply-coupling report and the layout picture |
+| signoff/ | sign-off configurations of the front end and the core, the specification's limits, the pending list |
+| records/ | configuration and table writer of the runs outside CI (crossings, overload) |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table and design failure notes |
+| doc/ | design review table, design failure notes, crossings record, layout picture |
 
 Devices are sized from the gm/ID tables (`python -m pipnirsfront.gmid size`
 and `at`), which are swept at 10 um fingers because the kit's sg13_lv model
