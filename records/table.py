@@ -8,7 +8,8 @@
 RUN_FOLDER is a sign-off output folder (build/signoff/NAME) holding
 spec/values.csv and report.json. Mismatch samples are left out. A corner
 that gave a row no value shows "no value", and the last column repeats the
-verdict that the run gave the row. A dash marks a corner where the row
+verdict that the run gave the row. A row that prints more than one value
+at a corner (start-up, once for each ramp) shows them all. A dash marks a corner where the row
 has no value, either because the row is not run there or because the run
 gave none; the verdicts that follow the table say which.
 """
@@ -60,7 +61,7 @@ def build(records, items):
         if line not in lines:
             lines.append(line)
         units[record["row"]] = record["unit"]
-        values[line, corner] = float(record["value"])
+        values.setdefault((line, corner), []).append(float(record["value"]))
 
     # rows with no value anywhere still get a line
     for item in items:
@@ -86,8 +87,9 @@ def render(name, corners, lines, units, values, verdicts):
         out.append(f"   * - {label}")
         out.append(f"     - {units.get(row, '')}")
         for corner in corners:
-            value = values.get(((row, condition), corner))
-            out.append(f"     - {'-' if value is None else f'{value:.4g}'}")
+            printed = values.get(((row, condition), corner))
+            text = " / ".join(f"{value:.4g}" for value in printed) if printed else "-"
+            out.append(f"     - {text}")
         out.append(f"     - {verdicts.get(row, ('not judged', ''))[0]}")
 
     # what the run said of every row it did not pass

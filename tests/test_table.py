@@ -23,6 +23,7 @@ def write_run(folder, rows, items):
 def test_table_places_values_and_verdicts(tmp_path):
     write_run(tmp_path, [("bw", "ff_hot_low", "201.5", "kHz", "schematic"),
                          ("bw", "tt", "236.0", "kHz", "schematic"),
+                         ("bw", "tt", "240.0", "kHz", "schematic"),
                          ("bw", "tt sample 3", "1.0", "kHz", "schematic"),
                          ("gain", "tt vos=0.01", "2.0", "V", "schematic")],
               [{"name": "bw", "status": "pass", "text": ""},
@@ -35,7 +36,7 @@ def test_table_places_values_and_verdicts(tmp_path):
     assert header.index("- tt") < header.index("- ff_hot_low")
     assert "sample" not in text
     bw = text[text.index("* - bw"):text.index("* - gain")].split("\n")
-    assert bw[2].strip() == "- 236" and bw[3].strip() == "- 201.5"
+    assert bw[2].strip() == "- 236 / 240" and bw[3].strip() == "- 201.5"
     assert "* - gain (vos=0.01)" in text
     assert "* gain (error): 1 of 2 runs gave no value" in text
 
