@@ -63,12 +63,12 @@ rows run at tt only and are left out of the table.
 
 The crossings move the figures inside the corners' span, with four
 exceptions that stay within their limits. THD is worst at ff_hot_high_wcs
-(-54.7 dBc), because wcs passives on fast devices give the largest swing
-against the lowest headroom of the hot inverter. The bandwidth is lowest
-there too (188.3 kHz), below the slow corner's 190.8 kHz. The FDA loop has
+(-54.7 dBc), and the bandwidth is lowest there too (188.3 kHz, against the
+slow corner's 190.8 kHz). The FDA loop has
 its least margin at ss_cold_low_bcs (52.8 deg), and the reference loop at
 ff_cold_high (58.4 deg). Start-up after the 10 us ramp takes 0.72 us at
-ss_cold_low_bcs, against 2.45 us after the 1 ms ramp at slow.
+ss_cold_low_bcs, against 2.45 us at slow, and 0 us after the 1 ms ramp
+everywhere.
 
 Before the operating-point start of the small-signal benches was added, the
 ac and noise benches at ss_cold_low_bcs converged only by ngspice's
@@ -83,8 +83,7 @@ The overload bench applies 150 nA (full scale) for 100 us, then after a
 dark spell a photocurrent of 300 nA or 1.5 uA (2 or 10 times full scale)
 for 60 us, with 1 us edges. The recovery time runs from the end of the
 overload until v(out_p) - v(out_n) stays within 1 % of full scale of its
-level before the overload. The bench photodiode's junction clamps in_lit
-once the inverter output reaches the rail. The figures below, in us, are
+level before the overload. The figures below, in us, are
 the overload_recovery row of the same run.
 
 .. list-table::
@@ -118,6 +117,7 @@ the overload_recovery row of the same run.
      - 8.87
      - 4.69
 
-The slowest recovery is 15.4 us at slow after 10 times full scale, where
-the input has been pulled below ground and the 10 pF photodiode must be
-recharged through RF.
+The slowest recovery is 15.4 us at slow after 10 times full scale. In a
+hand run of the same bench at slow with the schematic core, in_lit fell to
+-0.67 V during that overload, so the photodiode junction was forward
+biased.
