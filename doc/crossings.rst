@@ -15,7 +15,10 @@ specification's ranges also allow the crossings below, which are run
 outside CI by ``make crossings`` (the sign-off run of
 ``records/crossings.toml``, spec rows only). That configuration includes the
 front end's own, so every row, bench and post is the same, and adds the
-five corners below and the overload bench.
+crossings below and the overload bench. The crossing ss_cold_low_bcs left
+the ac and noise benches without a converged operating point until they
+started from nodesets (design failure 14), so it has since become a corner
+of the front end's sign-off configuration, and CI runs every row there.
 
 .. list-table::
    :header-rows: 1
