@@ -36,26 +36,28 @@ simulates the whole chain with the drawn core extracted (capacitance only,
 Magic through `signoff`) and every other block as its schematic netlist, so
 the column View reads "core extracted" for each figure. The corners are tt
 (1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs) and fast (ff, 1.32 V, 85 C,
-bcs).
+bcs), and the project's own corner ss_cold_low_bcs (ss, 1.08 V, -20 C,
+bcs), a crossing of the ranges that is kept in sign-off because its
+operating point once failed to converge.
 
-| Row | Limit | tt | slow | fast | View |
-|---|---|---|---|---|---|
-| Transimpedance at 1 kHz (ac) | 1.3 to 2.7 Mohm | 1.928 | 2.501 | 1.412 | core extracted |
-| Step transimpedance, whole chain (func) | 1.3 to 2.7 Mohm | 1.933 | 2.508 | 1.419 | core extracted |
-| -3 dB bandwidth (ac) | >= 150 kHz | 235.1 | 190.8 | 284.6 | core extracted |
-| Peaking (ac) | <= 1 dB | 0.0 | 0.0 | 0.0 | core extracted |
-| Input noise at 10 kHz (noise) | <= 0.35 pA/rtHz | 0.217 | 0.170 | 0.288 | core extracted |
-| THD, 150 nA peak at 10 kHz (thd) | <= -40 dBc | -59.6 | -57.8 | -58.6 | core extracted |
-| Output common mode (op) | 0.42 to 0.48 V | 0.444 | 0.446 | 0.442 | core extracted |
-| Power (op) | <= 180 uW at tt | 119.8 | | | core extracted |
-| Start-up after 10 us and 1 ms ramps (startup) | <= 20 us | 0.0 | 2.5 | 0.0 | core extracted |
-| Phase margin, TIA loop (stb) | >= 45 deg | 91.9 | 92.0 | 92.2 | core extracted |
-| Phase margin, FDA loop (stb) | >= 45 deg | 57.4 | 60.2 | 54.0 | core extracted |
-| Phase margin, CMFB loop (stb) | >= 45 deg | 70.1 | 71.8 | 66.9 | core extracted |
-| Phase margin, reference loop (stb) | >= 45 deg | 64.3 | 65.7 | 64.2 | core extracted |
+| Row | Limit | tt | slow | fast | ss_cold_low_bcs | View |
+|---|---|---|---|---|---|---|
+| Transimpedance at 1 kHz (ac) | 1.3 to 2.7 Mohm | 1.928 | 2.501 | 1.412 | 1.652 | core extracted |
+| Step transimpedance, whole chain (func) | 1.3 to 2.7 Mohm | 1.933 | 2.508 | 1.419 | 1.655 | core extracted |
+| -3 dB bandwidth (ac) | >= 150 kHz | 235.1 | 190.8 | 284.6 | 286.7 | core extracted |
+| Peaking (ac) | <= 1 dB | 0.0 | 0.0 | 0.0 | 0.0 | core extracted |
+| Input noise at 10 kHz (noise) | <= 0.35 pA/rtHz | 0.217 | 0.170 | 0.288 | 0.220 | core extracted |
+| THD, 150 nA peak at 10 kHz (thd) | <= -40 dBc | -59.6 | -57.8 | -58.6 | -62.9 | core extracted |
+| Output common mode (op) | 0.42 to 0.48 V | 0.444 | 0.446 | 0.442 | 0.442 | core extracted |
+| Power (op) | <= 180 uW at tt | 119.8 | | | | core extracted |
+| Start-up after 10 us and 1 ms ramps (startup) | <= 20 us | 0.0 | 2.5 | 0.0 | 0.7 | core extracted |
+| Phase margin, TIA loop (stb) | >= 45 deg | 91.9 | 92.0 | 92.2 | 91.7 | core extracted |
+| Phase margin, FDA loop (stb) | >= 45 deg | 57.4 | 60.2 | 54.0 | 52.8 | core extracted |
+| Phase margin, CMFB loop (stb) | >= 45 deg | 70.1 | 71.8 | 66.9 | 65.3 | core extracted |
+| Phase margin, reference loop (stb) | >= 45 deg | 64.3 | 65.7 | 64.2 | 64.2 | core extracted |
 
 The rows below are judged on 20 fixed-seed mismatch samples at tt in the
-same run. The spurs, the offset and vref are stretch rows, printed and
+same run. The 1 MHz rejection, the spur, the offset and vref are stretch rows, printed and
 gating nothing.
 
 | Row | Limit | Mean | Sigma | Range | View |
@@ -63,7 +65,7 @@ gating nothing.
 | Supply rejection at 100 kHz (psrr) | >= 34 dB | 64.1 | 7.8 | 52.9 to 81.3 | core extracted |
 | Supply rejection at 1 MHz (psrr, stretch) | >= 40 dB | 64.0 | 7.8 | 54.2 to 80.9 | core extracted |
 | 20 MHz aggressor spur (aggressor, stretch) | none, dBV | -103.3 | 1.9 | -107.7 to -101.0 | core extracted |
-| Output common mode (op) | 0.42 to 0.48 V | 0.4440 | 0.0049 | 0.4368 to 0.4543 | core extracted |
+| Output common mode (op) | 0.42 to 0.48 V | 0.4440 | 0.0049 | 0.4368 to 0.4543 | 0.442 | core extracted |
 | Step transimpedance (func) | 1.3 to 2.7 Mohm | 1.942 | 0.009 | 1.929 to 1.959 | core extracted |
 | Differential offset at rest (op, stretch) | none, mV | -0.82 | 2.98 | -5.64 to 4.43 | core extracted |
 | vref at rest (op, stretch) | 0.42 to 0.48 V | 0.4493 | 0.0042 | 0.4436 to 0.4585 | core extracted |
@@ -103,9 +105,10 @@ make layout     # build/gds/core.gds from the kit's PCells
 make crossings  # crossings and overload recovery, outside CI
 ```
 
-A whole `.ci/run` on a clean clone took 1 min 22 s of wall time on 8 cores
-(6 min 43 s of CPU time), most of it the sign-off run. On a 2-core machine
-the same CPU time gives about 4 minutes.
+A whole `.ci/run` on a clean clone took 3 min 39 s of wall time on 8 cores
+(25 min 17 s of CPU time), most of it the sign-off run of the front end
+with its mismatch samples. On a 2-core machine the same CPU time gives
+about 13 minutes. `make crossings` took 4 min 25 s on 8 cores.
 
 Both commands set up their own Python environment in `build/venv` (numpy,
 scipy, matplotlib, pytest, gdstk from the package registry), sweep the
