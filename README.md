@@ -57,8 +57,8 @@ operating point once failed to converge.
 | Phase margin, reference loop (stb) | >= 45 deg | 64.3 | 65.7 | 64.2 | 64.2 | core extracted |
 
 The rows below are judged on 20 fixed-seed mismatch samples at tt in the
-same run. The 1 MHz rejection, the spur, the offset and vref are stretch rows, printed and
-gating nothing.
+same run. The 1 MHz rejection, the spur, the offset and vref are stretch
+rows, printed and gating nothing.
 
 | Row | Limit | Mean | Sigma | Range | View |
 |---|---|---|---|---|---|
