@@ -1,0 +1,699 @@
+# ----------------------------------------------------------------------------
+# modelbench.py: model parameters from block runs, model against the chain
+# ----------------------------------------------------------------------------
+"""Command bench of the model.
+
+Runs from the project's root as ``python -m pipnirsfront.modelbench``, once
+for each corner and mismatch sample, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST
+and $SIGNOFF_DIR set by the sign-off tool. Each block is simulated in its own
+deck, written and run in $SIGNOFF_DIR, and the decks include the header and
+the netlist as given, so that the blocks are this corner's and this layout's.
+
+    deck        blocks and drive                          parameters
+    rest        whole chain at rest                       levels for the others
+    input       in_lit driven, rf_lit and tia_lit held    R_F, tau_F, C_in, C_gd, g_m
+    rf_noise    as input, rf_lit held through 1 kOhm      i_F
+    inverter    in_lit driven, TIA loop closed            A(s), e_inv, DC curve
+    tia_out     core and bias alone, current into tia_dark   Z_o(s)
+    fda         whole chain, current into tia_lit         H(s), k(s), e_fda, e_gain, e_cm
+    fda_dc      whole chain, tia_lit driven               FDA DC curve
+    gain_net    one Rin unit alone                        R_in
+    chain       whole chain, photocurrent at in_lit       Z_t of the transistors
+
+A mismatch sample ($SIGNOFF_SEED set) runs only the rest, supply and fda
+decks, and prints the offset and supply-gain shares of the TIA pair and the
+FDA. Figures go to standard output as "name = value", diagnostics to
+standard error, and the parameters to model.json in $SIGNOFF_DIR. Any failed
+run, missing file or missing parameter ends the bench with exit status 1.
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pipnirsfront import measure, model
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "benches" / "fixture.sp"
+OPSTART = ROOT / "benches" / "opstart.sp"
+CELLS = ("core", "fda", "cmfb", "bias", "reference", "refamp")
+
+FIT_BAND = (1e3, 1e6)               # Hz, block responses fitted here
+CHAIN_POINTS = "dec 40 1k 150k"     # 88 points
+NOISE_SWEEP = "dec 10 1 1meg 1"    # 1: each device's part at every point
+SENSE = 1e3                         # Ohm, holds rf_lit in the rf_noise deck
+MINUTES = 10                        # per ngspice run
+
+LOOP_NETS = ("tia_lit", "tia_dark", "sum_p", "sum_n", "ctl", "pgate")
+
+# The fault that ngspice reports only in its log. After a transient fallback
+# the small-signal values of the kit's r3_cmc resistors can be 40 % off.
+LOG_FAULTS = (
+    (re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|"
+                r"Timestep too small|no such vector|Unable to open|"
+                r"Too (few|many) parameters", re.M), "ngspice error"),
+    (re.compile(r"Transient op started"), "operating point only by the transient fallback"),
+    (re.compile(r"Nodeset on non-existent node"), "a nodeset on a net that is not there"),
+)
+
+
+class BenchError(Exception):
+    """A run that failed, or a result that cannot be read."""
+
+
+# ---------------------------------------------------------------- netlist
+def subcircuits(path, seen=None):
+    """[(name, text)] of every .subckt in a file and the files it includes."""
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    found, current = [], None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".include" and current is None:
+            found += subcircuits(path.parent / words[1].strip("\"'"), seen)
+        elif keyword == ".subckt":
+            current = [words[1], [line]]
+        elif current is not None:
+            current[1].append(line)
+            if keyword == ".ends":
+                found.append((current[0], "\n".join(current[1])))
+                current = None
+    return found
+
+
+def netlist_cells(text):
+    return {words[1] for words in (line.split() for line in text.splitlines())
+            if len(words) > 1 and words[0].lower() == ".subckt"}
+
+
+def library(netlist_text):
+    """The project's subcircuits that the netlist does not already define."""
+    given = netlist_cells(netlist_text)
+    return "\n".join(text for name, text in subcircuits(FIXTURE) if name not in given)
+
+
+def nodesets(rename):
+    """opstart.sp's nodesets, each net passed through rename (None drops it)."""
+    lines = []
+    for line in OPSTART.read_text().splitlines():
+        if not line.lower().startswith(".nodeset"):
+            continue
+        for net, value in re.findall(r"v\(([\w.]+)\)=(\S+)", line):
+            new = rename(net)
+            if new:
+                lines.append(f".nodeset v({new})={value}")
+    return "\n".join(lines)
+
+
+def chain_net(net):
+    """Nets of the top cell's chain, for a deck that holds pipnirsfront_loops as xdut."""
+    if net.startswith("xdut.xchain."):
+        return "xdut." + net[len("xdut.xchain."):]
+    if net.startswith("xdut.") and net[5:] in LOOP_NETS:
+        return net[5:]
+    return net
+
+
+def core_net(net):
+    """Nets of the core and bias alone (tia_out deck)."""
+    net = chain_net(net)
+    if net in ("in_lit", "in_dark", "tia_lit", "tia_dark"):
+        return net
+    for inside, outside in (("xdut.xcore.", "xcore."), ("xdut.xbias.", "xbias.")):
+        if net.startswith(inside):
+            return outside + net[len(inside):]
+    if net in ("xdut.pbias", "xdut.nbias"):
+        return net[5:]
+    return None
+
+
+# ---------------------------------------------------------------- decks
+FIXTURE_PARTS = """
+rsupply  vsrc    vdd     1
+xpd_lit  0       in_lit  photodiode
+xpd_dark 0       in_dark photodiode
+"""
+LOADS = """
+cload_p  out_p   0       2p
+cload_n  out_n   0       2p
+"""
+
+
+def chain(rf_lit="tia_lit"):
+    return (f"xdut in_lit in_dark out_p out_n vdd 0 tia_lit {rf_lit} tia_dark tia_dark "
+            "sum_p sum_p sum_n sum_n ctl ctl pgate pgate pipnirsfront_loops\n")
+
+
+class Bench:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header, self.netlist = Path(header), Path(netlist)
+        text = self.netlist.read_text()
+        (self.folder / "library.spice").write_text(library(text) + "\n")
+        self.netlist_text = text
+        self.rest = {}
+        self.rest_op = {}
+
+    def starts(self, rename):
+        """Nodesets: the whole rest operating point of this corner once the
+        rest deck has run, opstart.sp's before that."""
+        if not self.rest_op:
+            return nodesets(rename)
+        lines = []
+        for net, value in self.rest_op.items():
+            new = rename(net)
+            if new:
+                lines.append(f".nodeset v({new})={value:.9g}")
+        return "\n".join(lines)
+
+    def run(self, name, body, control, rename=chain_net, outputs=(), supply_ac=False):
+        deck = self.folder / f"{name}.sp"
+        starts = self.starts(rename) if rename else ""
+        ripple = " ac 1" if supply_ac else ""
+        deck.write_text(
+            f"model bench: {name}\n"
+            f'.include "{self.header}"\n.include "{self.netlist}"\n.include "library.spice"\n'
+            f"{FIXTURE_PARTS}vsup vsrc 0 dc {{vdd}}{ripple}\n{body}\n"
+            ".options noopiter=0\n"      # Newton from the nodesets, as opstart.sp
+            f"{starts}\n.control\nset num_threads=1\nset numdgt=12\n{control}\n.endc\n.end\n")
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
+                                  text=True, timeout=MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice ran over {MINUTES} minutes") from None
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if done.returncode:
+            raise BenchError(f"{name}: ngspice exited with {done.returncode}; see {name}.log")
+        for pattern, what in LOG_FAULTS:
+            found = pattern.search(log)
+            if found:
+                raise BenchError(f"{name}: {what} ({found.group(0).strip()}); see {name}.log")
+        for output in outputs:
+            if not (self.folder / output).is_file():
+                raise BenchError(f"{name}: ngspice wrote no {output}; see {name}.log")
+        return log
+
+
+def printed(log, names, deck):
+    """{name: value} of 'name = value' lines; every name must be there."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+        if not found:
+            raise BenchError(f"{deck}: {name} was not printed")
+        try:
+            values[name] = float(found[-1])
+        except ValueError:
+            raise BenchError(f"{deck}: {name} = {found[-1]} is not a number") from None
+    return values
+
+
+def read_complex(path, count):
+    """Frequency and count complex vectors of a wrdata file (f, re, im per vector)."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path.name}: cannot be read ({error})") from None
+    if data.shape[1] != 3 * count or data.shape[0] < 10:
+        raise BenchError(f"{path.name}: {data.shape[1]} columns and {data.shape[0]} rows, "
+                         f"{3 * count} columns and 10 rows at least expected")
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name}: the frequencies do not rise, or a value is not finite")
+    return frequency, [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(count)]
+
+
+def read_real(path, count):
+    """Sweep variable and count real vectors of a wrdata file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path.name}: cannot be read ({error})") from None
+    if data.shape[1] != 2 * count or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name}: {data.shape[1]} columns and {data.shape[0]} rows, "
+                         f"{2 * count} finite columns and 10 rows at least expected")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
+
+
+def two_way_sweep(source, rest, below, above, step, stem, vector):
+    """Two DC sweeps that each start at the rest, where the nodesets hold,
+    and run down by below and up by above. A sweep that starts far from the
+    rest left the inverter deck at the slow corner to the transient
+    fallback."""
+    return (f"dc {source} {rest:.9g} {rest + below:.9g} {-step:g}\nwrdata {stem}_down.txt {vector}\n"
+            f"dc {source} {rest:.9g} {rest + above:.9g} {step:g}\nwrdata {stem}_up.txt {vector}\n")
+
+
+def read_two_way(folder, stem):
+    """The two halves of two_way_sweep as one rising curve."""
+    down_x, (down_y,) = read_real(folder / f"{stem}_down.txt", 1)
+    up_x, (up_y,) = read_real(folder / f"{stem}_up.txt", 1)
+    x = np.concatenate([down_x[::-1], up_x[1:]])
+    y = np.concatenate([down_y[::-1], up_y[1:]])
+    if np.any(np.diff(x) <= 0):
+        raise BenchError(f"{stem}: the two sweeps do not join into one rising sweep")
+    return x, y
+
+
+def read_raw_table(path):
+    """{name: array} of a many-point ngspice ASCII raw file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"{Path(path).name}: cannot be read ({error})") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:")
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise BenchError(f"{Path(path).name}: not an ASCII raw file") from None
+    names = [line.split("\t")[2] for line in lines[start + 1:start + 1 + count]]
+    numbers = " ".join(lines[values_at + 1:]).split()
+    if len(names) != count or len(numbers) != points * (count + 1):
+        raise BenchError(f"{Path(path).name}: {len(numbers)} numbers for {points} points of {count} variables")
+    try:
+        table = np.array([float(word) for word in numbers]).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise BenchError(f"{Path(path).name}: a value is not a number") from None
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def group_noise(table, core_groups):
+    """{group: output noise density array} from the per-device onoise vectors.
+
+    Groups are those of the noise post (measure.NOISE_GROUPS), and their
+    powers must add up to onoise_spectrum within 2 %.
+    """
+    if "onoise_spectrum" not in table:
+        raise BenchError("no onoise_spectrum among the noise vectors")
+    parts = sorted(name for name in table if name.startswith("onoise_") and name != "onoise_spectrum")
+    totals = [name for name in parts
+              if not any(name.startswith(other) and name[len(other)] in "_ " for other in parts
+                         if other != name and len(other) < len(name))]
+    power = {}
+    for name in totals:
+        group = next((group for key, group in core_groups.items() if key in name), None)
+        if group is None:
+            group = next((group for group, keys in measure.NOISE_GROUPS if any(key in name for key in keys)),
+                         measure.OTHER_GROUP)
+        if group == measure.OTHER_GROUP and re.search(r"\.xcore\.x\d+\.", name):
+            raise BenchError(f"core device {name} fits no noise group")
+        power[group] = power.get(group, 0) + table[name] ** 2
+    whole = sum(power.values())
+    if np.any(np.abs(whole - table["onoise_spectrum"] ** 2) > 0.02 * table["onoise_spectrum"] ** 2):
+        raise BenchError("the device parts of the noise do not add up to onoise_spectrum")
+    return {group: np.sqrt(value) for group, value in power.items()}
+
+
+def band(frequency, *vectors, low=FIT_BAND[0], high=FIT_BAND[1]):
+    inside = (frequency >= low * 0.999) & (frequency <= high * 1.001)
+    return (frequency[inside], *(vector[inside] for vector in vectors))
+
+
+# ---------------------------------------------------------------- runs
+def rest(bench):
+    nets = ("in_lit", "tia_lit", "in_dark", "tia_dark", "sum_p", "sum_n", "out_p", "out_n",
+            "xdut.tail", "xdut.d_p", "xdut.d_n")
+    log = bench.run("rest", chain() + LOADS, "op\n" + "\n".join(f"print v({net})" for net in nets)
+                    + "\nset filetype=ascii\nwrite rest_op.raw\n", outputs=("rest_op.raw",))
+    levels = {net: value for net, value in zip(nets, printed(log, [f"v({net})" for net in nets], "rest").values())}
+    common = (levels["out_p"] + levels["out_n"]) / 2
+    if not 0.3 < common < 0.6 or not 0.1 < levels["tia_lit"] < 0.5:
+        raise BenchError(f"rest: output common mode {common:.3f} V and TIA output {levels['tia_lit']:.3f} V "
+                         "are not a live operating point")
+    bench.rest = levels
+    # Every node of this corner's rest, as the start of the other decks.
+    # Branch currents and the models' inner nodes (named with '#') are left out.
+    table = read_raw_table(bench.folder / "rest_op.raw")
+    bench.rest_op = {name[2:-1]: float(value[0]) for name, value in table.items()
+                     if name.startswith("v(") and name.endswith(")") and "#" not in name}
+    if len(bench.rest_op) < 20:
+        raise BenchError(f"rest: only {len(bench.rest_op)} node voltages in rest_op.raw")
+    return levels
+
+
+def input_run(bench):
+    level = bench.rest
+    body = (f"vforce in_lit 0 dc {level['in_lit']:.9g} ac 1\n"
+            f"vtia tia_lit 0 dc {level['tia_lit']:.9g} ac 0\n"
+            f"vrf rf_lit 0 dc {level['tia_lit']:.9g} ac 0\n" + chain("rf_lit") + LOADS)
+    top = level["tia_lit"] - level["in_lit"]
+    control = ("op\nac dec 20 100 10meg\n"
+               "wrdata input.txt -i(vforce) i(vtia) i(vrf)\n"
+               f"dc vrf {level['tia_lit']:.9g} {level['tia_lit'] + 0.6:.9g} 0.01\n"
+               "wrdata input_dc.txt i(vrf)\n")
+    bench.run("input", body, control, outputs=("input.txt", "input_dc.txt"))
+    frequency, (source, tia, rf) = read_complex(bench.folder / "input.txt", 3)
+    w = 2 * math.pi * frequency
+    low = frequency <= 1.001e3
+    # RF: Y_F = 1/(R_F (1 + s tau_F))
+    r_f = float(np.median(1 / rf[low].real))
+    f, y = band(frequency, rf)
+    tau_f = float(np.median(((1 / y) / r_f - 1).imag / (2 * math.pi * f)))
+    c_gd = float(np.median(tia[low].imag / w[low]))
+    g_m = float(np.median(-tia[low].real))
+    c_in = float(np.median((source[low] - rf[low]).imag / w[low])) - c_gd
+    # i(vrf) flows from rf_lit through the source, so the current through RF
+    # from the TIA output to its input is -i(vrf).
+    volts, (amps,) = read_real(bench.folder / "input_dc.txt", 1)
+    return {"r_f": r_f, "tau_f": tau_f, "c_gd": c_gd, "g_m": g_m, "c_in": c_in}, \
+           {"rf_volts": list(volts - level["in_lit"]), "rf_amps": list(-amps)}
+
+
+def rf_noise(bench, core_groups, y_f):
+    level = bench.rest
+    body = (f"vforce in_lit 0 dc {level['in_lit']:.9g} ac 1\n"
+            f"vtia tia_lit 0 dc {level['tia_lit']:.9g} ac 0\n"
+            f"vhold hold 0 dc {level['tia_lit']:.9g}\n"
+            f"rsense rf_lit hold {SENSE:g}\n" + chain("rf_lit") + LOADS)
+    control = (f"noise v(rf_lit) vforce {NOISE_SWEEP}\nsetplot noise1\nset filetype=ascii\n"
+               "write rf_noise.raw\n")
+    bench.run("rf_noise", body, control, outputs=("rf_noise.raw",))
+    table = read_raw_table(bench.folder / "rf_noise.raw")
+    groups = group_noise(table, core_groups)
+    frequency = table["frequency"]
+    node = np.abs(1 / SENSE + y_f(frequency))
+    return frequency, groups.get("noise_rf", np.zeros_like(frequency)) * node
+
+
+def inverter_run(bench, core_groups, found):
+    level = bench.rest
+    body = f"vforce in_lit 0 dc {level['in_lit']:.9g} ac 1\n" + chain() + LOADS
+    # The noise run comes before the DC sweeps: after two sweeps ngspice
+    # names its spectrum plot otherwise than noise1.
+    control = ("op\nac dec 20 100 10meg\nlet yin = -i(vforce)\nwrdata inverter.txt v(tia_lit)/v(in_lit) yin\n"
+               f"noise v(tia_lit) vforce {NOISE_SWEEP}\nsetplot noise1\nset filetype=ascii\n"
+               "write inverter_noise.raw\nset filetype=binary\n"
+               + two_way_sweep("vforce", level["in_lit"], -0.06, 0.02, 0.0005, "inverter_dc", "v(tia_lit)"))
+    bench.run("inverter", body, control,
+              outputs=("inverter.txt", "inverter_dc_down.txt", "inverter_dc_up.txt", "inverter_noise.raw"))
+    frequency, (ratio, admittance) = read_complex(bench.folder / "inverter.txt", 2)
+    gain = -ratio
+    # C_gd as the loop sees it. The input run held the output and gave the sum
+    # C_in + C_gd; with the loop closed the input admittance is
+    #     Y_in = s (C_in + C_gd) + (1 + A) Y_F + A s C_gd,
+    # so the rest, r = A s C_gd, fitted over the band, splits the sum. Read from
+    # the held output alone at 1 kHz, C_gd took the inverter's small phase of
+    # g_m with it and the model was 0.17 dB high at 150 kHz at the slow corner.
+    f, a, y = band(frequency, gain, admittance)
+    s = 2j * math.pi * f
+    feedback = 1 / (found["r_f"] * (1 + s * found["tau_f"]))
+    whole = found["c_in"] + found["c_gd"]
+    rest = y - s * whole - (1 + a) * feedback
+    basis = a * s
+    c_gd = float(np.sum((np.conj(basis) * rest).real) / np.sum(np.abs(basis) ** 2))
+    numerator, denominator = model.fit_rational(*band(frequency, gain), 1, 1)
+    a_0, f_az, f_ap = model.first_order_terms(numerator, denominator)
+    volts, out = read_two_way(bench.folder, "inverter_dc")
+    table = read_raw_table(bench.folder / "inverter_noise.raw")
+    groups = group_noise(table, core_groups)
+    noise_f = table["frequency"]
+    at = np.abs(np.interp(noise_f, frequency, np.abs(gain), left=abs(gain[0])))
+    e_inv = groups.get("noise_inverters", np.zeros_like(noise_f)) / at
+    return ({"a_0": a_0, "f_az": f_az, "f_ap": f_ap, "c_gd": c_gd, "c_in": whole - c_gd}, {"inverter_in": list(volts), "inverter_out": list(out)},
+            noise_f, e_inv, (frequency, gain))
+
+
+def tia_out_run(bench):
+    level = bench.rest
+    body = ("xcore in_lit in_dark tia_lit tia_dark tia_lit tia_dark pbias sum_p sum_n tail d_p d_n vdd 0 core\n"
+            "xbias pbias nbias vdd 0 bias\n"
+            f"vsum_p sum_p 0 dc {level['sum_p']:.9g}\nvsum_n sum_n 0 dc {level['sum_n']:.9g}\n"
+            f"vtail tail 0 dc {level['xdut.tail']:.9g}\n"
+            f"vd_p d_p 0 dc {level['xdut.d_p']:.9g}\nvd_n d_n 0 dc {level['xdut.d_n']:.9g}\n"
+            "iinj 0 tia_dark dc 0 ac 1\n")
+    control = ("op\nprint v(tia_dark)\nac dec 20 100 10meg\nwrdata tia_out.txt v(tia_dark)\n")
+    log = bench.run("tia_out", body, control, rename=core_net, outputs=("tia_out.txt",))
+    # The core alone must rest where it rests in the chain; another solution
+    # of the bias loop once gave seven times the output impedance.
+    alone = printed(log, ["v(tia_dark)"], "tia_out")["v(tia_dark)"]
+    if abs(alone - level["tia_dark"]) > 0.01:
+        raise BenchError(f"tia_out: the dark TIA rests at {alone:.4f} V alone and {level['tia_dark']:.4f} V in the chain")
+    frequency, (impedance,) = read_complex(bench.folder / "tia_out.txt", 1)
+    numerator, denominator = model.fit_rational(*band(frequency, impedance), 1, 1)
+    r_o, f_oz, f_op = model.first_order_terms(numerator, denominator)
+    return {"r_o": r_o, "f_oz": f_oz, "f_op": f_op}, (frequency, impedance)
+
+
+def fda_run(bench, core_groups):
+    body = "iinj 0 tia_lit dc 0 ac 1\n" + chain() + LOADS
+    control = ("op\nac dec 20 100 10meg\n"
+               "wrdata fda.txt (v(out_p)-v(out_n))/(v(tia_lit)-v(tia_dark)) v(sum_p)/(v(tia_lit)+v(tia_dark))\n"
+               f"noise v(out_p,out_n) iinj {NOISE_SWEEP}\nsetplot noise1\nset filetype=ascii\n"
+               "write fda_noise.raw\n")
+    bench.run("fda", body, control, outputs=("fda.txt", "fda_noise.raw"))
+    frequency, (gain, ratio) = read_complex(bench.folder / "fda.txt", 2)
+    numerator, denominator = model.fit_rational(*band(frequency, gain), 0, 2)
+    h_0, f_h, q_h = model.second_order_terms(numerator, denominator)
+    numerator, denominator = model.fit_rational(*band(frequency, ratio), 0, 1)
+    k_0, _, f_k = model.first_order_terms(numerator, denominator)
+    table = read_raw_table(bench.folder / "fda_noise.raw")
+    groups = group_noise(table, core_groups)
+    noise_f = table["frequency"]
+    at = np.interp(noise_f, frequency, np.abs(gain), left=abs(gain[0]))
+    zero = np.zeros_like(noise_f)
+    e_fda = groups.get("noise_fda", zero) / at
+    e_gain = groups.get("noise_gain_res", zero) / at
+    e_cm = np.sqrt(groups.get("noise_cmfb", zero) ** 2 + groups.get("noise_bias", zero) ** 2) / at
+    return ({"h_0": h_0, "f_h": f_h, "q_h": q_h, "k_0": k_0, "f_k": f_k},
+            noise_f, e_fda, e_gain, e_cm, (frequency, gain))
+
+
+def fda_dc_run(bench):
+    level = bench.rest
+    body = f"vlit tia_lit 0 dc {level['tia_lit']:.9g}\n" + chain() + LOADS
+    control = two_way_sweep("vlit", level["tia_lit"], -0.05, 0.6, 0.005, "fda_dc", "v(out_p)-v(out_n)")
+    bench.run("fda_dc", body, control, outputs=("fda_dc_down.txt", "fda_dc_up.txt"))
+    volts, out = read_two_way(bench.folder, "fda_dc")
+    return {"fda_in": list(volts), "fda_out": list(out)}
+
+
+def gain_network_run(bench):
+    level = bench.rest
+    body = (f"xunit a b 0 rin_unit\nva a 0 dc {level['tia_lit']:.9g} ac 1\nvb b 0 dc {level['sum_n']:.9g} ac 0\n")
+    control = "op\nac lin 3 1k 3k\nwrdata gain_net.txt i(vb)\n"
+    bench.run("gain_net", body, control, rename=None, outputs=("gain_net.txt",))
+    _, (current,) = read_complex_short(bench.folder / "gain_net.txt")
+    return {"r_in": float(1 / current[0].real)}
+
+
+def read_complex_short(path):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path.name}: cannot be read ({error})") from None
+    if data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name}: {data.shape[1]} columns, 3 finite expected")
+    return data[:, 0], [data[:, 1] + 1j * data[:, 2]]
+
+
+STEP = 15e-9                        # A, a tenth of full scale
+STEP_AT, STEP_END = 2e-6, 20e-6      # s
+
+
+def step_run(bench):
+    """The chain's differential output after a small photocurrent step, from rest."""
+    body = f"iph in_lit 0 dc 0 pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 1e-9:g} {STEP:g})\n" + chain() + LOADS
+    control = (f"tran 5n {STEP_END:g}\nlet vod = v(out_p)-v(out_n)\nlinearize vod\n"
+               "wrdata step.txt vod\n")
+    bench.run("step", body, control, outputs=("step.txt",))
+    times, (output,) = read_real(bench.folder / "step.txt", 1)
+    before = output[times < STEP_AT].mean()
+    return times - STEP_AT, output - before
+
+
+def chain_run(bench):
+    body = "iph in_lit 0 dc 0 ac 1\n" + chain() + LOADS
+    control = (f"op\nac {CHAIN_POINTS}\nwrdata chain.txt v(out_p)-v(out_n)\n"
+               f"noise v(out_p,out_n) iph {NOISE_SWEEP.rsplit(' ', 1)[0]}\nsetplot noise1\n"
+               "wrdata chain_noise.txt inoise_spectrum\n")
+    bench.run("chain", body, control, outputs=("chain.txt", "chain_noise.txt"))
+    frequency, (zt,) = read_complex(bench.folder / "chain.txt", 1)
+    if frequency[0] > 1.001e3 or frequency[-1] < 149.9e3 or frequency.size < 40:
+        raise BenchError(f"chain: {frequency.size} points from {frequency[0]:g} to {frequency[-1]:g} Hz")
+    noise_f, (noise,) = read_real(bench.folder / "chain_noise.txt", 1)
+    return frequency, zt, noise_f, noise
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"modelbench: {error.args[0]} is not set; the bench runs under signoff", file=sys.stderr)
+        return 1
+    try:
+        check_header(Path(header))
+        bench = Bench(folder, header, netlist)
+        check_cells(bench.netlist_text)
+        if os.environ.get("SIGNOFF_SEED"):
+            figures = mismatch(bench)
+        else:
+            figures = nominal(bench)
+    except (BenchError, model.ModelError, measure.MeasureError) as error:
+        print(f"modelbench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def check_header(path):
+    """The header must load this corner's models at this corner's temperature."""
+    text = path.read_text()
+    process, temp = os.environ.get("SIGNOFF_PROCESS", ""), os.environ.get("SIGNOFF_TEMP", "")
+    if process and f"mos_{process}" not in text:
+        raise BenchError(f"the header loads no mos_{process} models")
+    found = re.search(r"(?m)^\.temp\s+(\S+)", text)
+    if not found or (temp and abs(float(found[1]) - float(temp)) > 0.01):
+        raise BenchError("the header sets no temperature, or not the corner's")
+
+
+def check_cells(text):
+    """Every block is in the netlist, as transistors."""
+    given = netlist_cells(text)
+    missing = [cell for cell in CELLS if cell not in given]
+    if missing:
+        raise BenchError(f"the netlist holds no {', '.join(missing)}")
+    core = re.search(r"(?ms)^\.subckt core\b.*?^\.ends", text)
+    if not core or "sg13_lv_nmos" not in core[0] or "sg13_lv_pmos" not in core[0]:
+        raise BenchError("the netlist's core holds no sg13_lv transistors")
+
+
+def nominal(bench):
+    core_groups = measure.extracted_core_groups(bench.netlist_text)
+    rest(bench)
+    values, static = {}, {"rest_out": bench.rest["tia_lit"]}
+    found, rf_curve = input_run(bench)
+    values |= found
+    static |= rf_curve
+    found, dc_curve, noise_f, e_inv, inverter_response = inverter_run(bench, core_groups, values)
+    values |= found
+    static |= dc_curve
+    found, output_response = tia_out_run(bench)
+    values |= found
+    found, fda_f, e_fda, e_gain, e_cm, fda_response = fda_run(bench, core_groups)
+    values |= found
+    static |= fda_dc_run(bench)
+    values |= gain_network_run(bench)
+
+    def feedback(frequency):
+        s = 2j * math.pi * frequency
+        return 1 / (values["r_f"] * (1 + s * values["tau_f"]))
+
+    rf_f, i_rf = rf_noise(bench, core_groups, feedback)
+    for other in (rf_f, fda_f):
+        if other.shape != noise_f.shape or np.any(np.abs(other / noise_f - 1) > 1e-6):
+            raise BenchError("the noise runs do not share their frequencies")
+    values |= {"noise_f": list(noise_f), "i_rf": list(i_rf), "e_inv": list(e_inv),
+               "e_fda": list(e_fda), "e_gain": list(e_gain), "e_cm": list(e_cm)}
+    parameters = model.Parameters.from_dict(values)
+    curves = model.StaticCurves(**static)
+
+    frequency, transistors, noise_f, chain_noise = chain_run(bench)
+    predicted = model.transimpedance(parameters, frequency)
+    error, signed, index = model.zt_error(predicted, transistors)
+    step_t, step_v = step_run(bench)
+    after = step_t >= 0
+    step_model = model.step_response(parameters, STEP, step_t[after])
+    step_error = float(np.max(np.abs(step_model - step_v[after])) / abs(step_model[-1]) * 100)
+    inside = (noise_f >= 10 * 0.999) & (noise_f <= model.BAND[1] * 1.001)
+    noise_error, _, _ = model.zt_error(model.input_noise(parameters, noise_f[inside]), chain_noise[inside])
+
+    (bench.folder / "model.json").write_text(json.dumps({
+        "corner": os.environ.get("SIGNOFF_CORNER", ""), "temp": os.environ.get("SIGNOFF_TEMP", ""),
+        "vdd": os.environ.get("SIGNOFF_VDD", ""), "parameters": parameters.to_dict(),
+        "static": curves.__dict__, "chain": {"f": list(frequency), "re": list(transistors.real),
+                                            "im": list(transistors.imag)},
+        "chain_noise": {"f": list(noise_f), "in": list(chain_noise)},
+        "chain_step": {"step": STEP, "t": list(step_t), "vod": list(step_v)},
+    }, indent=1))
+
+    zt_1k = abs(model.transimpedance(parameters, 1e3))
+    rows, slope = model.linearity(curves)
+    return [
+        ("zt_error", error),
+        ("zt_error_signed", signed),
+        ("zt_error_at", frequency[index] / 1e3),
+        ("zt_1k", zt_1k / 1e6),
+        ("bw", model.bandwidth(parameters) / 1e3),
+        ("peaking", model.peaking(parameters)),
+        ("in_10k", float(model.input_noise(parameters, model.NOISE_SPOT)) * 1e12),
+        ("in_rms", model.integrated_noise(parameters, 1.0, 150e3) * 1e12),
+        ("in_error", noise_error),
+        ("step_error", step_error),
+        ("linearity_error", max(abs(row[2]) for row in rows if row[0] <= model.FULL_SCALE * 1.000001)),
+        ("r_f", values["r_f"] / 1e6),
+        ("c_in", values["c_in"] * 1e12),
+        ("c_gd", values["c_gd"] * 1e15),
+        ("a_0", values["a_0"]),
+        ("r_o", values["r_o"] / 1e3),
+        ("r_in", values["r_in"] / 1e3),
+        ("k_0", values["k_0"]),
+        ("h_0", values["h_0"]),
+        ("f_h", values["f_h"] / 1e6),
+        ("q_h", values["q_h"]),
+    ]
+
+
+SUPPLY_SPOT = 100e3                  # Hz, the specification's supply rejection frequency
+
+
+def spot_run(bench, name, drive, supply_ac=False):
+    """TIA outputs and the differential output at 1 kHz and at SUPPLY_SPOT,
+    as complex numbers, for one AC drive."""
+    control = ("op\nac lin 1 1k 1k\nwrdata spot_low.txt v(tia_lit) v(tia_dark) v(out_p)-v(out_n)\n"
+               f"ac lin 1 {SUPPLY_SPOT:g} {SUPPLY_SPOT:g}\n"
+               "wrdata spot_high.txt v(tia_lit) v(tia_dark) v(out_p)-v(out_n)\n")
+    bench.run(name, drive + chain() + LOADS, control, outputs=("spot_low.txt", "spot_high.txt"),
+              supply_ac=supply_ac)
+    found = []
+    for stem in ("spot_low", "spot_high"):
+        try:
+            data = np.loadtxt(bench.folder / f"{stem}.txt", ndmin=2)
+        except (OSError, ValueError) as error:
+            raise BenchError(f"{name}: {stem}.txt cannot be read ({error})") from None
+        if data.shape != (1, 9) or not np.all(np.isfinite(data)):
+            raise BenchError(f"{name}: {stem}.txt holds {data.shape}, one row of 9 finite numbers expected")
+        row = data[0]
+        found.append([complex(row[3 * i + 1], row[3 * i + 2]) for i in range(3)])
+    return found
+
+
+def mismatch(bench):
+    """One mismatch sample: the output offset and the supply gain at 100 kHz,
+    each split into the TIA pair's share (the FDA's gain times the pair's
+    difference) and the FDA's share (the rest)."""
+    level = rest(bench)
+    (lit, dark, out), (lit_hi, dark_hi, out_hi) = spot_run(bench, "spot_gain", "iinj 0 tia_lit dc 0 ac 1\n")
+    gain_low, gain_high = out / (lit - dark), out_hi / (lit_hi - dark_hi)
+    _, (lit, dark, out) = spot_run(bench, "spot_supply", "", supply_ac=True)
+    offset = level["out_p"] - level["out_n"]
+    offset_tia = gain_low.real * (level["tia_lit"] - level["tia_dark"])
+    supply_tia = gain_high * (lit - dark)
+    return [
+        ("offset", offset * 1e3),
+        ("offset_tia", offset_tia * 1e3),
+        ("offset_fda", (offset - offset_tia) * 1e3),
+        ("supply_gain", abs(out) * 1e3),
+        ("supply_tia", abs(supply_tia) * 1e3),
+        ("supply_fda", abs(out - supply_tia) * 1e3),
+    ]
+
+
+if __name__ == "__main__":
+    sys.exit(main())
