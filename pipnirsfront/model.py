@@ -9,7 +9,8 @@ Symbols, with s = j 2 pi f:
                  capacitance:  Y_F(s) = 1 / (R_F (1 + s tau_F))
     C_in         capacitance from the TIA input to ground (photodiode and
                  inverter gate)
-    C_gd         capacitance from the TIA input to its output (inverter)
+    C_gd         capacitance from the TIA input to its output (inverter), as
+                 the closed loop sees it
     A(s)         inverter voltage gain into its real load (RF and Rin):
                  A(s) = A_0 (1 + s/w_Az) / (1 + s/w_Ap)
     Z_o(s)       closed-loop output impedance of the dark TIA:
@@ -47,6 +48,17 @@ the TIA:
 
 The two sides are drawn as a matched pair, so each side's resistor and
 inverter are counted twice.
+
+Step response. A photocurrent step I at t = 0 gives
+
+    v_od(t) = L^-1{ Z_t(s) I / s }
+
+Mismatch shares. A mismatch sample's output offset and supply gain are split
+into the TIA pair's share, the FDA's gain times the difference of the two
+TIA outputs, and the FDA's share, the rest:
+
+    V_os = H_0 (V_lit - V_dark) + V_os,FDA
+    a_od = H(s) (a_lit - a_dark) + a_FDA
 
 Static transfer. The inverter's DC curve v_lit = f(v_in) with its real load,
 the current of RF against its voltage, and the FDA's DC curve v_od = F(v_lit)
@@ -109,6 +121,11 @@ class Parameters:
         for name in ("r_f", "c_in", "a_0", "r_o", "r_in", "k_0", "h_0", "f_h", "q_h"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"parameter {name} is {getattr(self, name)!r}; it must be positive")
+        # A C_gd of the wrong sign moves Z_t by only 0.4 dB at 150 kHz (tt),
+        # inside the agreement limit, so it is refused here.
+        for name in ("tau_f", "c_gd", "g_m", "f_ap", "f_op", "f_k"):
+            if getattr(self, name) < 0:
+                raise ModelError(f"parameter {name} is {getattr(self, name)!r}; it must not be negative")
         lengths = {len(getattr(self, name)) for name in NOISE_TABLES}
         if len(lengths) != 1:
             raise ModelError("the noise tables differ in length")
@@ -188,9 +205,14 @@ def bandwidth(p, reference=1e3, highest=100e6, points=4000):
     below = np.nonzero(level <= level[0] - 3)[0]
     if not below.size:
         raise ModelError(f"|Z_t| does not fall by 3 dB below {highest:g} Hz")
-    upper = below[0]
-    fraction = (level[0] - 3 - level[upper - 1]) / (level[upper] - level[upper - 1])
-    return float(np.exp(np.log(grid[upper - 1]) + fraction * np.log(grid[upper] / grid[upper - 1])))
+    low, high = grid[below[0] - 1], grid[below[0]]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if 20 * math.log10(abs(transimpedance(p, middle))) <= level[0] - 3:
+            high = middle
+        else:
+            low = middle
+    return float(math.sqrt(low * high))
 
 
 def peaking(p, reference=1e3, highest=100e6, points=4000):

@@ -10,21 +10,24 @@ deck, written and run in $SIGNOFF_DIR, and the decks include the header and
 the netlist as given, so that the blocks are this corner's and this layout's.
 
     deck        blocks and drive                          parameters
-    rest        whole chain at rest                       levels for the others
-    input       in_lit driven, rf_lit and tia_lit held    R_F, tau_F, C_in, C_gd, g_m
+    rest        whole chain at rest                       levels, nodesets for the others
+    input       in_lit driven, rf_lit and tia_lit held    R_F, tau_F, C_in + C_gd, g_m, RF curve
     rf_noise    as input, rf_lit held through 1 kOhm      i_F
-    inverter    in_lit driven, TIA loop closed            A(s), e_inv, DC curve
+    inverter    in_lit driven, TIA loop closed            A(s), C_gd, e_inv, DC curve
     tia_out     core and bias alone, current into tia_dark   Z_o(s)
     fda         whole chain, current into tia_lit         H(s), k(s), e_fda, e_gain, e_cm
     fda_dc      whole chain, tia_lit driven               FDA DC curve
     gain_net    one Rin unit alone                        R_in
-    chain       whole chain, photocurrent at in_lit       Z_t of the transistors
+    chain       whole chain, photocurrent at in_lit       Z_t and input noise of the transistors
+    step        whole chain, photocurrent step            step response of the transistors
 
-A mismatch sample ($SIGNOFF_SEED set) runs only the rest, supply and fda
-decks, and prints the offset and supply-gain shares of the TIA pair and the
-FDA. Figures go to standard output as "name = value", diagnostics to
-standard error, and the parameters to model.json in $SIGNOFF_DIR. Any failed
-run, missing file or missing parameter ends the bench with exit status 1.
+A mismatch sample ($SIGNOFF_SEED set) runs only the rest deck and two spot
+decks (current into tia_lit, and the supply), and prints the offset and
+supply-gain shares of the TIA pair and the FDA. Figures go to standard
+output as "name = value", diagnostics to standard error, and the parameters
+to model.json in $SIGNOFF_DIR. Any failed run, missing file or missing
+parameter ends the bench with exit status 1, and so does an FDA response
+that no second-order section fits.
 """
 
 import json
@@ -33,6 +36,7 @@ import os
 import re
 import subprocess
 import sys
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -221,12 +225,19 @@ def printed(log, names, deck):
     return values
 
 
+def load_table(path):
+    """A wrdata file as an array; an empty file is an error, not a warning."""
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")
+            return np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError, UserWarning) as error:
+        raise BenchError(f"{Path(path).name}: cannot be read ({error})") from None
+
+
 def read_complex(path, count):
     """Frequency and count complex vectors of a wrdata file (f, re, im per vector)."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path.name}: cannot be read ({error})") from None
+    data = load_table(path)
     if data.shape[1] != 3 * count or data.shape[0] < 10:
         raise BenchError(f"{path.name}: {data.shape[1]} columns and {data.shape[0]} rows, "
                          f"{3 * count} columns and 10 rows at least expected")
@@ -238,10 +249,7 @@ def read_complex(path, count):
 
 def read_real(path, count):
     """Sweep variable and count real vectors of a wrdata file."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path.name}: cannot be read ({error})") from None
+    data = load_table(path)
     if data.shape[1] != 2 * count or data.shape[0] < 10 or not np.all(np.isfinite(data)):
         raise BenchError(f"{path.name}: {data.shape[1]} columns and {data.shape[0]} rows, "
                          f"{2 * count} finite columns and 10 rows at least expected")
@@ -492,10 +500,7 @@ def gain_network_run(bench):
 
 
 def read_complex_short(path):
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path.name}: cannot be read ({error})") from None
+    data = load_table(path)
     if data.shape[1] != 3 or not np.all(np.isfinite(data)):
         raise BenchError(f"{path.name}: {data.shape[1]} columns, 3 finite expected")
     return data[:, 0], [data[:, 1] + 1j * data[:, 2]]
@@ -615,6 +620,7 @@ def nominal(bench):
     noise_error, _, _ = model.zt_error(model.input_noise(parameters, noise_f[inside]), chain_noise[inside])
 
     (bench.folder / "model.json").write_text(json.dumps({
+        "generated_by": "pipnirsfront/modelbench.py under signoff, bench model",
         "corner": os.environ.get("SIGNOFF_CORNER", ""), "temp": os.environ.get("SIGNOFF_TEMP", ""),
         "vdd": os.environ.get("SIGNOFF_VDD", ""), "parameters": parameters.to_dict(),
         "static": curves.__dict__, "chain": {"f": list(frequency), "re": list(transistors.real),
@@ -663,10 +669,7 @@ def spot_run(bench, name, drive, supply_ac=False):
               supply_ac=supply_ac)
     found = []
     for stem in ("spot_low", "spot_high"):
-        try:
-            data = np.loadtxt(bench.folder / f"{stem}.txt", ndmin=2)
-        except (OSError, ValueError) as error:
-            raise BenchError(f"{name}: {stem}.txt cannot be read ({error})") from None
+        data = load_table(bench.folder / f"{stem}.txt")
         if data.shape != (1, 9) or not np.all(np.isfinite(data)):
             raise BenchError(f"{name}: {stem}.txt holds {data.shape}, one row of 9 finite numbers expected")
         row = data[0]
