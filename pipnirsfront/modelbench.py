@@ -49,6 +49,10 @@ OPSTART = ROOT / "benches" / "opstart.sp"
 CELLS = ("core", "fda", "cmfb", "bias", "reference", "refamp")
 
 FIT_BAND = (1e3, 1e6)               # Hz, block responses fitted here
+# The inverter's gain in the chain peaks near 3 MHz, where the FDA loads its
+# output. Fitted to 1 MHz, its first-order section became a doublet in the
+# right half plane at fast, so it is fitted only to 300 kHz.
+INVERTER_BAND = (1e3, 300e3)
 CHAIN_POINTS = "dec 40 1k 150k"     # 88 points
 NOISE_SWEEP = "dec 10 1 1meg 1"    # 1: each device's part at every point
 SENSE = 1e3                         # Ohm, holds rf_lit in the rf_noise deck
@@ -424,7 +428,7 @@ def inverter_run(bench, core_groups, found):
     rest = y - s * whole - (1 + a) * feedback
     basis = a * s
     c_gd = float(np.sum((np.conj(basis) * rest).real) / np.sum(np.abs(basis) ** 2))
-    numerator, denominator = model.fit_rational(*band(frequency, gain), 1, 1)
+    numerator, denominator = model.fit_rational(*band(frequency, gain, high=INVERTER_BAND[1]), 1, 1)
     a_0, f_az, f_ap = model.first_order_terms(numerator, denominator)
     volts, out = read_two_way(bench.folder, "inverter_dc")
     table = read_raw_table(bench.folder / "inverter_noise.raw")
