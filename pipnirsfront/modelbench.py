@@ -61,6 +61,7 @@ LOG_FAULTS = (
     (re.compile(r"Transient op started"), "operating point only by the transient fallback"),
     (re.compile(r"Nodeset on non-existent node"), "a nodeset on a net that is not there"),
 )
+NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|Transient op started")
 
 
 class BenchError(Exception):
@@ -164,10 +165,10 @@ class Bench:
         self.rest = {}
         self.rest_op = {}
 
-    def starts(self, rename):
+    def starts(self, rename, from_rest=True):
         """Nodesets: the whole rest operating point of this corner once the
-        rest deck has run, opstart.sp's before that."""
-        if not self.rest_op:
+        rest deck has run, opstart.sp's before that or when asked."""
+        if not (from_rest and self.rest_op):
             return nodesets(rename)
         lines = []
         for net, value in self.rest_op.items():
@@ -177,8 +178,30 @@ class Bench:
         return "\n".join(lines)
 
     def run(self, name, body, control, rename=chain_net, outputs=(), supply_ac=False):
+        log, status = self.simulate(name, body, control, rename, outputs, supply_ac, from_rest=True)
+        # A deck with no operating point from the rest's nodesets is run once
+        # more from opstart.sp's. The fda deck needed this at ss, 1.08 V, bcs
+        # and 85 C, where the nodeset on the reference's emitter alone kept
+        # Newton from converging.
+        if rename and self.rest_op and NO_OPERATING_POINT.search(log):
+            print(f"modelbench: {name}: no operating point from the rest's nodesets; "
+                  "run again from opstart.sp's", file=sys.stderr)
+            (self.folder / f"{name}.log").rename(self.folder / f"{name}_from_rest.log")
+            log, status = self.simulate(name, body, control, rename, outputs, supply_ac, from_rest=False)
+        if status:
+            raise BenchError(f"{name}: ngspice exited with {status}; see {name}.log")
+        for pattern, what in LOG_FAULTS:
+            found = pattern.search(log)
+            if found:
+                raise BenchError(f"{name}: {what} ({found.group(0).strip()}); see {name}.log")
+        for output in outputs:
+            if not (self.folder / output).is_file():
+                raise BenchError(f"{name}: ngspice wrote no {output}; see {name}.log")
+        return log
+
+    def simulate(self, name, body, control, rename, outputs, supply_ac, from_rest):
         deck = self.folder / f"{name}.sp"
-        starts = self.starts(rename) if rename else ""
+        starts = self.starts(rename, from_rest) if rename else ""
         ripple = " ac 1" if supply_ac else ""
         deck.write_text(
             f"model bench: {name}\n"
@@ -195,16 +218,7 @@ class Bench:
             raise BenchError(f"{name}: ngspice ran over {MINUTES} minutes") from None
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
-        if done.returncode:
-            raise BenchError(f"{name}: ngspice exited with {done.returncode}; see {name}.log")
-        for pattern, what in LOG_FAULTS:
-            found = pattern.search(log)
-            if found:
-                raise BenchError(f"{name}: {what} ({found.group(0).strip()}); see {name}.log")
-        for output in outputs:
-            if not (self.folder / output).is_file():
-                raise BenchError(f"{name}: ngspice wrote no {output}; see {name}.log")
-        return log
+        return log, done.returncode
 
 
 def printed(log, names, deck):
