@@ -9,7 +9,7 @@ PACKAGES    := numpy scipy matplotlib pytest gdstk
 PYTHON_EXE  ?= /opt/eda/bin/python3
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid layout pytest signoff test crossings clean
+.PHONY: all venv gmid layout pytest signoff test crossings records clean
 
 all: test
 
@@ -59,6 +59,11 @@ crossings: venv gmid layout
 	signoff run records/crossings.toml --only spec; \
 	  echo "crossings: signoff run exited with $$?"
 	$(PYTHON) records/table.py build/signoff/crossings doc/crossings_table.rst
+
+# The model bench at every corner and at five temperatures, outside CI.
+records: venv gmid layout
+	signoff sim records/model.toml model --samples 0 --out build/records
+	$(PYTHON) records/model.py build/records doc/model_records.rst
 
 clean:
 	rm -rf build

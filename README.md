@@ -103,12 +103,14 @@ make signoff    # the core's layout, signoff run on every configuration in
                 # signoff/, then the LU.b measurement of the core
 make layout     # build/gds/core.gds from the kit's PCells
 make crossings  # crossings and overload recovery, outside CI
+make records    # the model's records over corners and temperature, outside CI
 ```
 
 A whole `.ci/run` on a clean clone took 3 min 39 s of wall time on 8 cores
 (25 min 17 s of CPU time), most of it the sign-off run of the front end
 with its mismatch samples. On a 2-core machine the same CPU time gives
-about 13 minutes. `make crossings` took 4 min 25 s on 8 cores.
+about 13 minutes. `make crossings` took 4 min 25 s on 8 cores, and
+`make records` 4 min 5 s.
 
 Both commands set up their own Python environment in `build/venv` (numpy,
 scipy, matplotlib, pytest, gdstk from the package registry), sweep the
@@ -127,9 +129,9 @@ module). No GDS is kept in the repository. `.ci/run` calls
 | pipnirsfront/ | gm/ID sweeper, THD, spur, settling, recovery and noise measurement, bench post scripts, LU.b measurement |
 | layout/ | gdstk script of the core, the PCell device maker, the supply-coupling report and the layout picture |
 | signoff/ | sign-off configurations of the front end and the core, the specification's limits, the pending list |
-| records/ | configuration and table writer of the runs outside CI (crossings, overload) |
+| records/ | configurations and writers of the records outside CI (crossings, overload, model over temperature) |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, design failure notes, crossings record, layout picture |
+| doc/ | design review table, design failure notes, crossings and model records, layout picture |
 
 Devices are sized from the gm/ID tables (`python -m pipnirsfront.gmid size`
 and `at`), which are swept at 10 um fingers because the kit's sg13_lv model
