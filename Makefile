@@ -60,10 +60,15 @@ crossings: venv gmid layout
 	  echo "crossings: signoff run exited with $$?"
 	$(PYTHON) records/table.py build/signoff/crossings doc/crossings_table.rst
 
-# The model bench at every corner and at five temperatures, outside CI.
+# The model bench at every corner, at five temperatures and on the mismatch
+# samples, outside CI: the model's records, the datasheet's curves and the
+# error budget (build/records/budget.rst, copied into doc/datasheet.rst).
 records: venv gmid layout
-	signoff sim records/model.toml model --samples 0 --out build/records
+	signoff sim records/model.toml model --out build/records
 	$(PYTHON) records/model.py build/records doc/model_records.rst
+	$(PYTHON) doc/plots.py --out doc build/records/spec/model/tt/model.json \
+	  build/records/spec/model/slow/model.json build/records/spec/model/fast/model.json
+	$(PYTHON) doc/budget.py build/records/spec/model > build/records/budget.rst
 
 clean:
 	rm -rf build

@@ -20,7 +20,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pipnirsfront import model
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from pipnirsfront import model  # noqa: E402
 
 CORNERS      = ("tt", "slow", "fast", "ss_cold_low_bcs")
 TEMPERATURES = (-20, 0, 27, 50, 85)

@@ -7,7 +7,7 @@
 
 RUN_FOLDER is the --out folder of
 
-    signoff sim records/model.toml model --samples 0 --out RUN_FOLDER
+    signoff sim records/model.toml model --out RUN_FOLDER
 
 which leaves one model.json in spec/model/CORNER for each corner at its own
 temperature, and one in spec/model/CORNER_temp_T for each temperature of
@@ -202,7 +202,7 @@ def corner_label(corner):
 
 
 def render(run_folder, config, corners, temps, own, linearity, noise, gain):
-    command = f"signoff sim {config} model --samples 0 --out {run_folder}"
+    command = f"signoff sim {config} model --out {run_folder}"
     names = [corner["name"] for corner in corners]
     views = next(iter(own.values())).views
     extracted = [cell for cell, view in views.items() if view == "extracted"]
