@@ -1,0 +1,635 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  pipnirsfront datasheet
+.. ---------------------------------------------------------------------------
+
+======================
+pipnirsfront datasheet
+======================
+
+1. Description
+--------------
+
+pipnirsfront is a pseudo-differential photodiode transimpedance front end in
+IHP SG13G2 for the near-infrared spectroscopy channel of a wearable
+tissue-oximetry sensor. Two matched complementary-inverter TIAs with rhigh
+feedback resistors of about 1 Mohm take the lit photodiode and a covered dark
+twin. A fully differential amplifier closed at a gain of 2 by rppd resistors
+takes the difference of the two TIA outputs, so that supply and common-mode
+disturbance cancel on chip, and gives a differential transimpedance of about
+2 Mohm with an input noise near 0.2 pA/rtHz. Common-mode feedback holds the
+outputs at 0.45 V against a current-mode bandgap reference, and a
+self-biased beta multiplier biases every block. Gain and offset are
+untrimmed, so the system calibrates absolute gain. Every device is an
+sg13_lv transistor or a kit passive, and the core (both TIAs, their feedback
+resistors and the FDA input pair) is drawn and extracted.
+
+2. Block diagram
+----------------
+
+The signal path runs from the two photodiode inputs through the TIAs and the
+FDA's resistive gain network to the differential output.
+
+::
+
+               vdd (1.08 to 1.32 V, shared with logic)
+                |
+      +---------+---------------------------------------------+
+      |  bias (beta multiplier) ---pbias, nbias---> all blocks |
+      |  reference + refamp ------vref 0.45 V----> cmfb        |
+      |                                                        |
+      |  in_lit --+--[inverter]--tia_lit---Rin--+              |
+      |           +----[RF 1 Mohm]----+         |  +-------+   |
+      |                                         +--|  FDA  |---+-- out_p
+      |  in_dark -+--[inverter]--tia_dark--Rin--+  | Rfb = |---+-- out_n
+      |           +----[RF 1 Mohm]----+            | 2 Rin |   |
+      |                                            +---+---+   |
+      |                          cmfb <--- out_p, out_n | ctl  |
+      +--------------------------------------------------------+
+                |
+               vss
+
+3. Pins
+-------
+
+The top cell is the subcircuit pipnirsfront in circuit/pipnirsfront.sp. Its
+pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - in_lit
+     - input
+     - Cathode of the lit photodiode, whose anode is on vss. The photocurrent
+       drawn from this pin raises v_od = out_p - out_n.
+   * - in_dark
+     - input
+     - Cathode of the covered dark photodiode, matched to the lit one
+   * - out_p, out_n
+     - output
+     - Differential output, common mode 0.45 V, for a load of up to 2 pF on
+       each pin
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V, may be shared with digital logic
+   * - vss
+     - supply
+     - Ground and substrate
+
+4. Operating conditions
+-----------------------
+
+Every figure of this datasheet holds under the conditions below. The
+photodiode is the bench model of benches/fixture.sp (the kit's junction
+diode made up to 10 pF with a shunt of 1 Gohm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage vdd
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Photocurrent, full scale
+     - 0
+     -
+     - 150
+     - nA
+   * - Photodiode capacitance, each input
+     -
+     - 10
+     -
+     - pF
+   * - Photodiode dark current, each input
+     -
+     - 1
+     -
+     - nA
+   * - Load capacitance, each output
+     -
+     -
+     - 2
+     - pF
+
+5. Electrical characteristics
+-----------------------------
+
+The figures come from two runs. Run S is the sign-off run of
+signoff/pipnirsfront.toml (``make signoff``, folder build/signoff/pipnirsfront).
+It simulates the whole chain as transistors, with the core extracted from its
+layout and every other block as its schematic netlist, so its view reads
+"extracted core". Run R is the records run (``make records``, folder
+build/records). It fits the error-and-noise model of pipnirsfront/model.py to
+transistor-level block runs of the same netlists at each corner, and its
+view reads "model" where the figure comes from the model and "extracted
+core" where the model bench simulated the whole chain itself. Min and max
+are over the corners tt (1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs
+passives), fast (ff, 1.32 V, 85 C, bcs passives) and ss_cold_low_bcs (ss,
+1.08 V, -20 C, bcs passives), and typ is tt. Rows marked "20 samples" are
+over 20 fixed-seed mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run, view
+   * - Transimpedance
+     - 1 kHz
+     - 1.411
+     - 1.928
+     - 2.501
+     - Mohm
+     - S ac, extracted core
+   * - Step transimpedance
+     - 150 nA step
+     - 1.419
+     - 1.933
+     - 2.508
+     - Mohm
+     - S func, extracted core
+   * - Step transimpedance, 20 samples
+     - 150 nA step
+     - 1.929
+     - 1.942
+     - 1.959
+     - Mohm
+     - S func, extracted core
+   * - -3 dB bandwidth
+     -
+     - 190.8
+     - 235.1
+     - 286.7
+     - kHz
+     - S ac, extracted core
+   * - Peaking
+     - above the 1 kHz level
+     -
+     - 0.0
+     - 0.0
+     - dB
+     - S ac, extracted core
+   * - Rise time, 10 to 90 %
+     - 15 nA step
+     - 1.20
+     - 1.47
+     - 1.81
+     - us
+     - R step, extracted core
+   * - Settling to 1 %
+     - 15 nA step
+     - 2.57
+     - 3.15
+     - 3.88
+     - us
+     - R step, extracted core
+   * - Input noise density
+     - 10 kHz
+     - 0.170
+     - 0.217
+     - 0.288
+     - pA/rtHz
+     - S noise, extracted core
+   * - Input noise
+     - 1 Hz to 150 kHz
+     - 71.4
+     - 88.2
+     - 114.0
+     - pA rms
+     - R, model
+   * - THD
+     - 150 nA peak, 10 kHz
+     - -62.9
+     - -59.6
+     - -57.8
+     - dBc
+     - S thd, extracted core
+   * - Static linearity error
+     - 0 to 150 nA, % of full-scale output
+     -
+     - 0.040
+     - 0.080
+     - %
+     - R, model
+   * - Static linearity error
+     - 0 to 300 nA, % of full-scale output
+     -
+     - 0.385
+     - 0.385
+     - %
+     - R, model
+   * - Gain change after a calibration at 27 C
+     - -20 to 85 C, worst of each corner
+     - -9.02
+     -
+     - -8.06
+     - %
+     - R, model
+   * - Output common mode
+     -
+     - 0.442
+     - 0.444
+     - 0.446
+     - V
+     - S op, extracted core
+   * - Output common mode, 20 samples
+     -
+     - 0.437
+     - 0.444
+     - 0.454
+     - V
+     - S op, extracted core
+   * - Differential output offset, 20 samples
+     - sigma 2.98 mV
+     - -5.64
+     - -0.82
+     - 4.43
+     - mV
+     - S op, extracted core
+   * - Supply rejection, 20 samples
+     - 100 kHz
+     - 52.9
+     - 64.1
+     - 81.3
+     - dB
+     - S psrr, extracted core
+   * - Supply rejection, 20 samples
+     - 1 MHz
+     - 54.2
+     - 64.0
+     - 80.9
+     - dB
+     - S psrr, extracted core
+   * - Output spur, 20 samples
+     - 20 MHz square-wave aggressor on vdd
+     - -107.7
+     - -103.3
+     - -101.0
+     - dBV
+     - S aggressor, extracted core
+   * - Power
+     - tt
+     -
+     - 119.8
+     -
+     - uW
+     - S op, extracted core
+   * - Start-up after a supply ramp
+     - 10 us and 1 ms ramps
+     - 0.0
+     - 0.0
+     - 2.5
+     - us
+     - S startup, extracted core
+   * - Phase margin, TIA loop
+     -
+     - 91.7
+     - 91.9
+     - 92.2
+     - deg
+     - S stb, extracted core
+   * - Phase margin, FDA loop
+     -
+     - 52.8
+     - 57.4
+     - 60.2
+     - deg
+     - S stb, extracted core
+   * - Phase margin, CMFB loop
+     -
+     - 65.3
+     - 70.1
+     - 71.8
+     - deg
+     - S stb, extracted core
+   * - Phase margin, reference loop
+     -
+     - 64.2
+     - 64.3
+     - 65.7
+     - deg
+     - S stb, extracted core
+   * - Model against transistors
+     - transimpedance, 1 kHz to 150 kHz
+     -
+     - 0.010
+     - 0.019
+     - dB
+     - R model bench, model and extracted core
+
+The typical values of the rows with 20 samples are their means. The static
+linearity error is the distance from the least-squares line over 0 to
+150 nA, in % of the full-scale output. Over 0 to 300 nA it is worst at tt.
+The records run gives every figure of the model at each corner and
+temperature in doc/model_records.rst.
+
+6. Typical characteristics
+--------------------------
+
+The curves below are drawn by doc/plots.py from run R at tt, slow and fast.
+The model is drawn as lines over the transistors of the same run as markers.
+
+.. figure:: zt.png
+
+   Transimpedance against frequency, and the model's error in dB against the
+   0.5 dB agreement limit of the specification (run R, model over extracted
+   core).
+
+.. figure:: noise.png
+
+   Input-referred noise density at tt, the model's total and each group's
+   share over the whole chain's .noise (run R, model over extracted core).
+   The FDA's flicker noise leads below 2.4 kHz and the feedback resistors
+   above it.
+
+.. figure:: step.png
+
+   Response to a 15 nA photocurrent step from rest (run R, model over
+   extracted core). The step settles with no overshoot.
+
+.. figure:: core_layout.png
+
+   Layout of the core: both inverter TIAs, their common-centroid feedback
+   resistors and the interdigitated FDA input pair (build/gds/core.gds,
+   drawn by layout/core.py).
+
+7. Error budget
+---------------
+
+The tables below are printed by doc/budget.py from run R and come from the
+model, with its parameters from the transistor-level block runs of each
+corner. The offset and supply rows use the model bench's 20 mismatch samples
+at tt, which split each figure into the TIA pair's share and the FDA's.
+
+7.1 Gain error and drift
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transimpedance at 1 kHz is the product of 2 R_F, the lit TIA's loop
+factor A/(1 + A), the FDA's ratio H/2 and the dark share 1 - delta, by which
+the summing nodes move the dark TIA's output. The loop gain of about 19 costs
+5 %, and the FDA ratio and the dark share cost about 1 % each. Each factor is
+given below as its error from the ideal value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Factor
+     - tt
+     - slow
+     - fast
+     - ss_cold_low_bcs
+   * - 2 R_F (Mohm)
+     - 2.0651
+     - 2.6694
+     - 1.5262
+     - 1.7644
+   * - Loop gain A/(1+A) (%)
+     - -5.02
+     - -4.70
+     - -5.72
+     - -4.74
+   * - FDA ratio H/2 (%)
+     - -0.96
+     - -0.88
+     - -1.18
+     - -0.89
+   * - Dark share 1 - delta (%)
+     - -0.78
+     - -0.84
+     - -0.74
+     - -0.84
+   * - Z_t at 1 kHz (Mohm)
+     - 1.9274
+     - 2.5005
+     - 1.4115
+     - 1.6518
+   * - Z_t against 2 Mohm (%)
+     - -3.63
+     - +25.02
+     - -29.43
+     - -17.41
+
+The spread over the corners is almost all the rhigh sheet resistance and its
+temperature coefficient, as the factors' changes against tt show below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Factor
+     - slow (%)
+     - fast (%)
+     - ss_cold_low_bcs (%)
+   * - R_F
+     - +29.26
+     - -26.09
+     - -14.56
+   * - Loop gain
+     - +0.34
+     - -0.73
+     - +0.29
+   * - FDA ratio
+     - +0.09
+     - -0.22
+     - +0.07
+   * - Dark share
+     - -0.06
+     - +0.04
+     - -0.06
+   * - Z_t
+     - +29.73
+     - -26.77
+     - -14.30
+
+After a one-point gain calibration at 27 C, the gain still moves with
+temperature, by the largest changes over -20 to 85 C listed below for each
+process and supply. R_F drifts by about -0.15 %/C and sets the drift, so a
+system that needs better than about 9 % over the range must calibrate near
+its working temperature or correct for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and supply
+     - R_F (%)
+     - Loop gain (%)
+     - FDA ratio (%)
+     - Dark share (%)
+     - Z_t (%)
+   * - tt
+     - -8.13
+     - -0.52
+     - -0.12
+     - +0.00
+     - -8.72
+   * - slow
+     - -8.51
+     - -0.47
+     - -0.10
+     - +0.01
+     - -9.02
+   * - fast
+     - -7.57
+     - -0.76
+     - -0.19
+     - +0.01
+     - -8.44
+   * - ss_cold_low_bcs
+     - -7.57
+     - -0.44
+     - -0.10
+     - +0.01
+     - -8.06
+
+7.2 Offset
+~~~~~~~~~~
+
+The differential output offset at rest is split into the TIA pair's share,
+the FDA's gain times the difference of the two TIA outputs (inverter
+threshold and RF mismatch with the 1 nA dark current), and the FDA's share,
+the rest (input pair, loads, gain network and common-mode loop). The FDA
+holds about four fifths of the offset power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - Mean (mV)
+     - Sigma (mV)
+     - Sigma at the input (nA)
+   * - TIA pair
+     - -0.13
+     - 1.17
+     - 0.61
+   * - FDA
+     - -0.69
+     - 2.45
+     - 1.27
+   * - Total
+     - -0.82
+     - 2.98
+     - 1.55
+
+7.3 Noise
+~~~~~~~~~
+
+Each group's input-referred noise and its share of the noise power are
+listed below, at 10 kHz and integrated from 1 Hz to 150 kHz. The two
+feedback resistors lead everywhere. The FDA's flicker noise and the
+inverters add most of the rest of the integrated noise, and the common-mode
+loop, bias and reference add nothing that the differential output sees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - slow
+     - fast
+     - ss_cold_low_bcs
+   * - Feedback resistors RF (pA/rtHz at 10 kHz)
+     - 0.179 (69 %)
+     - 0.145 (72 %)
+     - 0.228 (63 %)
+     - 0.178 (66 %)
+   * - Inverters
+     - 0.036 (3 %)
+     - 0.028 (3 %)
+     - 0.050 (3 %)
+     - 0.037 (3 %)
+   * - FDA transistors
+     - 0.092 (18 %)
+     - 0.067 (15 %)
+     - 0.133 (22 %)
+     - 0.100 (21 %)
+   * - FDA gain resistors
+     - 0.071 (11 %)
+     - 0.052 (9 %)
+     - 0.101 (12 %)
+     - 0.072 (11 %)
+   * - CMFB, bias and reference
+     - 0.000 (0 %)
+     - 0.000 (0 %)
+     - 0.000 (0 %)
+     - 0.000 (0 %)
+   * - Total (pA/rtHz at 10 kHz)
+     - 0.216
+     - 0.170
+     - 0.287
+     - 0.219
+   * - Feedback resistors RF (pA rms, 1 Hz to 150 kHz)
+     - 69.4 (62 %)
+     - 56.1 (62 %)
+     - 88.2 (60 %)
+     - 69.0 (62 %)
+   * - Inverters
+     - 33.1 (14 %)
+     - 30.6 (18 %)
+     - 37.6 (11 %)
+     - 30.0 (12 %)
+   * - FDA transistors
+     - 32.4 (14 %)
+     - 23.6 (11 %)
+     - 46.9 (17 %)
+     - 35.1 (16 %)
+   * - FDA gain resistors
+     - 28.5 (10 %)
+     - 21.4 (9 %)
+     - 40.1 (12 %)
+     - 28.4 (10 %)
+   * - CMFB, bias and reference
+     - 0.1 (0 %)
+     - 0.0 (0 %)
+     - 0.1 (0 %)
+     - 0.1 (0 %)
+   * - Total (pA rms, 1 Hz to 150 kHz)
+     - 88.2
+     - 71.4
+     - 114.0
+     - 87.7
+
+7.4 Supply rejection
+~~~~~~~~~~~~~~~~~~~~
+
+A matched chain rejects the supply by its symmetry, so the supply gain at
+100 kHz is set by mismatch. It is split below into the TIA pair's share, the
+FDA's gain times the difference of the two TIA outputs' supply gains, and
+the FDA's share. The TIA pair's mismatch sets the rejection. The worst
+sample, 2.25 mV/V, matches the 52.9 dB that the psrr bench of run S gives for
+the same seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - Rms (mV/V)
+     - Worst (mV/V)
+     - Rejection of the rms (dB)
+   * - TIA pair mismatch
+     - 1.000
+     - 2.012
+     - 60.0
+   * - FDA
+     - 0.281
+     - 0.780
+     - 71.0
+   * - Total
+     - 1.065
+     - 2.253
+     - 59.5

@@ -55,6 +55,20 @@ operating point once failed to converge.
 | Phase margin, FDA loop (stb) | >= 45 deg | 57.4 | 60.2 | 54.0 | 52.8 | core extracted |
 | Phase margin, CMFB loop (stb) | >= 45 deg | 70.1 | 71.8 | 66.9 | 65.3 | core extracted |
 | Phase margin, reference loop (stb) | >= 45 deg | 64.3 | 65.7 | 64.2 | 64.2 | core extracted |
+| Model against transistors, 1 to 150 kHz (model) | <= 0.5 dB | 0.010 | 0.019 | 0.005 | 0.006 | model over core extracted |
+| Transimpedance at 1 kHz (model) | 1.3 to 2.7 Mohm | 1.927 | 2.500 | 1.412 | 1.652 | model |
+| -3 dB bandwidth (model) | >= 150 kHz | 234.1 | 189.7 | 283.5 | 285.6 | model |
+| Input noise at 10 kHz (model) | <= 0.35 pA/rtHz | 0.216 | 0.170 | 0.287 | 0.219 | model |
+
+The model rows come from the model bench (`pipnirsfront/modelbench.py`) of
+the same run. At each corner it simulates the blocks alone (RF, the inverter
+with its real load, the dark TIA's output impedance, the FDA closed at gain
+2, one Rin unit, each group's noise), fits the error-and-noise model of
+`pipnirsfront/model.py` to them, and compares the model's transimpedance with
+the whole chain's at 88 points from 1 kHz to 150 kHz. The model's own rows
+are held to the specification's limits of the transistor rows. The planted
+fault `fda_feedback_unit_missing` leaves one feedback unit out of each half
+of the FDA's gain network and must fail the model's transimpedance row.
 
 The rows below are judged on 20 fixed-seed mismatch samples at tt in the
 same run. The 1 MHz rejection, the spur, the offset and vref are stretch
@@ -86,8 +100,12 @@ slow and fast on the extracted core (limit 0.65 to 1.35 Mohm). The core is
 `pipnirsfront/latchup.py`, gives 11.26 um at worst (limit 20 um). The layout
 is shown in `doc/core_layout.png`.
 
-The crossings that the specification's ranges allow and the overload
-recovery are recorded outside CI in `doc/crossings.rst`. What is not met or
+The datasheet, `doc/datasheet.rst`, gives the electrical characteristics,
+the main curves and the error budget from the model. The crossings that the
+specification's ranges allow and the overload recovery are recorded outside
+CI in `doc/crossings.rst`, and the model's static linearity, integrated
+noise and gain after a calibration at 27 C over -20 to 85 C in
+`doc/model_records.rst`. What is not met or
 not built yet is listed in `signoff/pending`, with its reason.
 
 ## 2. Use
@@ -126,12 +144,12 @@ module). No GDS is kept in the repository. `.ci/run` calls
 |---|---|
 | circuit/ | one block a file: core, fda, cmfb, bias, reference, refamp, and the top cell pipnirsfront |
 | benches/ | ngspice decks and the shared fixture |
-| pipnirsfront/ | gm/ID sweeper, THD, spur, settling, recovery and noise measurement, bench post scripts, LU.b measurement |
+| pipnirsfront/ | gm/ID sweeper, THD, spur, settling, recovery and noise measurement, bench post scripts, LU.b measurement, error-and-noise model and its bench |
 | layout/ | gdstk script of the core, the PCell device maker, the supply-coupling report and the layout picture |
 | signoff/ | sign-off configurations of the front end and the core, the specification's limits, the pending list |
 | records/ | configurations and writers of the records outside CI (crossings, overload, model over temperature) |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, design failure notes, crossings and model records, layout picture |
+| doc/ | datasheet with its curves and their scripts, design review table, design failure notes, crossings and model records, layout picture |
 
 Devices are sized from the gm/ID tables (`python -m pipnirsfront.gmid size`
 and `at`), which are swept at 10 um fingers because the kit's sg13_lv model
