@@ -338,7 +338,10 @@ The typical values of the rows with 20 samples are their means. The static
 linearity error is the distance from the least-squares line over 0 to
 150 nA, in % of the full-scale output. Over 0 to 300 nA it is worst at tt.
 The records run gives every figure of the model at each corner and
-temperature in doc/model_records.rst.
+temperature in doc/model_records.rst. At the four crossings of
+records/crossings.toml (``signoff sim records/crossings.toml model --samples 0``)
+the model agrees with the transistors within 0.014 dB, and its bandwidth is
+187.5 kHz at worst (ff, 1.32 V, 85 C, wcs passives).
 
 6. Typical characteristics
 --------------------------

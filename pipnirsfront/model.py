@@ -122,8 +122,11 @@ class Parameters:
             if getattr(self, name) <= 0:
                 raise ModelError(f"parameter {name} is {getattr(self, name)!r}; it must be positive")
         # A C_gd of the wrong sign moves Z_t by only 0.4 dB at 150 kHz (tt),
-        # inside the agreement limit, so it is refused here.
-        for name in ("tau_f", "c_gd", "g_m", "f_ap", "f_op", "f_k"):
+        # inside the agreement limit, so it is refused here. The inverter's
+        # doublet (f_az, f_ap) may sit at negative frequencies: it shapes a
+        # gain that moves by under 1 % in the band, and the data do not fix
+        # its sign.
+        for name in ("tau_f", "c_gd", "g_m", "f_op", "f_k"):
             if getattr(self, name) < 0:
                 raise ModelError(f"parameter {name} is {getattr(self, name)!r}; it must not be negative")
         lengths = {len(getattr(self, name)) for name in NOISE_TABLES}
