@@ -359,7 +359,7 @@ The model is drawn as lines over the transistors of the same run as markers.
 
    Input-referred noise density at tt, the model's total and each group's
    share over the whole chain's .noise (run R, model over extracted core).
-   The FDA's flicker noise leads below 2.4 kHz and the feedback resistors
+   The FDA's flicker noise dominates below 2.4 kHz and the feedback resistors
    above it.
 
 .. figure:: step.png
@@ -534,7 +534,7 @@ holds about four fifths of the offset power.
 
 Each group's input-referred noise and its share of the noise power are
 listed below, at 10 kHz and integrated from 1 Hz to 150 kHz. The two
-feedback resistors lead everywhere. The FDA's flicker noise and the
+feedback resistors dominate everywhere. The FDA's flicker noise and the
 inverters add most of the rest of the integrated noise, and the common-mode
 loop, bias and reference add nothing that the differential output sees.
 
