@@ -13,7 +13,7 @@ the netlist as given, so that the blocks are this corner's and this layout's.
     rest        whole chain at rest                       levels, nodesets for the others
     input       in_lit driven, rf_lit and tia_lit held    R_F, tau_F, C_in + C_gd, g_m, RF curve
     rf_noise    as input, rf_lit held through 1 kOhm      i_F
-    inverter    in_lit driven, TIA loop closed            A(s), C_gd, e_inv, DC curve
+    inverter    in_lit driven, RF and Rin in place        A(s), C_gd, e_inv, DC curve
     tia_out     core and bias alone, current into tia_dark   Z_o(s)
     fda         whole chain, current into tia_lit         H(s), k(s), e_fda, e_gain, e_cm
     fda_dc      whole chain, tia_lit driven               FDA DC curve
@@ -430,7 +430,7 @@ def inverter_run(bench, core_groups, found):
     frequency, (ratio, admittance) = read_complex(bench.folder / "inverter.txt", 2)
     gain = -ratio
     # C_gd as the loop sees it. The input run held the output and gave the sum
-    # C_in + C_gd; with the loop closed the input admittance is
+    # C_in + C_gd; with RF in place the input admittance is
     #     Y_in = s (C_in + C_gd) + (1 + A) Y_F + A s C_gd,
     # so the rest, r = A s C_gd, fitted over the band, splits the sum. Read from
     # the held output alone at 1 kHz, C_gd took the inverter's small phase of
