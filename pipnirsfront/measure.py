@@ -387,6 +387,24 @@ def extracted_core_groups(netlist_text, cell="core"):
     return groups
 
 
+def device_totals(names):
+    """The onoise vectors that are a device's total, not one of its generators."""
+    parts = sorted(name for name in names if name.startswith("onoise_") and name != "onoise_spectrum")
+    return [name for name in parts
+            if not any(name.startswith(other) and name[len(other)] in "_ " for other in parts if other != name
+                       and len(other) < len(name))]
+
+
+def device_group(name, core_groups):
+    """The noise group of one device's onoise vector."""
+    group = next((group for key, group in core_groups.items() if key in name), None)
+    if group is None:
+        group = next((group for group, keys in NOISE_GROUPS if any(key in name for key in keys)), OTHER_GROUP)
+    if group == OTHER_GROUP and re.search(r"\.xcore\.x\d+\.", name):
+        raise MeasureError(f"core device {name} fits no noise group")
+    return group
+
+
 def noise_shares(values, core_groups=None):
     """Input-referred noise of each device group, in A/rtHz.
 
@@ -406,18 +424,9 @@ def noise_shares(values, core_groups=None):
         raise MeasureError("the noise spectra are not positive")
     gain = output / referred
 
-    parts = sorted(name for name in values if name.startswith("onoise_") and name != "onoise_spectrum")
-    totals = [name for name in parts
-              if not any(name.startswith(other) and name[len(other)] in "_ " for other in parts if other != name
-                         and len(other) < len(name))]
     power = {name: 0.0 for name, _ in NOISE_GROUPS} | {OTHER_GROUP: 0.0}
-    for name in totals:
-        group = next((group for key, group in core_groups.items() if key in name), None)
-        if group is None:
-            group = next((group for group, keys in NOISE_GROUPS if any(key in name for key in keys)), OTHER_GROUP)
-        if group == OTHER_GROUP and re.search(r"\.xcore\.x\d+\.", name):
-            raise MeasureError(f"core device {name} fits no noise group")
-        power[group] += (values[name] / gain) ** 2
+    for name in device_totals(values):
+        power[device_group(name, core_groups)] += (values[name] / gain) ** 2
 
     whole = sum(power.values())
     if abs(whole - referred ** 2) > 0.02 * referred ** 2:

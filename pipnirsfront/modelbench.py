@@ -253,12 +253,13 @@ def load_table(path):
         raise BenchError(f"{Path(path).name}: cannot be read ({error})") from None
 
 
-def read_complex(path, count):
-    """Frequency and count complex vectors of a wrdata file (f, re, im per vector)."""
+def read_complex(path, count, rows=10):
+    """Frequency and count complex vectors of a wrdata file (f, re, im per
+    vector), with at least rows points."""
     data = load_table(path)
-    if data.shape[1] != 3 * count or data.shape[0] < 10:
+    if data.shape[1] != 3 * count or data.shape[0] < rows:
         raise BenchError(f"{path.name}: {data.shape[1]} columns and {data.shape[0]} rows, "
-                         f"{3 * count} columns and 10 rows at least expected")
+                         f"{3 * count} columns and {rows} rows at least expected")
     frequency = data[:, 0]
     if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(data)):
         raise BenchError(f"{path.name}: the frequencies do not rise, or a value is not finite")
@@ -326,18 +327,9 @@ def group_noise(table, core_groups):
     """
     if "onoise_spectrum" not in table:
         raise BenchError("no onoise_spectrum among the noise vectors")
-    parts = sorted(name for name in table if name.startswith("onoise_") and name != "onoise_spectrum")
-    totals = [name for name in parts
-              if not any(name.startswith(other) and name[len(other)] in "_ " for other in parts
-                         if other != name and len(other) < len(name))]
     power = {}
-    for name in totals:
-        group = next((group for key, group in core_groups.items() if key in name), None)
-        if group is None:
-            group = next((group for group, keys in measure.NOISE_GROUPS if any(key in name for key in keys)),
-                         measure.OTHER_GROUP)
-        if group == measure.OTHER_GROUP and re.search(r"\.xcore\.x\d+\.", name):
-            raise BenchError(f"core device {name} fits no noise group")
+    for name in measure.device_totals(table):
+        group = measure.device_group(name, core_groups)
         power[group] = power.get(group, 0) + table[name] ** 2
     whole = sum(power.values())
     if np.any(np.abs(whole - table["onoise_spectrum"] ** 2) > 0.02 * table["onoise_spectrum"] ** 2):
@@ -513,15 +505,8 @@ def gain_network_run(bench):
     body = (f"xunit a b 0 rin_unit\nva a 0 dc {level['tia_lit']:.9g} ac 1\nvb b 0 dc {level['sum_n']:.9g} ac 0\n")
     control = "op\nac lin 3 1k 3k\nwrdata gain_net.txt i(vb)\n"
     bench.run("gain_net", body, control, rename=None, outputs=("gain_net.txt",))
-    _, (current,) = read_complex_short(bench.folder / "gain_net.txt")
+    _, (current,) = read_complex(bench.folder / "gain_net.txt", 1, rows=3)
     return {"r_in": float(1 / current[0].real)}
-
-
-def read_complex_short(path):
-    data = load_table(path)
-    if data.shape[1] != 3 or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path.name}: {data.shape[1]} columns, 3 finite expected")
-    return data[:, 0], [data[:, 1] + 1j * data[:, 2]]
 
 
 STEP = 15e-9                        # A, a tenth of full scale
@@ -687,11 +672,10 @@ def spot_run(bench, name, drive, supply_ac=False):
               supply_ac=supply_ac)
     found = []
     for stem in ("spot_low", "spot_high"):
-        data = load_table(bench.folder / f"{stem}.txt")
-        if data.shape != (1, 9) or not np.all(np.isfinite(data)):
-            raise BenchError(f"{name}: {stem}.txt holds {data.shape}, one row of 9 finite numbers expected")
-        row = data[0]
-        found.append([complex(row[3 * i + 1], row[3 * i + 2]) for i in range(3)])
+        frequency, vectors = read_complex(bench.folder / f"{stem}.txt", 3, rows=1)
+        if frequency.size != 1:
+            raise BenchError(f"{name}: {stem}.txt holds {frequency.size} rows, one expected")
+        found.append([complex(vector[0]) for vector in vectors])
     return found
 
 
