@@ -13,6 +13,14 @@ rshunt    cathode anode 1g
 .ends photodiode
 
 rsupply  vsrc    vdd     1
+
+* Range pin, driven as the chip's logic would: 1 kOhm, 1 ns edges. It holds
+* {rng*vdd} in an operating point and, in a transient, rises to it at trng
+* (after the supply ramp) and falls back to 0 at tfall.
+.param rng=0 trng=10u tfall=1
+vrng     rng_drive 0     dc {rng*vdd} pwl(0 0 {trng} 0 {trng+1n} {rng*vdd}
++        {tfall} {rng*vdd} {tfall+1n} 0)
+rrng     rng_drive rng   1k
 xpd_lit  0       in_lit  photodiode
 xpd_dark 0       in_dark photodiode
 cload_p  out_p   0       2p

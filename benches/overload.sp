@@ -4,13 +4,13 @@ pipnirsfront overload bench
 * ----------------------------------------------------------------------------
 .include fixture.sp
 
-* Full scale first (150 nA from 150 to 250 us), then the overload iover for
+* Full scale first (ifull from 150 to 250 us), then the overload iover for
 * 60 us from 400 us. Edges are 1 us.
-.param iover=300n
+.param ifull=150n iover=300n
 vsup     vsrc   0 dc 0 pwl(0 0 10u {vdd})
-iph      in_lit 0 dc 0 pwl(0 0 150u 0 151u 150n 250u 150n 251u 0
+iph      in_lit 0 dc 0 pwl(0 0 150u 0 151u {ifull} 250u {ifull} 251u 0
 +        400u 0 401u {iover} 460u {iover} 461u 0)
-xdut     in_lit in_dark out_p out_n vdd 0 pipnirsfront
+xdut     in_lit in_dark out_p out_n rng vdd 0 pipnirsfront
 .options method=gear reltol=1e-4
 .save v(out_p) v(out_n) v(in_lit)
 

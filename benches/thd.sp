@@ -6,11 +6,13 @@ pipnirsfront thd bench
 
 * The chain starts from a supply ramp, not from an operating point, because
 * a transient that starts from ngspice's fallback operating point is not
-* to be trusted. The unipolar photocurrent, 75n*(1 - cos(2*pi*10k*t)) from
-* 0 to 150 nA, starts once everything has settled.
+* to be trusted. The unipolar photocurrent, ipeak/2*(1 - cos(2*pi*10k*t))
+* from 0 to ipeak (full scale of the range), starts once everything has
+* settled.
+.param ipeak=150n
 vsup     vsrc   0 dc 0 pwl(0 0 10u {vdd})
-iph      in_lit 0 dc 0 sin(75n 75n 10k 200u 0 -90)
-xdut     in_lit in_dark out_p out_n vdd 0 pipnirsfront
+iph      in_lit 0 dc 0 sin({ipeak/2} {ipeak/2} 10k 200u 0 -90)
+xdut     in_lit in_dark out_p out_n rng vdd 0 pipnirsfront
 .options method=gear reltol=1e-4
 .save v(out_p) v(out_n) v(vdd) v(xdut.tia_lit) v(xdut.xchain.tail) v(xdut.sum_p)
 + v(xdut.sum_n)

@@ -13,8 +13,9 @@ xn     out  in    vss  vss  sg13_lv_nmos w=60u l=2u ng=6    $ gm/ID 20.4, gm/gds
 * Each RF is 65 % rhigh and 35 % rppd in series, so that the corner spread
 * of 2 RF fits the transimpedance window. Units are equal segments drawn
 * common centroid, lit and dark interleaved A B B A, with one dummy strip at
-* each row end whose both ends sit on vss.
-.subckt rfeed_pair in_lit rf_lit in_dark rf_dark vss
+* each row end whose both ends sit on vss. RF2 (range 2) runs from the range
+* switch at sw_lit to rf_lit, so that RF parallel RF2 is RF/8.
+.subckt rfeed_pair in_lit rf_lit sw_lit in_dark rf_dark sw_dark vss
 xhl1  in_lit  hl1    vss rhigh w=0.5u l=53.5u
 xhl2  hl1     hl2    vss rhigh w=0.5u l=53.5u
 xhl3  hl2     hl3    vss rhigh w=0.5u l=53.5u
@@ -41,6 +42,18 @@ xpd6  pd5     pd6     vss rppd  w=0.5u l=83u
 xpd7  pd6     pd7     vss rppd  w=0.5u l=83u
 xpd8  pd7     rf_dark vss rppd  w=0.5u l=83u
 
+* RF2 = RF/7 with RF's rhigh:rppd share. Each material's strips are cut to
+* a seventh of its RF resistance, contact ends included (rhigh 3238 Ohm/um
+* and 321 Ohm a strip, rppd 508 Ohm/um and 140 Ohm a strip at typical), so
+* RF/RF2 stays within 0.05 % of 7 over both passive corners and -20 to 85 C.
+xgl1  sw_lit  gl1     vss rhigh w=0.5u l=30.53u   $ a seventh of RF's four rhigh strips
+xgl2  gl1     gl2     vss rppd  w=0.5u l=47.31u   $ two strips: 8 x 83u of rppd over 7 fits no row
+xgl3  gl2     rf_lit  vss rppd  w=0.5u l=47.31u   $ as xgl2
+
+xgd1  sw_dark gd1     vss rhigh w=0.5u l=30.53u   $ as xgl1
+xgd2  gd1     gd2     vss rppd  w=0.5u l=47.31u   $ as xgl2
+xgd3  gd2     rf_dark vss rppd  w=0.5u l=47.31u   $ as xgl2
+
 xhx1  vss     vss     vss rhigh w=0.5u l=53.5u   $ row-end dummies
 xhx2  vss     vss     vss rhigh w=0.5u l=53.5u
 xpx1  vss     vss     vss rppd  w=0.5u l=83u
@@ -61,9 +74,15 @@ xx2 tail tail tail tail sg13_lv_pmos w=10u l=1u
 
 * ---------------------------------------------------------------- core
 .subckt core in_lit in_dark tia_lit tia_dark rf_lit rf_dark pbias sum_p sum_n
-+ tail d_p d_n vdd vss
++ tail d_p d_n rng_on vdd vss
 xinv_lit  in_lit  tia_lit  pbias vdd vss inverter
 xinv_dark in_dark tia_dark pbias vdd vss inverter
-xrf       in_lit  rf_lit   in_dark rf_dark vss rfeed_pair
+xrf       in_lit  rf_lit   sw_lit in_dark rf_dark sw_dark vss rfeed_pair
+
+* range switches at the input end, where the node moves only by the output
+* swing over the inverter's gain, so the on-resistance does not follow the
+* signal. Off, the gate at vss holds a negative gate-source voltage.
+xsw_lit   sw_lit  rng_on in_lit  vss sg13_lv_nmos w=4u l=0.5u   $ 0.89 kOhm at ss, -20 C, 0.36 V: 0.5 % of RF2 at slow, 1 % at ss, 85 C, bcs
+xsw_dark  sw_dark rng_on in_dark vss sg13_lv_nmos w=4u l=0.5u   $ as xsw_lit
 xpair     sum_p   sum_n    tail d_p d_n fda_pair
 .ends core

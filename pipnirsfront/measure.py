@@ -227,6 +227,22 @@ def _entry_time(time, deviation, tolerance, start):
     return max(0.0, entry - start)
 
 
+def edges(time, signal):
+    """Times where a logic waveform crosses half its highest level, as (rising, falling)."""
+    time, signal = _waveform(time, signal)
+    high = float(np.max(signal))
+    if not high > 0:
+        raise MeasureError("the logic waveform never goes high")
+    above = signal > high / 2
+    rising, falling = [], []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        middle = high / 2
+        fraction = (middle - signal[index]) / (signal[index + 1] - signal[index])
+        crossing = float(time[index] + fraction * (time[index + 1] - time[index]))
+        (rising if above[index + 1] else falling).append(crossing)
+    return rising, falling
+
+
 def mean_between(time, signal, begin, end):
     """Time-weighted mean of the signal from begin to end."""
     time, signal = _waveform(time, signal)

@@ -22,6 +22,8 @@ The posts read the following files and print the following figures.
     thd        thd.txt             v(out_p) v(out_n)               thd (dBc)
     aggressor  aggressor.txt       v(out_p) v(out_n)               spur, spur_single (dBV)
     overload   overload.txt        v(out_p) v(out_n)               full_scale (V), t_recover (us)
+    range      rangechange.txt     v(out_p) v(out_n) v(rng)        t_change_up, t_change_down,
+                                                                   t_change (us)
     noise      noise_parts.raw     (ASCII raw file, one point)     noise_* (pA/rtHz)
                cells.spice         (the run's cells, when present)
     startup    startup_fast.txt    v(vdd) isupply v(xdut.vref)     t_start (us)
@@ -38,7 +40,11 @@ so the record must end with 400 us of steady state, at a transient step of
 the last 1 us. Overload recovery is the time from the end of the overload
 until v(out_p) - v(out_n) stays within 1 % of full scale of its level before
 the overload, full scale being the step that 150 nA gave earlier in the same
-record. A start-up file whose final vref or supply current lies outside
+record. A range change is timed from each edge of v(rng) (half the final
+high level) until v(out_p) - v(out_n) stays within 1 % of its new level,
+the mean of the 20 us before the next edge or the end of the record; the
+record must hold one rising and one falling edge, and the two levels must
+differ by the range ratio within a factor of two. A start-up file whose final vref or supply current lies outside
 its live window gets no t_start line, and the reason goes to standard error.
 A missing, truncated or garbled file, or a missing column, ends the post with
 exit status 1.
@@ -67,6 +73,11 @@ REST_SPAN         = (380e-6, 400e-6)   # dark, before the overload
 OVERLOAD_END      = 461e-6
 RECOVERY_BAND     = 0.01               # of full scale
 MIN_FULL_SCALE    = 0.1                # V, below it the chain is not live
+
+# range change record
+RANGE_LEVEL_SPAN  = 20e-6              # s, settled level before the next edge
+RANGE_BAND        = 0.01               # of the new level
+RANGE_RATIO       = 8.0                # range 1 over range 2
 
 
 def _note(text):
@@ -168,6 +179,39 @@ def post_overload(folder, args):
     _figure("t_recover", value * 1e6, 3)
 
 
+def post_range(folder, args):
+    time, positive, negative, pin = measure.read_wrdata(
+        folder / "rangechange.txt", ("time",) + OUTPUTS + ("v(rng)",))
+    output = positive - negative
+    rising, falling = measure.edges(time, pin)
+    if len(rising) != 1 or len(falling) != 1 or not rising[0] < falling[0]:
+        raise measure.MeasureError(f"v(rng) has {len(rising)} rising and {len(falling)} falling "
+                                   "edges, one of each expected, rising first")
+    up, down = rising[0], falling[0]
+    range2 = measure.mean_between(time, output, down - RANGE_LEVEL_SPAN, down)
+    range1 = measure.mean_between(time, output, time[-1] - RANGE_LEVEL_SPAN, time[-1])
+    before = measure.mean_between(time, output, up - RANGE_LEVEL_SPAN, up)
+    # a range that does not change settles at once, so it gets no figure
+    for first, second, what in ((before, range2, "rising"), (range1, range2, "falling")):
+        if not (first > 0 and second > 0 and RANGE_RATIO / 2 < first / second < RANGE_RATIO * 2):
+            raise measure.MeasureError(
+                f"at the {what} edge the output goes from {first * 1e3:.4g} mV to "
+                f"{second * 1e3:.4g} mV, not a change of range")
+
+    times = {}
+    for name, start, level in (("t_change_up", up, range2), ("t_change_down", down, range1)):
+        end = falling[0] if name == "t_change_up" else time[-1]
+        inside = time <= end
+        value = measure.recovery_time(time[inside], output[inside], start, level,
+                                      RANGE_BAND * abs(level))
+        if value is None:
+            _note(f"{name} not printed, the output is still outside the band at the next edge")
+            return
+        times[name] = value * 1e6
+        _figure(name, times[name], 3)
+    _figure("t_change", max(times.values()), 3)
+
+
 def post_startup(folder, args):
     columns = ("time", "v(vdd)", "isupply", args.vref)
     for name in STARTUP_FILES:
@@ -201,7 +245,8 @@ def _parser():
             ("opcheck", post_opcheck, "fail a small-signal run whose operating point fell back to a transient"),
             ("noise", post_noise, "input-referred noise of each device group, pA/rtHz"),
             ("aggressor", post_aggressor, "spur in dBV from aggressor.txt"),
-            ("overload", post_overload, "recovery in us from overload.txt")):
+            ("overload", post_overload, "recovery in us from overload.txt"),
+            ("range", post_range, "range change settling in us from rangechange.txt")):
         benches.add_parser(name, parents=[common], help=text).set_defaults(run=run)
 
     startup = benches.add_parser("startup", parents=[common],

@@ -276,6 +276,68 @@ def test_post_overload_refuses(tmp_path, capsys, kind):
     assert "t_recover" not in capsys.readouterr().out
 
 
+def range_record(tau_up, tau_down, swap=False, edges=("up", "down"), ratio=8.0):
+    """75 nA-like levels: 0.144 V in range 1 and 0.144/ratio in range 2 from
+    300 to 500 us, each edge settling exponentially with its own tau."""
+    time = uneven_time(7e-4, 5e-8)
+    high, low = 0.144, 0.144 / ratio
+    pin = np.zeros_like(time)
+    if "up" in edges:
+        pin = np.where(time >= 300e-6, 1.2, pin)
+    if "down" in edges:
+        pin = np.where(time >= 500e-6, 0.0, pin)
+    level = np.full_like(time, high)
+    after_up = (time >= 300e-6) & (time < 500e-6)
+    level[after_up] = low + (high - low) * np.exp(-(time[after_up] - 300e-6) / tau_up)
+    after_down = time >= 500e-6
+    level[after_down] = high + (low - high) * np.exp(-(time[after_down] - 500e-6) / tau_down)
+    outputs = (0.45 - level / 2, 0.45 + level / 2) if swap else (0.45 + level / 2, 0.45 - level / 2)
+    return (time,) + outputs + (pin,)
+
+
+RANGE_COLUMNS = ("time",) + post.OUTPUTS + ("v(rng)",)
+
+
+def test_edges_of_a_logic_pulse():
+    time = np.linspace(0, 10e-6, 1001)
+    pin = np.where((time > 2e-6) & (time < 7e-6), 1.08, 0.0)
+    rising, falling = measure.edges(time, pin)
+    assert rising == [pytest.approx(2e-6, abs=1e-8)]
+    assert falling == [pytest.approx(7e-6, abs=1e-8)]
+
+
+@pytest.mark.parametrize("taus", [(0.2e-6, 0.6e-6), (0.6e-6, 0.2e-6)])
+def test_post_range_takes_the_worse_edge(tmp_path, capsys, taus):
+    tau_up, tau_down = taus
+    write_wrdata(tmp_path / "rangechange.txt", RANGE_COLUMNS, range_record(tau_up, tau_down))
+    assert post.main(["range", "--dir", str(tmp_path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # From range 1 the output falls by 7/8 of its level and must come within
+    # 1 % of the range-2 level, tau ln(7 / 0.01); the other way it takes
+    # tau ln((7/8) / 0.01). The edge is read between two samples 50 ns apart.
+    up = tau_up * 1e6 * math.log(7 / 0.01)
+    down = tau_down * 1e6 * math.log(7 / 8 / 0.01)
+    assert float(lines["t_change_up"]) == pytest.approx(up, abs=0.05)
+    assert float(lines["t_change_down"]) == pytest.approx(down, abs=0.05)
+    assert float(lines["t_change"]) == pytest.approx(max(up, down), abs=0.05)
+
+
+@pytest.mark.parametrize("kind", ["swapped", "one_edge", "no_change", "missing", "garbled"])
+def test_post_range_refuses(tmp_path, capsys, kind):
+    path = tmp_path / "rangechange.txt"
+    if kind == "swapped":
+        write_wrdata(path, RANGE_COLUMNS, range_record(0.2e-6, 0.2e-6, swap=True))
+    elif kind == "one_edge":
+        write_wrdata(path, RANGE_COLUMNS, range_record(0.2e-6, 0.2e-6, edges=("up",)))
+    elif kind == "no_change":
+        write_wrdata(path, RANGE_COLUMNS, range_record(0.2e-6, 0.2e-6, ratio=1.0))
+    elif kind == "garbled":
+        write_wrdata(path, RANGE_COLUMNS, range_record(0.2e-6, 0.2e-6))
+        path.write_text(path.read_text()[:2000] + "x\n")
+    assert post.main(["range", "--dir", str(tmp_path)]) == 1
+    assert "t_change" not in capsys.readouterr().out
+
+
 # ---------------------------------------------------------------- ngspice
 
 def rc_expected_us():
