@@ -30,7 +30,7 @@ xsrc_p out_p pbias vdd  vdd sg13_lv_pmos w=20u l=2u ng=2   $ 2 pbias units, 10 u
 xsrc_n out_n pbias vdd  vdd sg13_lv_pmos w=20u l=2u ng=2   $ as xsrc_p
 
 * Miller compensation
-xcc_p  out_p zc_p  cap_cmim w=40u l=40u   $ 2.4 pF, pm_fda 57 deg at tt
+xcc_p  out_p zc_p  cap_cmim w=40u l=40u   $ 2.4 pF, crossover 2.6 to 3.8 MHz over corners
 xrz_p  zc_p  d_p   vss rppd w=1u l=46u    $ 12 kOhm, (1 + CL/Cc)/gm2 puts the zero on the output pole
 xcc_n  out_n zc_n  cap_cmim w=40u l=40u   $ as xcc_p
 xrz_n  zc_n  d_n   vss rppd w=1u l=46u    $ as xrz_p
@@ -42,6 +42,13 @@ xrf2_n fb_n     out_n vss rin_unit
 xrin_p tia_dark sum_p vss rin_unit
 xrf1_p sum_p    fb_p  vss rin_unit
 xrf2_p fb_p     out_p vss rin_unit
+
+* feedback lead: above the TIA's band the source behind each Rin rises in
+* impedance and the feedback factor lags. A small Cf across each Rfb cancels
+* that lag and leaves the crossover where it was. Bottom plate on the output,
+* away from the summing node.
+xcf_n  sum_n    out_n cap_cmim w=8u l=8u   $ 97 fF, lifts pm_fda from 53 to 66 deg at the worst corner
+xcf_p  sum_p    out_p cap_cmim w=8u l=8u   $ as xcf_n
 
 * wire loads
 xw1 sum_p vss cparasitic c=5f
