@@ -29,11 +29,10 @@ LABEL   = 25
 
 # ---------------------------------------------------------------- floorplan
 STRIP_PITCH = 2.0        # both resistor rows
-RPPD_Y      = 0.0        # rppd row, 18 strips
-RHIGH_Y     = 92.0       # rhigh row, 10 strips
-RPPD_HEAD   = (83.13, 83.43, -0.43, -0.13)     # top and bottom contact heads
-RHIGH_HEAD  = (145.65, 145.91, 91.59, 91.85)
+RPPD_TIE    = 23.0       # substrate tie columns beside the rows
+RHIGH_TIE   = 15.0
 IN_Y        = 147.5      # inverter input line
+SWITCH_AT   = (-4.5, 150.4)   # lit range switch, inner bottom corner of its active
 NMOS_AT     = (-31.5, 136.0)
 PINV_AT     = (-22.5, 149.0)
 HEAD_AT     = (-26.74, 164.5)
@@ -63,6 +62,14 @@ def via(cell, x, y, low, high):
     for level in range(low, high + 1):
         half = 0.145 if level in (low, high) else 0.2
         rect(cell, METALS[level], x - half, y - half, x + half, y + half)
+
+
+def wire(cell, layer, *points, width=WIRE):
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if y0 == y1:
+            hline(cell, layer, x0, x1, y0, width)
+        else:
+            vline(cell, layer, x0, y0, y1, width)
 
 
 def label(cell, text, layer, x, y):
@@ -156,73 +163,124 @@ def inverter(library):
 
 
 # ---------------------------------------------------------------- feedback array
-def heads(row):
-    top0, top1, bottom0, bottom1 = RPPD_HEAD if row == "rppd" else RHIGH_HEAD
-    return (top0 + top1) / 2, (bottom0 + bottom1) / 2
+# Strips from left to right, by schematic instance. RF keeps A B B A with lit
+# outside; each RF2 strip sits between a lit and a dark RF strip, so that both
+# sides see the same shortened neighbours.
+RHIGH_ROW = "xhx1 xhl1 xhd4 xhd3 xgl1 xhl2 xhl3 xgd1 xhd2 xhd1 xhl4 xhx2".split()
+RPPD_ROW  = ("xpx1 xpl8 xpd1 xpd2 xpl7 xpl6 xgl3 xpd3 xpd4 xgd2 xpl5 "
+             "xpl4 xgd3 xpd5 xpd6 xgl2 xpl3 xpl2 xpd7 xpd8 xpl1 xpx2").split()
+ROWS = {
+    #         strips     bottom  RF length  RF2 length  head height
+    "rhigh": (RHIGH_ROW, 92.0,   53.5,      30.53,      0.26),
+    "rppd":  (RPPD_ROW,  0.0,    83.0,      47.31,      0.3),
+}
 
 
-def strip_x(row, strip):
-    count = 18 if row == "rppd" else 10
-    return (strip - (count - 1) / 2) * STRIP_PITCH
+def head(name, end):
+    """Row, x and y of a strip's top or bottom contact head; RF2 strips are flush with the row top."""
+    for row, (strips, bottom, length, short, _) in ROWS.items():
+        if name in strips:
+            x = (strips.index(name) - (len(strips) - 1) / 2) * STRIP_PITCH
+            top = bottom + length + 0.28
+            if end == "top":
+                return row, x, top
+            return row, x, top - 0.56 - (short if name.startswith("xg") else length)
+    raise KeyError(name)
 
 
-def link(cell, row, a, b, end, outer):
-    """Series link between the ends of two strips; outer links run on a track beyond the heads."""
-    top, bottom = heads(row)
-    y = top if end == "top" else bottom
-    xa, xb = strip_x(row, a), strip_x(row, b)
-    if not outer:
-        height = 0.3 if row == "rppd" else 0.26
-        rect(cell, METAL1, xa - 0.23, y - height / 2, xb + 0.23, y + height / 2)
+def link(cell, first, second, end):
+    """Series link between two strip ends, on a track beyond the heads if other heads lie between."""
+    row, xa, y = head(first, end)
+    _, xb, _ = head(second, end)
+    strips, height = ROWS[row][0], ROWS[row][4]
+    low, high = sorted((strips.index(first), strips.index(second)))
+    left, right = sorted((xa, xb))
+    if all(abs(head(name, end)[2] - y) > 0.01 for name in strips[low + 1:high]):
+        rect(cell, METAL1, left - 0.23, y - height / 2, right + 0.23, y + height / 2)
         return
     track = y + 0.8 if end == "top" else y - 0.8
-    vline(cell, METAL1, xa, y, track)
-    vline(cell, METAL1, xb, y, track)
-    hline(cell, METAL1, xa, xb, track)
+    wire(cell, METAL1, (xa, y), (xa, track), (xb, track), (xb, y))
+
+
+def chain(cell, names):
+    """A series chain, entered at the top of its first strip."""
+    names = names.split()
+    for step, (first, second) in enumerate(zip(names, names[1:])):
+        link(cell, first, second, "top" if step % 2 else "bottom")
 
 
 def feedback_array(cell, library):
     devices = {device.name: device for device in library.cells}
-    for strip in range(18):
-        place(cell, devices["dev_rppd"], strip_x("rppd", strip) - 0.25, RPPD_Y)
-    for strip in range(10):
-        place(cell, devices["dev_rhigh"], strip_x("rhigh", strip) - 0.25, RHIGH_Y)
+    for row, (strips, *_) in ROWS.items():
+        for name in strips:
+            _, x, y = head(name, "bottom")
+            place(cell, devices["dev_" + row + ("2" if name.startswith("xg") else "")], x - 0.25, y + 0.28)
 
-    # rhigh chains: lit 1-4-5-8, dark 7-6-3-2
-    link(cell, "rhigh", 1, 4, "bottom", True)
-    link(cell, "rhigh", 4, 5, "top", False)
-    link(cell, "rhigh", 5, 8, "bottom", True)
-    link(cell, "rhigh", 2, 3, "bottom", False)
-    link(cell, "rhigh", 3, 6, "top", True)
-    link(cell, "rhigh", 6, 7, "bottom", False)
+    # series chains
+    chain(cell, "xhl1 xhl2 xhl3 xhl4")
+    chain(cell, "xhd1 xhd2 xhd3 xhd4")
+    chain(cell, "xpl1 xpl2 xpl3 xpl4 xpl5 xpl6 xpl7 xpl8")
+    chain(cell, "xpd1 xpd2 xpd3 xpd4 xpd5 xpd6 xpd7 xpd8")
+    chain(cell, "xgl2 xgl3")
+    chain(cell, "xgd2 xgd3")
 
-    # rppd chains: lit 16 down to 1, dark 2 up to 15
-    for first in (1, 5, 9, 13):
-        link(cell, "rppd", first, first + 3, "bottom", True)
-    for first in (4, 8, 12):
-        link(cell, "rppd", first, first + 1, "top", False)
-    for first in (2, 6, 10, 14):
-        link(cell, "rppd", first, first + 1, "bottom", False)
-    for first in (3, 7, 11):
-        link(cell, "rppd", first, first + 3, "top", True)
+    # mid-links from the rhigh chain to the rppd chain on Metal2, round the rhigh row
+    for start, turn, end in (("xhd4", -12.5, "xpd1"), ("xhl4", 12.5, "xpl1")):
+        _, x0, y0 = head(start, "top")
+        _, x1, y1 = head(end, "top")
+        via(cell, x0, y0, 0, 1)
+        wire(cell, METAL2, (x0, y0), (x0, 146.6), (turn, 146.6), (turn, 86.0), (x1, 86.0), (x1, y1))
+        via(cell, x1, y1, 0, 1)
 
-    # mid-links from the rhigh chain to the rppd chain on Metal2
-    for start, turn, end in ((-5.0, -11.0, -13.0), (7.0, 11.0, 15.0)):
-        top = heads("rhigh")[0]
-        via(cell, start, top, 0, 1)
-        vline(cell, METAL2, start, top, 146.6)
-        hline(cell, METAL2, start, turn, 146.6)
-        vline(cell, METAL2, turn, 146.6, 86.0)
-        hline(cell, METAL2, turn, end, 86.0)
-        vline(cell, METAL2, end, 86.0, heads("rppd")[0])
-        via(cell, end, heads("rppd")[0], 0, 1)
+    # RF2 mid-links. They must cross each other, so both cross over on Metal3.
+    for start, across, end in (("xgl1", 89.0, "xgl2"), ("xgd1", 87.6, "xgd2")):
+        _, x0, y0 = head(start, "bottom")
+        _, x1, y1 = head(end, "top")
+        via(cell, x0, y0, 0, 1)
+        vline(cell, METAL2, x0, y0, across)
+        via(cell, x0, across, 1, 2)
+        hline(cell, METAL3, x0, x1, across)
+        via(cell, x1, across, 1, 2)
+        vline(cell, METAL2, x1, across, y1)
+        via(cell, x1, y1, 0, 1)
 
     # dummies at both row ends, both ends on vss
     for side in (-1, 1):
-        for row, strip, tie in (("rppd", 0, 19.0), ("rhigh", 0, 13.0)):
-            x = side * abs(strip_x(row, strip))
-            for y in heads(row):
+        for row, tie in (("rppd", RPPD_TIE), ("rhigh", RHIGH_TIE)):
+            dummy = ROWS[row][0][0 if side < 0 else -1]
+            for end in ("top", "bottom"):
+                _, x, y = head(dummy, end)
                 rect(cell, METAL1, x - side * 0.23, y - 0.13, side * tie, y + 0.13)
+
+
+# ---------------------------------------------------------------- range switches
+def switch(library):
+    """Lit range switch in top-cell coordinates; the dark one is its mirror image.
+
+    The device is turned a quarter so that its current runs along y, which the
+    mirror image keeps. Drain below the gate, source above it.
+    """
+    cell = gdstk.Cell("switch")
+    devices = {device.name: device for device in library.cells}
+    x, y = SWITCH_AT
+    cell.add(gdstk.Reference(devices["dev_switch"], (x, y), rotation=math.pi / 2))
+    drain_y, gate_y, source_y = y + 0.15, y + 0.59, y + 1.03
+
+    # gate contact beyond the inner end, for the shared rng_on line
+    rect(cell, POLY, x, gate_y - 0.25, x + 0.9, gate_y + 0.25)
+    rect(cell, CONT, x + 0.67, gate_y - 0.08, x + 0.83, gate_y + 0.08)
+    rect(cell, METAL1, x + 0.62, gate_y - 0.13, x + 0.88, gate_y + 0.13)
+
+    # drain to the top of the rhigh RF2 strip on Metal2
+    _, strip, top = head("xgl1", "top")
+    rect(cell, METAL1, x - 2.145, drain_y - 0.105, x - 1.855, drain_y + 0.105)
+    rect(cell, VIA1, x - 2.095, drain_y - 0.095, x - 1.905, drain_y + 0.095)
+    wire(cell, METAL2, (x - 2.0, drain_y), (strip, drain_y), (strip, top))
+    via(cell, strip, top, 0, 1)
+
+    # source round the outer end, down to the input line
+    wire(cell, METAL1, (x - 4.0, source_y), (x - 4.5, source_y), (x - 4.5, IN_Y), width=0.2)
+    return cell
 
 
 # ---------------------------------------------------------------- input pair
@@ -277,15 +335,13 @@ def input_pair(cell, library):
 def ties(cell, library):
     devices = {device.name: device for device in library.cells}
     for y in (-4.78, -23.0):
-        place(cell, devices["tap_array"], -19.39, y)
+        place(cell, devices["tap_array"], -RPPD_TIE - 0.39, y)
     for side in (-1, 1):
-        place(cell, devices["tap_side_low"], side * 19.0 - 0.39, -3.5)
-        place(cell, devices["tap_side_high"], side * 13.0 - 0.39, 88.3)
-        vline(cell, METAL1, side * 19.0, -22.6, -4.4)
-        vline(cell, METAL1, side * 19.0, -4.4, 88.0)
-        hline(cell, METAL1, side * 19.0, side * 13.0, 88.0)
-        vline(cell, METAL1, side * 13.0, 88.0, 145.6)
-        rect(cell, METAL1, side * 16.99, 134.09, side * 13.0, 135.4)
+        place(cell, devices["tap_side_low"], side * RPPD_TIE - 0.39, -3.5)
+        place(cell, devices["tap_side_high"], side * RHIGH_TIE - 0.39, 88.3)
+        wire(cell, METAL1, (side * RPPD_TIE, -22.6), (side * RPPD_TIE, 88.0),
+             (side * RHIGH_TIE, 88.0), (side * RHIGH_TIE, 145.6))
+        rect(cell, METAL1, side * 16.99, 134.09, side * RHIGH_TIE, 135.4)
 
 
 # ---------------------------------------------------------------- top
@@ -296,26 +352,29 @@ def build(devices_path, out_path):
     input_pair(core, library)
     ties(core, library)
 
-    half = inverter(library)
-    core.add(gdstk.Reference(half))
-    core.add(gdstk.Reference(half, rotation=math.pi, x_reflection=True))
+    for half in (inverter(library), switch(library)):
+        core.add(gdstk.Reference(half))
+        core.add(gdstk.Reference(half, rotation=math.pi, x_reflection=True))
 
     # inputs into the first rhigh strip of each side; lit takes a jog to match lengths
-    top = heads("rhigh")[0]
-    vline(core, METAL1, -7.0, top, IN_Y)
-    hline(core, METAL1, -17.05, -11.0, IN_Y)
-    vline(core, METAL1, -11.0, IN_Y, IN_Y + 1.0)
-    hline(core, METAL1, -11.0, -10.0, IN_Y + 1.0)
-    vline(core, METAL1, -10.0, IN_Y, IN_Y + 1.0)
-    hline(core, METAL1, -10.0, -7.0, IN_Y)
-    vline(core, METAL1, 5.0, top, IN_Y)
-    hline(core, METAL1, 5.0, 17.05, IN_Y)
+    _, x, top = head("xhl1", "top")
+    wire(core, METAL1, (x, top), (x, IN_Y), (-10.0, IN_Y), (-10.0, IN_Y + 1.0),
+         (-11.0, IN_Y + 1.0), (-11.0, IN_Y), (-17.05, IN_Y))
+    _, x, top = head("xhd1", "top")
+    wire(core, METAL1, (x, top), (x, IN_Y), (17.05, IN_Y))
 
-    # feedback outputs on Metal3, both 20 um long
-    for strip, end in ((1, -35.0), (15, 33.0)):
-        x = strip_x("rppd", strip)
-        via(core, x, heads("rppd")[0], 0, 2)
-        hline(core, METAL3, x, end, heads("rppd")[0])
+    # feedback outputs on Metal3 from the RF2 strip past the RF chain's end, both 26 um long
+    for chain_end, strip, end in (("xpl8", "xgl3", -35.0), ("xpd8", "xgd3", 29.0)):
+        for name in (chain_end, strip):
+            _, x, y = head(name, "top")
+            via(core, x, y, 0, 2)
+        hline(core, METAL3, x, end, y)
+
+    # range switch gates. The join runs 3 um above the gates, clear of the
+    # dark rhigh link below them, so that rng_on couples to both sides alike.
+    gate_y, rng_y = SWITCH_AT[1] + 0.59, SWITCH_AT[1] + 3.0
+    x = SWITCH_AT[0] + 0.75
+    wire(core, METAL1, (x, gate_y), (x, rng_y), (-x, rng_y), (-x, gate_y), width=0.26)
 
     # shared lines
     hline(core, METAL2, -16.75, 16.75, HEAD_AT[1] - 0.75)
@@ -326,8 +385,9 @@ def build(devices_path, out_path):
     label(core, "in_dark", METAL1, 14.0, IN_Y)
     label(core, "tia_lit", METAL3, OUTER_X, IN_Y)
     label(core, "tia_dark", METAL3, -OUTER_X, IN_Y)
-    label(core, "rf_lit", METAL3, -34.5, heads("rppd")[0])
-    label(core, "rf_dark", METAL3, 32.5, heads("rppd")[0])
+    label(core, "rf_lit", METAL3, -34.5, head("xpl8", "top")[2])
+    label(core, "rf_dark", METAL3, 28.5, head("xpd8", "top")[2])
+    label(core, "rng_on", METAL1, 0.0, rng_y)
     label(core, "pbias", METAL2, 0.0, HEAD_AT[1] - 0.75)
     label(core, "vdd", METAL2, 0.0, HEAD_AT[1] + 12.1)
     label(core, "vss", METAL1, 0.0, -4.39)
