@@ -6,10 +6,11 @@
     build/venv/bin/python doc/budget.py build/records/spec/model
 
 The folder is the model bench's part of a `make records` run: one folder a
-corner (model.json), one a corner and temperature (CORNER_temp_T) and one a
-mismatch sample (tt_sample_N, whose command.log holds the printed shares).
-Every figure comes from the model, with its parameters from the block runs
-of that folder. A missing corner, temperature, sample figure or key fails.
+corner (model.json with both ranges), one a corner and temperature
+(CORNER_temp_T) and one a mismatch sample (tt_sample_N, whose command.log
+holds the printed shares). Every figure comes from the model, with its
+parameters from the block runs of that folder. A missing corner,
+temperature, sample figure or key fails.
 """
 
 import json
@@ -28,6 +29,7 @@ TEMPERATURES = (-20, 0, 27, 50, 85)
 CALIBRATION  = 27
 SPOT         = 1e3                  # Hz, gain read here
 NOMINAL      = 2e6                  # Ohm, the specification's main figure
+RANGE_RATIO  = 8                    # range 1 over range 2, RF over RF parallel RF2
 SHARES       = ("offset", "offset_tia", "offset_fda", "supply_gain", "supply_tia", "supply_fda")
 GROUPS       = (("rf", "Feedback resistors RF"), ("inverters", "Inverters"), ("fda", "FDA transistors"),
                 ("gain_res", "FDA gain resistors"), ("cm_bias", "CMFB, bias and reference"))
@@ -38,11 +40,12 @@ class BudgetError(Exception):
 
 
 # ---------------------------------------------------------------- inputs
-def load(folder):
+def load(folder, section=None):
+    """Range 1's parameters, or those of a section of model.json (range2)."""
     path = folder / "model.json"
     try:
         run = json.loads(path.read_text())
-        return model.Parameters.from_dict(run["parameters"])
+        return model.Parameters.from_dict((run[section] if section else run)["parameters"])
     except (OSError, ValueError, KeyError, TypeError, model.ModelError) as error:
         raise BudgetError(f"{path}: {error}") from None
 
@@ -125,6 +128,20 @@ def drift_table(runs):
                  ["Process and supply", "R_F", "Loop gain", "FDA ratio", "Dark share", "Z_t"], rows)
 
 
+def range_table(corners, seconds):
+    first = {c: abs(model.transimpedance(corners[c], SPOT)) for c in CORNERS}
+    second = {c: abs(model.transimpedance(seconds[c], SPOT)) for c in CORNERS}
+    ratio = {c: first[c] / second[c] for c in CORNERS}
+    rows = [
+        ["Z_t, range 1 (Mohm)"] + [f"{first[c] / 1e6:.4f}" for c in CORNERS],
+        ["Z_t, range 2 (Mohm)"] + [f"{second[c] / 1e6:.4f}" for c in CORNERS],
+        ["Range ratio"] + [f"{ratio[c]:.4f}" for c in CORNERS],
+        [f"Ratio against {RANGE_RATIO} (%)"] + [percent(ratio[c] / RANGE_RATIO) for c in CORNERS],
+        ["Ratio against tt (%)"] + [percent(ratio[c] / ratio["tt"]) for c in CORNERS],
+    ]
+    return table("Range ratio at 1 kHz, range 1 over range 2", ["Figure"] + list(CORNERS), rows)
+
+
 # ---------------------------------------------------------------- offset, supply
 def rms(values):
     return float(np.sqrt(np.mean(np.square(values))))
@@ -181,10 +198,11 @@ def main(argv):
     folder = Path(argv[0])
     try:
         corners = {corner: load(folder / corner) for corner in CORNERS}
+        seconds = {corner: load(folder / corner, "range2") for corner in CORNERS}
         runs = {(corner, temperature): load(folder / f"{corner}_temp_{temperature}")
                 for corner in CORNERS for temperature in TEMPERATURES}
         shares = samples(folder)
-        parts = [*gain_tables(corners), drift_table(runs),
+        parts = [*gain_tables(corners), range_table(corners, seconds), drift_table(runs),
                  offset_table(shares, gain_factors(corners["tt"])["zt"]), *noise_tables(corners),
                  supply_table(shares)]
     except (BudgetError, model.ModelError) as error:

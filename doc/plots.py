@@ -6,9 +6,9 @@
 Usage: build/venv/bin/python doc/plots.py --out doc MODEL_JSON...
 
 Each MODEL_JSON is the model.json of one corner's run of the model bench
-(signoff sim signoff/pipnirsfront.toml model --corner NAME). The tt corner
-is required. The cells.spice beside each model.json says which cells were
-extracted, and the figures state it.
+(signoff sim signoff/pipnirsfront.toml model --corner NAME), with both
+ranges. The tt corner is required. The cells.spice beside each model.json
+says which cells were extracted, and the figures state it.
 """
 import argparse
 import json
@@ -21,6 +21,7 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import FixedLocator, FormatStrFormatter, NullFormatter  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pipnirsfront import model  # noqa: E402
@@ -29,11 +30,14 @@ SIZE        = (5.0, 3.5)        # in
 DPI         = 100
 LIMIT_DB    = 0.5               # model_agreement row
 MODEL_BAND  = (1e3, 1e6)        # Hz, model curve of zt.png
+ZT_RANGE    = (0.02, 5.0)       # Mohm, both ranges on a log axis
+ZT_TICKS    = (0.05, 0.1, 0.2, 0.5, 1, 2)
 NOISE_BAND  = (1.0, 150e3)      # Hz
 NOISE_CORNER = "tt"
 STEP_POINTS = 60
 
 STYLES = {"tt": ("C0", "o"), "slow": ("C3", "s"), "fast": ("C2", "^")}
+RANGES = (("", "-", "range 1"), ("_2", "-.", "range 2"))     # key suffix, line, name
 SPARE_STYLES = [("C4", "D"), ("C1", "v"), ("C5", "P")]
 GROUPS = [
     ("rf",        "feedback resistors"),
@@ -123,7 +127,19 @@ def load(name):
     except (TypeError, ValueError):
         raise PlotError(f"{path}: temp {data['temp']!r} or vdd {data['vdd']!r} is not a number") from None
 
+    second = data.get("range2")
+    if not isinstance(second, dict) or "parameters" not in second or not isinstance(second.get("chain"), dict):
+        raise PlotError(f"{path}: no range2 section with parameters and chain")
+    for key in KEYS["chain"]:
+        if key not in second["chain"]:
+            raise PlotError(f"{path}: key range2.chain.{key} missing")
+    try:
+        second_parameters = model.Parameters.from_dict(second["parameters"])
+    except (model.ModelError, TypeError, AttributeError) as error:
+        raise PlotError(f"{path}: range2.parameters: {error}") from None
+
     chain, noise, step = data["chain"], data["chain_noise"], data["chain_step"]
+    second_chain = second["chain"]
     corner = {
         "path":       path,
         "name":       str(data["corner"]),
@@ -134,6 +150,10 @@ def load(name):
         "cells":      extracted_cells(path),
         "zt_f":       vector(path, "chain", "f", chain["f"]),
         "zt":         vector(path, "chain", "re", chain["re"]) + 1j * vector(path, "chain", "im", chain["im"]),
+        "parameters_2": second_parameters,
+        "zt_f_2":     vector(path, "range2.chain", "f", second_chain["f"]),
+        "zt_2":       vector(path, "range2.chain", "re", second_chain["re"])
+                      + 1j * vector(path, "range2.chain", "im", second_chain["im"]),
         "noise_f":    vector(path, "chain_noise", "f", noise["f"]),
         "noise":      vector(path, "chain_noise", "in", noise["in"]),
         "step_t":     vector(path, "chain_step", "t", step["t"]),
@@ -145,9 +165,10 @@ def load(name):
         corner["step"] = math.nan
     if not math.isfinite(corner["step"]) or corner["step"] == 0:
         raise PlotError(f"{path}: chain_step.step is {step['step']!r}, not a nonzero number")
-    for first, second in (("zt_f", "zt"), ("noise_f", "noise"), ("step_t", "step_vod")):
-        if corner[first].size != corner[second].size:
-            raise PlotError(f"{path}: {first} and {second} differ in length")
+    for first, other in (("zt_f", "zt"), ("zt_f_2", "zt_2"), ("noise_f", "noise"),
+                         ("step_t", "step_vod")):
+        if corner[first].size != corner[other].size:
+            raise PlotError(f"{path}: {first} and {other} differ in length")
     return corner
 
 
@@ -192,20 +213,32 @@ def draw_zt(corners, target):
     grid = np.geomspace(*MODEL_BAND, 400)
     for index, corner in enumerate(corners):
         colour, marker = style(corner, index)
-        predicted = model.transimpedance(corner["parameters"], grid)
-        upper.plot(grid, np.abs(predicted) / 1e6, color=colour, lw=1.3, label=label(corner))
-        upper.plot(corner["zt_f"], np.abs(corner["zt"]) / 1e6, ls="none", marker=marker, ms=3,
-                   mfc="none", mew=0.7, color=colour)
-        at_points = model.transimpedance(corner["parameters"], corner["zt_f"])
-        difference = 20 * np.log10(np.abs(at_points) / np.abs(corner["zt"]))
-        lower.plot(corner["zt_f"], difference, color=colour, lw=1.0, marker=marker, ms=2, mfc="none", mew=0.5)
+        for suffix, line, _ in RANGES:
+            parameters, frequency, measured = (corner[f"parameters{suffix}"], corner[f"zt_f{suffix}"],
+                                               corner[f"zt{suffix}"])
+            predicted = model.transimpedance(parameters, grid)
+            upper.plot(grid, np.abs(predicted) / 1e6, color=colour, ls=line, lw=1.3,
+                       label=None if suffix else label(corner))
+            upper.plot(frequency, np.abs(measured) / 1e6, ls="none", marker=marker, ms=3,
+                       mfc="none", mew=0.7, color=colour)
+            at_points = model.transimpedance(parameters, frequency)
+            difference = 20 * np.log10(np.abs(at_points) / np.abs(measured))
+            lower.plot(frequency, difference, color=colour, ls=line, lw=1.0, marker=marker, ms=2,
+                       mfc="none", mew=0.5)
+    for _, line, name in RANGES:
+        upper.plot([], [], color="0.3", ls=line, lw=1.3, label=name)
 
     upper.set_xscale("log")
+    upper.set_yscale("log")
     upper.set_xlim(*MODEL_BAND)
-    upper.set_ylim(bottom=0)
+    upper.set_ylim(*ZT_RANGE)
+    upper.yaxis.set_major_locator(FixedLocator(ZT_TICKS))
+    upper.yaxis.set_major_formatter(FormatStrFormatter("%g"))
+    upper.yaxis.set_minor_formatter(NullFormatter())
     upper.set_ylabel("|Zt| (Mohm)", fontsize=8)
-    upper.set_title(f"Transimpedance at {names(corners)}\nmodel (lines) over transistors (markers)", fontsize=9)
-    upper.legend(fontsize=7, loc="lower left")
+    upper.set_title(f"Transimpedance at {names(corners)}, both ranges\n"
+                    "model (lines) over transistors (markers)", fontsize=9)
+    upper.legend(fontsize=6, loc="lower left", ncol=2)
     upper.grid(True, which="both", lw=0.3, alpha=0.5)
 
     for sign in (1, -1):

@@ -310,13 +310,14 @@ def startup(time, vdd, current, vref,
 
 # ---------------------------------------------------------------- noise parts
 
+# The range switches sit in series with RF2, so they count with the feedback.
 NOISE_GROUPS = (
-    ("noise_rf",        (".xcore.xrf.",)),
+    ("noise_rf",        (".xcore.xrf.", ".xcore.xsw_")),
     ("noise_gain_res",  (".xfda.xrin_", ".xfda.xrf1_", ".xfda.xrf2_")),
     ("noise_inverters", (".xcore.xinv_",)),
     ("noise_fda",       (".xcore.xpair.", ".xfda.")),
     ("noise_cmfb",      (".xcmfb.",)),
-    ("noise_bias",      (".xbias.", ".xref.", ".xamp.")),
+    ("noise_bias",      (".xbias.", ".xref.", ".xamp.", ".xctrl.")),
 )
 OTHER_GROUP = "noise_bench"
 CORE_PATH   = ".xcore."
@@ -324,6 +325,7 @@ CORE_PATH   = ".xcore."
 # An extracted core has its devices renumbered X0, X1 and so on, so they are
 # grouped by model and gate net instead of by path.
 CORE_GATES = (
+    ("noise_rf",        {"rng_on"}),
     ("noise_inverters", {"in_lit", "in_dark", "pbias"}),
     ("noise_fda",       {"sum_p", "sum_n", "tail"}),
 )

@@ -7,6 +7,9 @@ Symbols, with s = j 2 pi f:
 
     R_F, tau_F   feedback resistor and the time constant of its distributed
                  capacitance:  Y_F(s) = 1 / (R_F (1 + s tau_F))
+    R_F2, tau_F2 range 2's branch (RF2 and its switch), in parallel with RF:
+                 Y_F2(s) = Y_F(s) + 1 / (R_F2 (1 + s tau_F2)); R_F2 = 0 in
+                 range 1, where the branch is off
     C_in         capacitance from the TIA input to ground (photodiode and
                  inverter gate)
     C_gd         capacitance from the TIA input to its output (inverter), as
@@ -24,6 +27,11 @@ Symbols, with s = j 2 pi f:
 Transimpedance. The lit TIA closes A(s) around Y_F and C_gd:
 
     Z_lit(s) = A / (s C_in + (1 + A) (Y_F + s C_gd))
+
+Range 2 has its own parameter set, Y_F2 in place of Y_F, and the A(s),
+C_in, C_gd and Z_o(s) of its own block runs. RF2 loads the inverter and
+closes the dark TIA's loop too. The FDA's k(s), H(s) and R_in are those of
+range 1. The range-2 set holds no noise tables.
 
 The summing nodes move with the TIA outputs, and the dark TIA's output
 impedance turns that into a share of the lit output:
@@ -105,6 +113,8 @@ class Parameters:
     h_0: float
     f_h: float          # Hz
     q_h: float
+    r_f2: float = 0.0   # Ohm
+    tau_f2: float = 0.0 # s
     noise_f: list = field(default_factory=list)     # Hz
     i_rf: list = field(default_factory=list)        # A/rtHz
     e_inv: list = field(default_factory=list)       # V/rtHz
@@ -126,7 +136,7 @@ class Parameters:
         # doublet (f_az, f_ap) may sit at negative frequencies: it shapes a
         # gain that moves by under 1 % in the band, and the data do not fix
         # its sign.
-        for name in ("tau_f", "c_gd", "g_m", "f_op", "f_k"):
+        for name in ("tau_f", "c_gd", "g_m", "f_op", "f_k", "r_f2", "tau_f2"):
             if getattr(self, name) < 0:
                 raise ModelError(f"parameter {name} is {getattr(self, name)!r}; it must not be negative")
         lengths = {len(getattr(self, name)) for name in NOISE_TABLES}
@@ -136,16 +146,17 @@ class Parameters:
     @classmethod
     def from_dict(cls, values):
         names = {item.name for item in fields(cls)}
-        missing = sorted(names - set(values))
+        missing = sorted(names - set(values) - set(BRANCH))
         if missing:
             raise ModelError(f"parameters missing: {', '.join(missing)}")
-        return cls(**{name: values[name] for name in names})
+        return cls(**{name: values[name] for name in names if name in values})
 
     def to_dict(self):
         return asdict(self)
 
 
 NOISE_TABLES = ("noise_f", "i_rf", "e_inv", "e_fda", "e_gain", "e_cm")
+BRANCH = ("r_f2", "tau_f2")         # absent from a range-1 set written before range 2
 
 
 def _s(frequency):
@@ -160,10 +171,18 @@ def _first_order(value, zero, pole, s):
 
 
 # ---------------------------------------------------------------- blocks
+def feedback_resistors(p, frequency):
+    """Y_F, with range 2's branch when there is one."""
+    s = _s(frequency)
+    admittance = 1 / (p.r_f * (1 + s * p.tau_f))
+    if p.r_f2:
+        admittance = admittance + 1 / (p.r_f2 * (1 + s * p.tau_f2))
+    return admittance
+
+
 def feedback_admittance(p, frequency):
     """Y_F + s C_gd, from the TIA output back to its input."""
-    s = _s(frequency)
-    return 1 / (p.r_f * (1 + s * p.tau_f)) + s * p.c_gd
+    return feedback_resistors(p, frequency) + _s(frequency) * p.c_gd
 
 
 def inverter_gain(p, frequency):

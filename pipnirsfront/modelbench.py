@@ -14,20 +14,36 @@ the netlist as given, so that the blocks are this corner's and this layout's.
     input       in_lit driven, rf_lit and tia_lit held    R_F, tau_F, C_in + C_gd, g_m, RF curve
     rf_noise    as input, rf_lit held through 1 kOhm      i_F
     inverter    in_lit driven, RF and Rin in place        A(s), C_gd, e_inv, DC curve
-    tia_out     core and bias alone, current into tia_dark   Z_o(s)
+    tia_out     core, bias and ctrl, current into tia_dark   Z_o(s)
     fda         whole chain, current into tia_lit         H(s), k(s), e_fda, e_gain, e_cm
     fda_dc      whole chain, tia_lit driven               FDA DC curve
     gain_net    one Rin unit alone                        R_in
     chain       whole chain, photocurrent at in_lit       Z_t and input noise of the transistors
     step        whole chain, photocurrent step            step response of the transistors
 
-A mismatch sample ($SIGNOFF_SEED set) runs only the rest deck and two spot
-decks (current into tia_lit, and the supply), and prints the offset and
-supply-gain shares of the TIA pair and the FDA. Figures go to standard
-output as "name = value", diagnostics to standard error, and the parameters
-to model.json in $SIGNOFF_DIR. Any failed run, missing file or missing
-parameter ends the bench with exit status 1, and so does an FDA response
-that no second-order section fits.
+Every deck drives the range pin from a 1 kOhm source, as benches/fixture.sp
+does, low for range 1. Range 2 (rng high) runs again, small-signal only,
+the blocks that the range switch reaches:
+
+    rest_range2       whole chain at rest                 levels, nodesets
+    input_range2      as input                            Y_F2 - Y_F as R_F2, tau_F2; C_in, C_gd, g_m
+    inverter_range2   as inverter, RF2 in the load        A(s), C_gd
+    tia_out_range2    as tia_out                          Z_o(s)
+    chain_range2      as chain, no noise                  Z_t of the transistors
+
+R_in, k(s) and H(s) are those of range 1. Run again in range 2 at the four
+corners, H_0 moved by under 0.002 %, k_0 by under 0.2 % and the pole of k
+(2 to 4 MHz) by up to 17 %, which moved the model's Z_t by under 0.001 dB
+from 1 to 150 kHz. Range 1's A(s) or Z_o(s) would put it up to 0.18 or
+0.47 dB off.
+
+A mismatch sample ($SIGNOFF_SEED set) runs in range 1 only: the rest deck
+and two spot decks (current into tia_lit, and the supply). It prints the
+offset and supply-gain shares of the TIA pair and the FDA. Figures go to
+standard output as "name = value", diagnostics to standard error, and the
+parameters to model.json in $SIGNOFF_DIR, range 2's in its range2 section.
+Any failed run, missing file or missing parameter ends the bench with exit
+status 1, and so does an FDA response that no second-order section fits.
 """
 
 import json
@@ -38,6 +54,7 @@ import subprocess
 import sys
 import warnings
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -46,7 +63,7 @@ from pipnirsfront import measure, model
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.sp"
 OPSTART = ROOT / "benches" / "opstart.sp"
-CELLS = ("core", "fda", "cmfb", "bias", "reference", "refamp")
+CELLS = ("core", "fda", "cmfb", "bias", "reference", "refamp", "ctrl")
 
 FIT_BAND = (1e3, 1e6)               # Hz, block responses fitted here
 # The inverter's gain in the chain peaks near 3 MHz, where the FDA loads its
@@ -59,6 +76,7 @@ SENSE = 1e3                         # Ohm, holds rf_lit in the rf_noise deck
 MINUTES = 10                        # per ngspice run
 
 LOOP_NETS = ("tia_lit", "tia_dark", "sum_p", "sum_n", "ctl", "pgate")
+RANGE_NETS = ("rng", "rng_drive", "xdut.rng_on")
 
 # The fault that ngspice reports only in its log. After a transient fallback
 # the small-signal values of the kit's r3_cmc resistors can be 40 % off.
@@ -136,21 +154,28 @@ def chain_net(net):
 def core_net(net):
     """Nets of the core and bias alone (tia_out deck)."""
     net = chain_net(net)
-    if net in ("in_lit", "in_dark", "tia_lit", "tia_dark"):
+    if net in ("in_lit", "in_dark", "tia_lit", "tia_dark", "rng", "rng_drive"):
         return net
-    for inside, outside in (("xdut.xcore.", "xcore."), ("xdut.xbias.", "xbias.")):
+    for inside, outside in (("xdut.xcore.", "xcore."), ("xdut.xbias.", "xbias."), ("xdut.xctrl.", "xctrl.")):
         if net.startswith(inside):
             return outside + net[len(inside):]
-    if net in ("xdut.pbias", "xdut.nbias"):
+    if net in ("xdut.pbias", "xdut.nbias", "xdut.rng_on"):
         return net[5:]
     return None
 
 
+def range_net(net):
+    """Nets that the range pin sets, as the rest deck names them."""
+    return net in RANGE_NETS or net.startswith("xdut.xctrl.")
+
+
 # ---------------------------------------------------------------- decks
 FIXTURE_PARTS = """
-rsupply  vsrc    vdd     1
-xpd_lit  0       in_lit  photodiode
-xpd_dark 0       in_dark photodiode
+rsupply  vsrc      vdd     1
+vrng     rng_drive 0       dc {rng*vdd}
+rrng     rng_drive rng     1k
+xpd_lit  0         in_lit  photodiode
+xpd_dark 0         in_dark photodiode
 """
 LOADS = """
 cload_p  out_p   0       2p
@@ -159,7 +184,7 @@ cload_n  out_n   0       2p
 
 
 def chain(rf_lit="tia_lit"):
-    return (f"xdut in_lit in_dark out_p out_n vdd 0 tia_lit {rf_lit} tia_dark tia_dark "
+    return (f"xdut in_lit in_dark out_p out_n rng vdd 0 tia_lit {rf_lit} tia_dark tia_dark "
             "sum_p sum_p sum_n sum_n ctl ctl pgate pgate pipnirsfront_loops\n")
 
 
@@ -170,8 +195,13 @@ class Bench:
         text = self.netlist.read_text()
         (self.folder / "library.spice").write_text(library(text) + "\n")
         self.netlist_text = text
+        self.rng = 0
         self.rest = {}
         self.rest_op = {}
+
+    def name(self, stem):
+        """A deck's name, marked in range 2."""
+        return f"{stem}_range2" if self.rng else stem
 
     def starts(self, rename, from_rest=True):
         """Nodesets: the whole rest operating point of this corner once the
@@ -210,13 +240,7 @@ class Bench:
     def simulate(self, name, body, control, rename, outputs, supply_ac, from_rest):
         deck = self.folder / f"{name}.sp"
         starts = self.starts(rename, from_rest) if rename else ""
-        ripple = " ac 1" if supply_ac else ""
-        deck.write_text(
-            f"model bench: {name}\n"
-            f'.include "{self.header}"\n.include "{self.netlist}"\n.include "library.spice"\n'
-            f"{FIXTURE_PARTS}vsup vsrc 0 dc {{vdd}}{ripple}\n{body}\n"
-            ".options noopiter=0\n"      # Newton from the nodesets, as opstart.sp
-            f"{starts}\n.control\nset num_threads=1\nset numdgt=12\n{control}\n.endc\n.end\n")
+        deck.write_text(deck_text(name, self.header, self.netlist, body, control, starts, self.rng, supply_ac))
         for output in outputs:
             (self.folder / output).unlink(missing_ok=True)
         try:
@@ -227,6 +251,15 @@ class Bench:
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
         return log, done.returncode
+
+
+def deck_text(name, header, netlist, body, control, starts="", rng=0, supply_ac=False):
+    ripple = " ac 1" if supply_ac else ""
+    return (f"model bench: {name}\n"
+            f'.include "{header}"\n.include "{netlist}"\n.include "library.spice"\n'
+            f".param rng={rng}\n{FIXTURE_PARTS}vsup vsrc 0 dc {{vdd}}{ripple}\n{body}\n"
+            ".options noopiter=0\n"      # Newton from the nodesets, as opstart.sp
+            f"{starts}\n.control\nset num_threads=1\nset numdgt=12\n{control}\n.endc\n.end\n")
 
 
 def printed(log, names, deck):
@@ -346,50 +379,76 @@ def band(frequency, *vectors, low=FIT_BAND[0], high=FIT_BAND[1]):
 def rest(bench):
     nets = ("in_lit", "tia_lit", "in_dark", "tia_dark", "sum_p", "sum_n", "out_p", "out_n",
             "xdut.tail", "xdut.d_p", "xdut.d_n")
-    log = bench.run("rest", chain() + LOADS, "op\n" + "\n".join(f"print v({net})" for net in nets)
-                    + "\nset filetype=ascii\nwrite rest_op.raw\n", outputs=("rest_op.raw",))
-    levels = {net: value for net, value in zip(nets, printed(log, [f"v({net})" for net in nets], "rest").values())}
+    name = bench.name("rest")
+    log = bench.run(name, chain() + LOADS, "op\n" + "\n".join(f"print v({net})" for net in nets)
+                    + f"\nset filetype=ascii\nwrite {name}_op.raw\n", outputs=(f"{name}_op.raw",))
+    levels = {net: value for net, value in zip(nets, printed(log, [f"v({net})" for net in nets], name).values())}
     common = (levels["out_p"] + levels["out_n"]) / 2
     if not 0.3 < common < 0.6 or not 0.1 < levels["tia_lit"] < 0.5:
-        raise BenchError(f"rest: output common mode {common:.3f} V and TIA output {levels['tia_lit']:.3f} V "
+        raise BenchError(f"{name}: output common mode {common:.3f} V and TIA output {levels['tia_lit']:.3f} V "
                          "are not a live operating point")
     bench.rest = levels
     # Every node of this corner's rest, as the start of the other decks.
     # Branch currents and the models' inner nodes (named with '#') are left out.
-    table = read_raw_table(bench.folder / "rest_op.raw")
-    bench.rest_op = {name[2:-1]: float(value[0]) for name, value in table.items()
-                     if name.startswith("v(") and name.endswith(")") and "#" not in name}
+    table = read_raw_table(bench.folder / f"{name}_op.raw")
+    bench.rest_op = {key[2:-1]: float(value[0]) for key, value in table.items()
+                     if key.startswith("v(") and key.endswith(")") and "#" not in key}
     if len(bench.rest_op) < 20:
-        raise BenchError(f"rest: only {len(bench.rest_op)} node voltages in rest_op.raw")
+        raise BenchError(f"{name}: only {len(bench.rest_op)} node voltages in {name}_op.raw")
     return levels
 
 
-def input_run(bench):
-    level = bench.rest
+def resistor_fit(frequency, admittance):
+    """R and tau of Y = 1/(R (1 + s tau)): R below 1 kHz, tau over the fit band."""
+    low = frequency <= 1.001e3
+    if not np.any(low):
+        raise BenchError("no point at or below 1 kHz to read a resistance from")
+    resistance = float(np.median(1 / admittance[low].real))
+    f, y = band(frequency, admittance)
+    tau = float(np.median(((1 / y) / resistance - 1).imag / (2 * math.pi * f)))
+    return resistance, tau
+
+
+def input_run(bench, sweep=True):
+    """Feedback admittance and the capacitances at in_lit, with the TIA
+    output and RF's far end held; with sweep, RF's DC curve too."""
+    level, name = bench.rest, bench.name("input")
     body = (f"vforce in_lit 0 dc {level['in_lit']:.9g} ac 1\n"
             f"vtia tia_lit 0 dc {level['tia_lit']:.9g} ac 0\n"
             f"vrf rf_lit 0 dc {level['tia_lit']:.9g} ac 0\n" + chain("rf_lit") + LOADS)
-    top = level["tia_lit"] - level["in_lit"]
-    control = ("op\nac dec 20 100 10meg\n"
-               "wrdata input.txt -i(vforce) i(vtia) i(vrf)\n"
-               f"dc vrf {level['tia_lit']:.9g} {level['tia_lit'] + 0.6:.9g} 0.01\n"
-               "wrdata input_dc.txt i(vrf)\n")
-    bench.run("input", body, control, outputs=("input.txt", "input_dc.txt"))
-    frequency, (source, tia, rf) = read_complex(bench.folder / "input.txt", 3)
+    control = f"op\nac dec 20 100 10meg\nwrdata {name}.txt -i(vforce) i(vtia) i(vrf)\n"
+    outputs = [f"{name}.txt"]
+    if sweep:
+        control += (f"dc vrf {level['tia_lit']:.9g} {level['tia_lit'] + 0.6:.9g} 0.01\n"
+                    f"wrdata {name}_dc.txt i(vrf)\n")
+        outputs.append(f"{name}_dc.txt")
+    bench.run(name, body, control, outputs=outputs)
+    frequency, (source, tia, rf) = read_complex(bench.folder / f"{name}.txt", 3)
     w = 2 * math.pi * frequency
     low = frequency <= 1.001e3
-    # RF: Y_F = 1/(R_F (1 + s tau_F))
-    r_f = float(np.median(1 / rf[low].real))
-    f, y = band(frequency, rf)
-    tau_f = float(np.median(((1 / y) / r_f - 1).imag / (2 * math.pi * f)))
+    r_f, tau_f = resistor_fit(frequency, rf)
     c_gd = float(np.median(tia[low].imag / w[low]))
     g_m = float(np.median(-tia[low].real))
     c_in = float(np.median((source[low] - rf[low]).imag / w[low])) - c_gd
+    found = {"r_f": r_f, "tau_f": tau_f, "c_gd": c_gd, "g_m": g_m, "c_in": c_in}
+    if not sweep:
+        return found, None, (frequency, rf)
     # i(vrf) flows from rf_lit through the source, so the current through RF
     # from the TIA output to its input is -i(vrf).
-    volts, (amps,) = read_real(bench.folder / "input_dc.txt", 1)
-    return {"r_f": r_f, "tau_f": tau_f, "c_gd": c_gd, "g_m": g_m, "c_in": c_in}, \
-           {"rf_volts": list(volts - level["in_lit"]), "rf_amps": list(-amps)}
+    volts, (amps,) = read_real(bench.folder / f"{name}_dc.txt", 1)
+    return found, {"rf_volts": list(volts - level["in_lit"]), "rf_amps": list(-amps)}, (frequency, rf)
+
+
+def branch_fit(range1, range2):
+    """R_F2 and tau_F2 of the range-2 branch: the feedback admittance of
+    range 2 less that of range 1, at the same frequencies."""
+    (frequency, alone), (again, both) = range1, range2
+    if frequency.shape != again.shape or np.any(np.abs(again / frequency - 1) > 1e-6):
+        raise BenchError("the two ranges' input runs do not share their frequencies")
+    r_f2, tau_f2 = resistor_fit(frequency, both - alone)
+    if not r_f2 > 0:
+        raise BenchError(f"the range-2 branch fits a resistance of {r_f2:g} Ohm")
+    return {"r_f2": r_f2, "tau_f2": tau_f2}
 
 
 def rf_noise(bench, core_groups, y_f):
@@ -408,18 +467,21 @@ def rf_noise(bench, core_groups, y_f):
     return frequency, groups.get("noise_rf", np.zeros_like(frequency)) * node
 
 
-def inverter_run(bench, core_groups, found):
-    level = bench.rest
+def inverter_run(bench, core_groups, found, feedback, full=True):
+    """A(s) and C_gd; with full, the inverter's noise and DC curve too."""
+    level, name = bench.rest, bench.name("inverter")
     body = f"vforce in_lit 0 dc {level['in_lit']:.9g} ac 1\n" + chain() + LOADS
-    # The noise run comes before the DC sweeps: after two sweeps ngspice
-    # names its spectrum plot otherwise than noise1.
-    control = ("op\nac dec 20 100 10meg\nlet yin = -i(vforce)\nwrdata inverter.txt v(tia_lit)/v(in_lit) yin\n"
-               f"noise v(tia_lit) vforce {NOISE_SWEEP}\nsetplot noise1\nset filetype=ascii\n"
-               "write inverter_noise.raw\nset filetype=binary\n"
-               + two_way_sweep("vforce", level["in_lit"], -0.06, 0.02, 0.0005, "inverter_dc", "v(tia_lit)"))
-    bench.run("inverter", body, control,
-              outputs=("inverter.txt", "inverter_dc_down.txt", "inverter_dc_up.txt", "inverter_noise.raw"))
-    frequency, (ratio, admittance) = read_complex(bench.folder / "inverter.txt", 2)
+    control = f"op\nac dec 20 100 10meg\nlet yin = -i(vforce)\nwrdata {name}.txt v(tia_lit)/v(in_lit) yin\n"
+    outputs = [f"{name}.txt"]
+    if full:
+        # The noise run comes before the DC sweeps: after two sweeps ngspice
+        # names its spectrum plot otherwise than noise1.
+        control += (f"noise v(tia_lit) vforce {NOISE_SWEEP}\nsetplot noise1\nset filetype=ascii\n"
+                    f"write {name}_noise.raw\nset filetype=binary\n"
+                    + two_way_sweep("vforce", level["in_lit"], -0.06, 0.02, 0.0005, f"{name}_dc", "v(tia_lit)"))
+        outputs += [f"{name}_dc_down.txt", f"{name}_dc_up.txt", f"{name}_noise.raw"]
+    bench.run(name, body, control, outputs=outputs)
+    frequency, (ratio, admittance) = read_complex(bench.folder / f"{name}.txt", 2)
     gain = -ratio
     # C_gd as the loop sees it. The input run held the output and gave the sum
     # C_in + C_gd; with RF in place the input admittance is
@@ -429,57 +491,59 @@ def inverter_run(bench, core_groups, found):
     # g_m with it and the model was 0.17 dB high at 150 kHz at the slow corner.
     f, a, y = band(frequency, gain, admittance)
     s = 2j * math.pi * f
-    feedback = 1 / (found["r_f"] * (1 + s * found["tau_f"]))
     whole = found["c_in"] + found["c_gd"]
-    rest = y - s * whole - (1 + a) * feedback
+    rest = y - s * whole - (1 + a) * feedback(f)
     basis = a * s
     c_gd = float(np.sum((np.conj(basis) * rest).real) / np.sum(np.abs(basis) ** 2))
     numerator, denominator = model.fit_rational(*band(frequency, gain, high=INVERTER_BAND[1]), 1, 1)
     a_0, f_az, f_ap = model.first_order_terms(numerator, denominator)
-    volts, out = read_two_way(bench.folder, "inverter_dc")
-    table = read_raw_table(bench.folder / "inverter_noise.raw")
+    found = {"a_0": a_0, "f_az": f_az, "f_ap": f_ap, "c_gd": c_gd, "c_in": whole - c_gd}
+    if not full:
+        return found, None, None, None, (frequency, gain)
+    volts, out = read_two_way(bench.folder, f"{name}_dc")
+    table = read_raw_table(bench.folder / f"{name}_noise.raw")
     groups = group_noise(table, core_groups)
     noise_f = table["frequency"]
     at = np.abs(np.interp(noise_f, frequency, np.abs(gain), left=abs(gain[0])))
     e_inv = groups.get("noise_inverters", np.zeros_like(noise_f)) / at
-    return ({"a_0": a_0, "f_az": f_az, "f_ap": f_ap, "c_gd": c_gd, "c_in": whole - c_gd}, {"inverter_in": list(volts), "inverter_out": list(out)},
-            noise_f, e_inv, (frequency, gain))
+    return found, {"inverter_in": list(volts), "inverter_out": list(out)}, noise_f, e_inv, (frequency, gain)
 
 
 def tia_out_run(bench):
-    level = bench.rest
-    body = ("xcore in_lit in_dark tia_lit tia_dark tia_lit tia_dark pbias sum_p sum_n tail d_p d_n vdd 0 core\n"
-            "xbias pbias nbias vdd 0 bias\n"
+    level, name = bench.rest, bench.name("tia_out")
+    body = ("xcore in_lit in_dark tia_lit tia_dark tia_lit tia_dark pbias sum_p sum_n tail d_p d_n rng_on vdd 0 core\n"
+            "xbias pbias nbias vdd 0 bias\nxctrl rng rng_on vdd 0 ctrl\n"
             f"vsum_p sum_p 0 dc {level['sum_p']:.9g}\nvsum_n sum_n 0 dc {level['sum_n']:.9g}\n"
             f"vtail tail 0 dc {level['xdut.tail']:.9g}\n"
             f"vd_p d_p 0 dc {level['xdut.d_p']:.9g}\nvd_n d_n 0 dc {level['xdut.d_n']:.9g}\n"
             "iinj 0 tia_dark dc 0 ac 1\n")
-    control = ("op\nprint v(tia_dark)\nac dec 20 100 10meg\nwrdata tia_out.txt v(tia_dark)\n")
-    log = bench.run("tia_out", body, control, rename=core_net, outputs=("tia_out.txt",))
+    control = f"op\nprint v(tia_dark)\nac dec 20 100 10meg\nwrdata {name}.txt v(tia_dark)\n"
+    log = bench.run(name, body, control, rename=core_net, outputs=(f"{name}.txt",))
     # The core alone must rest where it rests in the chain; another solution
     # of the bias loop once gave seven times the output impedance.
-    alone = printed(log, ["v(tia_dark)"], "tia_out")["v(tia_dark)"]
+    alone = printed(log, ["v(tia_dark)"], name)["v(tia_dark)"]
     if abs(alone - level["tia_dark"]) > 0.01:
-        raise BenchError(f"tia_out: the dark TIA rests at {alone:.4f} V alone and {level['tia_dark']:.4f} V in the chain")
-    frequency, (impedance,) = read_complex(bench.folder / "tia_out.txt", 1)
+        raise BenchError(f"{name}: the dark TIA rests at {alone:.4f} V alone and {level['tia_dark']:.4f} V in the chain")
+    frequency, (impedance,) = read_complex(bench.folder / f"{name}.txt", 1)
     numerator, denominator = model.fit_rational(*band(frequency, impedance), 1, 1)
     r_o, f_oz, f_op = model.first_order_terms(numerator, denominator)
     return {"r_o": r_o, "f_oz": f_oz, "f_op": f_op}, (frequency, impedance)
 
 
 def fda_run(bench, core_groups):
+    name = bench.name("fda")
     body = "iinj 0 tia_lit dc 0 ac 1\n" + chain() + LOADS
     control = ("op\nac dec 20 100 10meg\n"
-               "wrdata fda.txt (v(out_p)-v(out_n))/(v(tia_lit)-v(tia_dark)) v(sum_p)/(v(tia_lit)+v(tia_dark))\n"
+               f"wrdata {name}.txt (v(out_p)-v(out_n))/(v(tia_lit)-v(tia_dark)) v(sum_p)/(v(tia_lit)+v(tia_dark))\n"
                f"noise v(out_p,out_n) iinj {NOISE_SWEEP}\nsetplot noise1\nset filetype=ascii\n"
-               "write fda_noise.raw\n")
-    bench.run("fda", body, control, outputs=("fda.txt", "fda_noise.raw"))
-    frequency, (gain, ratio) = read_complex(bench.folder / "fda.txt", 2)
+               f"write {name}_noise.raw\n")
+    bench.run(name, body, control, outputs=(f"{name}.txt", f"{name}_noise.raw"))
+    frequency, (gain, ratio) = read_complex(bench.folder / f"{name}.txt", 2)
     numerator, denominator = model.fit_rational(*band(frequency, gain), 0, 2)
     h_0, f_h, q_h = model.second_order_terms(numerator, denominator)
     numerator, denominator = model.fit_rational(*band(frequency, ratio), 0, 1)
     k_0, _, f_k = model.first_order_terms(numerator, denominator)
-    table = read_raw_table(bench.folder / "fda_noise.raw")
+    table = read_raw_table(bench.folder / f"{name}_noise.raw")
     groups = group_noise(table, core_groups)
     noise_f = table["frequency"]
     at = np.interp(noise_f, frequency, np.abs(gain), left=abs(gain[0]))
@@ -524,17 +588,24 @@ def step_run(bench):
     return times - STEP_AT, output - before
 
 
-def chain_run(bench):
+def chain_run(bench, noise=True):
+    """Z_t of the transistors; with noise, their input noise too."""
+    name = bench.name("chain")
     body = "iph in_lit 0 dc 0 ac 1\n" + chain() + LOADS
-    control = (f"op\nac {CHAIN_POINTS}\nwrdata chain.txt v(out_p)-v(out_n)\n"
-               f"noise v(out_p,out_n) iph {NOISE_SWEEP.rsplit(' ', 1)[0]}\nsetplot noise1\n"
-               "wrdata chain_noise.txt inoise_spectrum\n")
-    bench.run("chain", body, control, outputs=("chain.txt", "chain_noise.txt"))
-    frequency, (zt,) = read_complex(bench.folder / "chain.txt", 1)
+    control = f"op\nac {CHAIN_POINTS}\nwrdata {name}.txt v(out_p)-v(out_n)\n"
+    outputs = [f"{name}.txt"]
+    if noise:
+        control += (f"noise v(out_p,out_n) iph {NOISE_SWEEP.rsplit(' ', 1)[0]}\nsetplot noise1\n"
+                    f"wrdata {name}_noise.txt inoise_spectrum\n")
+        outputs.append(f"{name}_noise.txt")
+    bench.run(name, body, control, outputs=outputs)
+    frequency, (zt,) = read_complex(bench.folder / f"{name}.txt", 1)
     if frequency[0] > 1.001e3 or frequency[-1] < 149.9e3 or frequency.size < 40:
-        raise BenchError(f"chain: {frequency.size} points from {frequency[0]:g} to {frequency[-1]:g} Hz")
-    noise_f, (noise,) = read_real(bench.folder / "chain_noise.txt", 1)
-    return frequency, zt, noise_f, noise
+        raise BenchError(f"{name}: {frequency.size} points from {frequency[0]:g} to {frequency[-1]:g} Hz")
+    if not noise:
+        return frequency, zt, None, None
+    noise_f, (density,) = read_real(bench.folder / f"{name}_noise.txt", 1)
+    return frequency, zt, noise_f, density
 
 
 def main():
@@ -577,19 +648,44 @@ def check_cells(text):
     missing = [cell for cell in CELLS if cell not in given]
     if missing:
         raise BenchError(f"the netlist holds no {', '.join(missing)}")
-    core = re.search(r"(?ms)^\.subckt core\b.*?^\.ends", text)
-    if not core or "sg13_lv_nmos" not in core[0] or "sg13_lv_pmos" not in core[0]:
+    core = "\n".join(hierarchy(text, "core"))
+    if "sg13_lv_nmos" not in core or "sg13_lv_pmos" not in core:
         raise BenchError("the netlist's core holds no sg13_lv transistors")
+
+
+def hierarchy(text, cell):
+    """Text of a cell and of every cell below it that the netlist defines.
+    A schematic core holds its transistors one level down, in the inverters
+    and the FDA pair."""
+    cells = {found[1]: found[0] for found in re.finditer(r"(?ms)^\.subckt\s+(\S+).*?^\.ends", text)}
+    found, waiting = [], [cell]
+    while waiting:
+        name = waiting.pop()
+        if name not in cells or cells[name] in found:
+            continue
+        found.append(cells[name])
+        for line in cells[name].splitlines()[1:]:
+            nets = [word for word in line.split() if "=" not in word]
+            if nets and nets[0][:1].lower() == "x":
+                waiting.append(nets[-1])
+    return found
+
+
+def feedback_of(values):
+    """Y_F(f) of a parameter dict, with range 2's branch when it holds one."""
+    resistors = SimpleNamespace(**({"r_f2": 0.0, "tau_f2": 0.0} | values))
+    return lambda frequency: model.feedback_resistors(resistors, frequency)
 
 
 def nominal(bench):
     core_groups = measure.extracted_core_groups(bench.netlist_text)
     rest(bench)
     values, static = {}, {"rest_out": bench.rest["tia_lit"]}
-    found, rf_curve = input_run(bench)
+    found, rf_curve, input_response = input_run(bench)
     values |= found
     static |= rf_curve
-    found, dc_curve, noise_f, e_inv, inverter_response = inverter_run(bench, core_groups, values)
+    found, dc_curve, noise_f, e_inv, inverter_response = inverter_run(bench, core_groups, values,
+                                                                      feedback_of(values))
     values |= found
     static |= dc_curve
     found, output_response = tia_out_run(bench)
@@ -599,11 +695,7 @@ def nominal(bench):
     static |= fda_dc_run(bench)
     values |= gain_network_run(bench)
 
-    def feedback(frequency):
-        s = 2j * math.pi * frequency
-        return 1 / (values["r_f"] * (1 + s * values["tau_f"]))
-
-    rf_f, i_rf = rf_noise(bench, core_groups, feedback)
+    rf_f, i_rf = rf_noise(bench, core_groups, feedback_of(values))
     for other in (rf_f, fda_f):
         if other.shape != noise_f.shape or np.any(np.abs(other / noise_f - 1) > 1e-6):
             raise BenchError("the noise runs do not share their frequencies")
@@ -622,6 +714,9 @@ def nominal(bench):
     inside = (noise_f >= 10 * 0.999) & (noise_f <= model.BAND[1] * 1.001)
     noise_error, _, _ = model.zt_error(model.input_noise(parameters, noise_f[inside]), chain_noise[inside])
 
+    second, second_f, second_zt = range_two(bench, values, input_response)
+    second_error, second_signed, _ = model.zt_error(model.transimpedance(second, second_f), second_zt)
+
     (bench.folder / "model.json").write_text(json.dumps({
         "generated_by": "pipnirsfront/modelbench.py under signoff, bench model",
         "corner": os.environ.get("SIGNOFF_CORNER", ""), "temp": os.environ.get("SIGNOFF_TEMP", ""),
@@ -630,6 +725,8 @@ def nominal(bench):
                                             "im": list(transistors.imag)},
         "chain_noise": {"f": list(noise_f), "in": list(chain_noise)},
         "chain_step": {"step": STEP, "t": list(step_t), "vod": list(step_v)},
+        "range2": {"parameters": second.to_dict(),
+                   "chain": {"f": list(second_f), "re": list(second_zt.real), "im": list(second_zt.imag)}},
     }, indent=1))
 
     zt_1k = abs(model.transimpedance(parameters, 1e3))
@@ -656,7 +753,33 @@ def nominal(bench):
         ("h_0", values["h_0"]),
         ("f_h", values["f_h"] / 1e6),
         ("q_h", values["q_h"]),
+        ("zt_error_range2", second_error),
+        ("zt_error_range2_signed", second_signed),
+        ("zt_1k_range2", abs(model.transimpedance(second, 1e3)) / 1e6),
+        ("bw_range2", model.bandwidth(second) / 1e3),
+        ("peaking_range2", model.peaking(second)),
+        ("r_f2", second.r_f2 / 1e6),
     ]
+
+
+def range_two(bench, values, input_response):
+    """Range 2's parameters and the chain's Z_t in range 2.
+
+    Range 1's set, with the branch from a second input run, and C_in, C_gd,
+    A(s) and Z_o(s) from runs with rng high. The range-2 set holds no noise
+    tables.
+    """
+    bench.rng = 1
+    # Range 1's rest would start the range buffer on its other side.
+    bench.rest_op = {net: level for net, level in bench.rest_op.items() if not range_net(net)}
+    rest(bench)
+    found, _, response = input_run(bench, sweep=False)
+    second = values | {name: found[name] for name in ("c_in", "c_gd", "g_m")} | branch_fit(input_response, response)
+    second |= {name: [] for name in model.NOISE_TABLES}
+    second |= inverter_run(bench, None, second, feedback_of(second), full=False)[0]
+    second |= tia_out_run(bench)[0]
+    frequency, transistors, _, _ = chain_run(bench, noise=False)
+    return model.Parameters.from_dict(second), frequency, transistors
 
 
 SUPPLY_SPOT = 100e3                  # Hz, the specification's supply rejection frequency

@@ -405,12 +405,13 @@ def test_noise_shares_refuse_a_lost_device(tmp_path):
         measure.noise_shares(measure.read_raw_ascii(tmp_path / "noise_parts.raw"))
 
 EXTRACTED_CORE = """* extracted
-.subckt core in_lit in_dark tia_lit tia_dark rf_lit rf_dark pbias sum_p sum_n tail d_p d_n vdd vss
+.subckt core in_lit in_dark tia_lit tia_dark rf_lit rf_dark pbias sum_p sum_n tail d_p d_n rng_on vdd vss
 X0 xinv_lit_head in_lit tia_lit xinv_lit_head sg13_lv_pmos ad=1.9p w=10u l=0.5u
 X1 tia_lit in_lit vss vss sg13_lv_nmos w=10u l=2u
 X2 in_lit net_7 vss rhigh l=53.5u w=0.5u b=0
 X3 d_n sum_p tail tail sg13_lv_pmos w=10u l=1u
 X4 vdd pbias xinv_lit_head vdd sg13_lv_pmos w=10u l=2u
+X5 xrf_sw_lit rng_on in_lit vss sg13_lv_nmos w=4u l=0.5u
 C0 in_lit vss 1f
 .ends
 .subckt fda a b
@@ -423,7 +424,7 @@ def test_extracted_core_grouped_by_gate():
     groups = measure.extracted_core_groups(EXTRACTED_CORE)
     assert groups == {".xcore.x0.": "noise_inverters", ".xcore.x1.": "noise_inverters",
                       ".xcore.x2.": "noise_rf", ".xcore.x3.": "noise_fda",
-                      ".xcore.x4.": "noise_inverters"}
+                      ".xcore.x4.": "noise_inverters", ".xcore.x5.": "noise_rf"}
     assert measure.extracted_core_groups(EXTRACTED_CORE.replace("core", "other")) == {}
     with pytest.raises(MeasureError):
         measure.extracted_core_groups(EXTRACTED_CORE.replace("d_n sum_p", "d_n d_p"))

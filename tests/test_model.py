@@ -22,9 +22,13 @@ def run_parameters():
     return model.Parameters.from_dict(RUN["parameters"])
 
 
-def run_chain():
-    chain = RUN["chain"]
+def run_chain(section=RUN):
+    chain = section["chain"]
     return np.array(chain["f"]), np.array(chain["re"]) + 1j * np.array(chain["im"])
+
+
+def range2_parameters():
+    return model.Parameters.from_dict(RUN["range2"]["parameters"])
 
 
 def first_order_tia(r_f=1e6, c_in=10e-12, a_0=20.0, r_o=2e3, r_in=100e3, k_0=1 / 3, h_0=2.0):
@@ -48,6 +52,29 @@ def test_first_order_tia_closed_form():
     assert np.allclose(model.transimpedance(p, frequency), expected, rtol=1e-9)
     assert model.bandwidth(p) == pytest.approx(math.sqrt(10 ** 0.3 - 1) / (2 * math.pi * tau), rel=1e-4)
     assert model.peaking(p) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_range2_branch_closed_form():
+    """RF parallel RF/7 is RF/8, less the loop-gain error 1/(1 + A_0)."""
+    r, a_0 = 1e6, 100.0
+    p = replace(first_order_tia(r_f=r, a_0=a_0, r_o=1.0), r_f2=r / 7)
+    z = p.r_o / (p.r_o + p.r_in)
+    delta = z * p.k_0 / (1 - z * p.k_0)
+    dc = 2 * (r / 8) * a_0 / (1 + a_0) * (1 - delta)
+    tau = (r / 8) * p.c_in / (1 + a_0)
+    frequency = np.array([1.0, 1e3, 100e3, 1e6])
+    assert np.allclose(model.transimpedance(p, frequency), dc / (1 + 2j * math.pi * frequency * tau), rtol=1e-9)
+    assert abs(model.transimpedance(p, 1.0)) == pytest.approx(2 * r / 8 * (1 - 1 / 101), rel=1e-4)
+    assert abs(model.transimpedance(first_order_tia(r_f=r, a_0=a_0, r_o=1.0), 1.0)) / \
+        abs(model.transimpedance(p, 1.0)) == pytest.approx(8, rel=1e-9)
+    assert model.bandwidth(p) == pytest.approx(math.sqrt(10 ** 0.3 - 1) / (2 * math.pi * tau), rel=1e-4)
+
+
+def test_branch_time_constant():
+    p = replace(first_order_tia(), r_f2=1e6 / 7, tau_f2=1e-8)
+    s = 2j * math.pi * np.array([1e3, 1e6])
+    expected = 1 / (p.r_f * (1 + s * p.tau_f)) + 1 / (p.r_f2 * (1 + s * p.tau_f2))
+    assert np.allclose(model.feedback_resistors(p, [1e3, 1e6]), expected, rtol=1e-12)
 
 
 def test_resistor_noise_alone():
@@ -85,6 +112,29 @@ def test_run_agrees_with_its_chain():
     assert worst < 0.3
 
 
+def test_range2_run_agrees_with_its_chain():
+    frequency, chain = run_chain(RUN["range2"])
+    worst, _, _ = model.zt_error(model.transimpedance(range2_parameters(), frequency), chain)
+    assert worst < 0.3
+    ratio = abs(model.transimpedance(run_parameters(), 1e3) / model.transimpedance(range2_parameters(), 1e3))
+    assert 7 < ratio < 9
+
+
+@pytest.mark.parametrize("name, factor", [("r_f2", 2.0), ("r_f2", 0.5), ("r_f2", 0.0), ("a_0", 4 / 3),
+                                          ("f_oz", 1 / 8)])
+def test_wrong_range2_parameter_is_caught(name, factor):
+    """A branch off by 2, a missing branch, range 1's A_0 or range 1's Z_o zero."""
+    frequency, chain = run_chain(RUN["range2"])
+    bad = replace(range2_parameters(), **{name: getattr(range2_parameters(), name) * factor})
+    worst, _, _ = model.zt_error(model.transimpedance(bad, frequency), chain)
+    assert worst > 0.1
+
+
+def test_range2_set_holds_no_noise():
+    with pytest.raises(ModelError):
+        model.input_noise(range2_parameters(), 10e3)
+
+
 @pytest.mark.parametrize("name, factor", [("r_f", 2.0), ("r_f", 0.5), ("c_in", 2.0), ("h_0", 0.5),
                                           ("a_0", 0.05), ("c_gd", -1.0), ("k_0", -1.0)])
 def test_wrong_parameter_is_caught(name, factor):
@@ -101,6 +151,13 @@ def test_wrong_parameter_is_caught(name, factor):
 @pytest.mark.parametrize("name", ["a_0", "h_0", "q_h", "r_in", "r_f"])
 def test_negative_parameter_is_refused(name):
     good = run_parameters()
+    with pytest.raises(ModelError):
+        replace(good, **{name: -getattr(good, name)})
+
+
+@pytest.mark.parametrize("name", ["r_f2", "tau_f2"])
+def test_negative_branch_is_refused(name):
+    good = range2_parameters()
     with pytest.raises(ModelError):
         replace(good, **{name: -getattr(good, name)})
 
@@ -136,6 +193,14 @@ def test_unusable_responses_fail(model_zt, circuit):
 
 
 # ---------------------------------------------------------------- missing or garbled input
+
+def test_set_without_branch_is_range1():
+    """A set written before range 2 loads, with no branch."""
+    values = {key: value for key, value in RUN["parameters"].items() if key not in model.BRANCH}
+    p = model.Parameters.from_dict(values)
+    assert (p.r_f2, p.tau_f2) == (0.0, 0.0)
+    assert model.transimpedance(p, 1e3) == model.transimpedance(run_parameters(), 1e3)
+
 
 def test_missing_parameter_fails():
     values = dict(RUN["parameters"])
@@ -205,3 +270,91 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert modelbench.main() == 1
     assert "signoff" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- range pin and branch fit
+
+def test_chain_takes_the_range_pin():
+    ports = modelbench.chain().split()
+    assert ports[1:9] == ["in_lit", "in_dark", "out_p", "out_n", "rng", "vdd", "0", "tia_lit"]
+    assert ports[-1] == "pipnirsfront_loops"
+
+
+@pytest.mark.parametrize("rng", [0, 1])
+def test_deck_drives_the_range_pin_through_1k(rng):
+    text = modelbench.deck_text("rest", "header.spice", "cells.spice", modelbench.chain(), "op", rng=rng)
+    lines = [line.split() for line in text.splitlines()]
+    assert [".param", f"rng={rng}"] in lines
+    assert ["vrng", "rng_drive", "0", "dc", "{rng*vdd}"] in lines
+    assert ["rrng", "rng_drive", "rng", "1k"] in lines
+    assert "set num_threads=1" in text
+
+
+def test_range_nets_are_released():
+    assert all(modelbench.range_net(net) for net in ("rng", "rng_drive", "xdut.rng_on", "xdut.xctrl.rng_b"))
+    assert not any(modelbench.range_net(net) for net in ("tia_lit", "xdut.xcore.sw_lit", "xdut.pbias"))
+    assert modelbench.core_net("xdut.rng_on") == "rng_on"
+    assert modelbench.core_net("xdut.xctrl.rng_b") == "xctrl.rng_b"
+    assert modelbench.core_net("xdut.xfda.tail") is None
+
+
+def admittance(frequency, resistance, tau):
+    return 1 / (resistance * (1 + 2j * math.pi * frequency * tau))
+
+
+def test_branch_fit_recovers_the_branch():
+    frequency = np.geomspace(100, 10e6, 101)
+    alone = admittance(frequency, 1e6, 12e-9)
+    both = alone + admittance(frequency, 1e6 / 7, 2e-10)
+    assert modelbench.resistor_fit(frequency, alone) == pytest.approx((1e6, 12e-9), rel=1e-6)
+    found = modelbench.branch_fit((frequency, alone), (frequency, both))
+    assert (found["r_f2"], found["tau_f2"]) == pytest.approx((1e6 / 7, 2e-10), rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["shifted", "shorter", "lower", "high only"])
+def test_unusable_branch_fails(case):
+    frequency = np.geomspace(100, 10e6, 101)
+    alone = admittance(frequency, 1e6, 12e-9)
+    both = alone + admittance(frequency, 1e6 / 7, 2e-10)
+    again = frequency
+    if case == "shifted":
+        again = frequency * 1.01
+    elif case == "shorter":
+        again, both = frequency[:-1], both[:-1]
+    elif case == "lower":
+        both = alone - admittance(frequency, 1e6 / 7, 2e-10)
+    else:
+        frequency = again = frequency + 2e3
+    with pytest.raises(BenchError):
+        modelbench.branch_fit((frequency, alone), (again, both))
+
+
+# ---------------------------------------------------------------- cells
+
+SCHEMATIC = """
+.subckt inverter in out pbias vdd vss
+xp out in head head sg13_lv_pmos w=60u l=0.5u ng=6
+xn out in vss vss sg13_lv_nmos w=60u l=2u ng=6
+.ends inverter
+.subckt core in_lit tia_lit rng_on vdd vss
+xinv_lit in_lit tia_lit pbias vdd vss inverter
+xsw_lit sw_lit rng_on in_lit vss sg13_lv_nmos w=4u l=0.5u
+.ends core
+"""
+OTHERS = "".join(f".subckt {cell} a b\nr1 a b 1k\n.ends {cell}\n"
+                 for cell in ("fda", "cmfb", "bias", "reference", "refamp", "ctrl"))
+
+
+def test_schematic_core_has_its_transistors_below():
+    modelbench.check_cells(SCHEMATIC + OTHERS)
+
+
+@pytest.mark.parametrize("change", ["no ctrl", "no pmos"])
+def test_core_without_transistors_or_ctrl_fails(change):
+    text = SCHEMATIC + OTHERS
+    if change == "no ctrl":
+        text = text.replace(".subckt ctrl", ".subckt ctrl_old")
+    else:
+        text = text.replace("sg13_lv_pmos", "behavioral_pmos")
+    with pytest.raises(BenchError):
+        modelbench.check_cells(text)
