@@ -66,7 +66,7 @@ crossings: venv gmid layout
 records: venv gmid layout
 	signoff sim records/model.toml model --out build/records
 	$(PYTHON) records/model.py build/records doc/model_records.rst
-	$(PYTHON) doc/plots.py --out doc build/records/spec/model/tt/model.json \
+	$(PYTHON) doc/plots.py --out doc --run "make records" build/records/spec/model/tt/model.json \
 	  build/records/spec/model/slow/model.json build/records/spec/model/fast/model.json
 	$(PYTHON) doc/budget.py build/records/spec/model > build/records/budget.rst
 

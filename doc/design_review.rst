@@ -41,7 +41,8 @@ first transistor cut.
        probe pair at sum_p and sum_n inside the whole chain, driven in
        differential and common mode.
      - stb.pm_fda (row stability_fda): 57.3 deg at tt, 60.2 at slow, 53.9
-       at fast, schematic.
+       at fast, schematic. With the feedback capacitors across Rfb (design
+       failure 23), 71.1, 73.0 and 68.5 deg (make signoff, extracted core).
    * - R2
      - The psrr row passes on a dead operating point.
      - serious
@@ -304,3 +305,60 @@ The layout fault rppd_link_crossed links dark rppd strip 14 to lit strip 13
 instead of strip 15, a slip in the array's series links. LVS of the patched
 copy finds four rppd resistors where the schematic has two, and the sign-off
 run of the core counts the fault as caught.
+
+7. Review of the modes plan
+---------------------------
+
+The plan of the two modes (second range and power-down) was reviewed before
+either was built, by a reviewer who had no part in it and got the
+specification, the plan and the as-built netlists. The findings on range 2
+are listed below with their cover. M1 and M4 concern power-down, which is
+not built yet. The figures come from the sign-off run of the front end
+(``make signoff``), with the core extracted and the other blocks as
+schematics, at tt, slow, fast and ss_cold_low_bcs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M2
+     - A range switch at the output end of RF2 loses half its overdrive at
+       range-2 full scale and gives about -45 dBc of second harmonic by
+       itself.
+     - serious
+     - Each branch runs in_lit, switch, RF2, rf_lit, so the switch sees only
+       the input's few millivolts. The switch is 4u/0.5u, 0.89 kOhm at ss,
+       -20 C and 0.36 V (0.5 % of RF2 at slow, 1 % at ss, 85 C with bcs
+       passives).
+     - Row range2_thd, 0.6 uA (1 - cos) at 10 kHz: -68.0, -73.4, -62.9 and
+       -76.8 dBc. Range-2 recovery from 2 and 10 times full scale is
+       recorded by ``make crossings``.
+   * - M3
+     - The FDA peaks about 1.1 dB near 1.7 MHz at 52.8 deg of margin, and
+       range 2's TIA no longer hides it.
+     - moderate
+     - The FDA's margin goes to 60 deg in both ranges, by a 97 fF cap_cmim
+       across each Rfb, rather than a feedback capacitor across each RF2,
+       which would cut range 2's band to about 500 kHz and needs two
+       matched capacitors in the drawn core.
+     - Rows stability_fda_margin (65.7 deg at worst) and
+       range2_stability_fda_margin (73.6 deg at worst), range2_peaking
+       (0.0 dB at every corner) and range2_bandwidth (1037 kHz at worst).
+   * - M5
+     - A range-2 supply rejection row cannot fail, because range 2 lowers
+       each TIA's output impedance and leaves the FDA's paths as they are.
+     - row removed
+     - Range 2 has no supply rejection row. RF2 must hold RF/7 within 2 %,
+       because range 2's fast end has little margin. RF2 is one rhigh strip
+       of 30.53 um and two rppd strips of 47.31 um, each material a seventh
+       of RF's, contact ends included.
+     - RF/RF2 from the kit's resistor models lies within 6.997 and 7.002
+       over typ, wcs and bcs at -20, 27 and 85 C (hand run, schematic). The
+       model bench's fitted branch, switch included, gives RF/R_F2 of 6.947
+       to 6.976. Row range2_transimpedance: 0.2379, 0.3090, 0.1738 and
+       0.2039 Mohm (limits 0.1625 to 0.3375).

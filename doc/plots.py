@@ -191,13 +191,15 @@ def source(corners):
     for corner in corners[1:]:
         if corner["cells"] != corners[0]["cells"]:
             raise PlotError(f"{corner['path']}: its cells differ from those of {corners[0]['path']}")
-    runs = ", ".join(corner["run"] for corner in corners)
+    folders = list(dict.fromkeys(corner["run"] for corner in corners))
+    made = corners[0].get("target") or "the model bench"
+    runs = f"{made} (folder {', '.join(folders)}), corners {names(corners)}"
     cells = []
     if extracted:
         cells.append(f"{', '.join(extracted)} from extracted layout")
     if schematic:
         cells.append(f"{', '.join(schematic)} from schematic")
-    return f"Model bench, runs {runs}. Transistors: {'; '.join(cells)}."
+    return f"Model bench of {runs}. Transistors: {'; '.join(cells)}."
 
 
 def finish(figure, corners, target):
@@ -329,11 +331,14 @@ def draw_step(corners, target):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Draw zt.png, noise.png and step.png from model.json files.")
     parser.add_argument("--out", required=True, help="folder of the PNG files")
+    parser.add_argument("--run", default="", help="what made the runs, for the footnote (make records)")
     parser.add_argument("model_json", nargs="+", help="model.json of each corner, tt among them")
     options = parser.parse_args(arguments)
 
     try:
         corners = [load(name) for name in options.model_json]
+        for corner in corners:
+            corner["target"] = options.run
         seen = [corner["name"] for corner in corners]
         for name in seen:
             if seen.count(name) > 1:
