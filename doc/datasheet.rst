@@ -19,9 +19,13 @@ disturbance cancel on chip, and gives a differential transimpedance of about
 2 Mohm with an input noise near 0.2 pA/rtHz. Common-mode feedback holds the
 outputs at 0.45 V against a current-mode bandgap reference, and a
 self-biased beta multiplier biases every block. Gain and offset are
-untrimmed, so the system calibrates absolute gain. Every device is an
-sg13_lv transistor or a kit passive, and the core (both TIAs, their feedback
-resistors and the FDA input pair) is drawn and extracted.
+untrimmed, so the system calibrates absolute gain. A second range, chosen
+by the logic-level pin rng, closes a branch of RF/7 beside each RF through
+an NMOS switch at the TIA input. It divides the transimpedance by 8, to
+about 0.24 Mohm for photocurrents up to 1.2 uA, with the same output swing.
+Every device is an sg13_lv transistor or a kit passive, and the core (both
+TIAs, their feedback resistors and range branches, and the FDA input pair)
+is drawn and extracted.
 
 2. Block diagram
 ----------------
@@ -36,6 +40,7 @@ FDA's resistive gain network to the differential output.
       +---------+---------------------------------------------+
       |  bias (beta multiplier) ---pbias, nbias---> all blocks |
       |  reference + refamp ------vref 0.45 V----> cmfb        |
+      |  rng --[ctrl]--rng_on--> range switches, RF2 = RF/7    |
       |                                                        |
       |  in_lit --+--[inverter]--tia_lit---Rin--+              |
       |           +----[RF 1 Mohm]----+         |  +-------+   |
@@ -52,7 +57,7 @@ FDA's resistive gain network to the differential output.
 -------
 
 The top cell is the subcircuit pipnirsfront in circuit/pipnirsfront.sp. Its
-pins are listed below.
+pins are listed below in the order of the subcircuit's ports.
 
 .. list-table::
    :header-rows: 1
@@ -71,6 +76,12 @@ pins are listed below.
      - output
      - Differential output, common mode 0.45 V, for a load of up to 2 pF on
        each pin
+   * - rng
+     - input
+     - Range select, a CMOS level from logic on the same rail. Low selects
+       range 1 (about 2 Mohm), high selects range 2 (about 0.24 Mohm). It
+       drives two small inverters (ctrl), whose second drives both range
+       switches.
    * - vdd
      - supply
      - 1.08 to 1.32 V, may be shared with digital logic
@@ -103,11 +114,16 @@ diode made up to 10 pF with a shunt of 1 Gohm).
      - 27
      - 85
      - C
-   * - Photocurrent, full scale
+   * - Photocurrent, full scale, range 1
      - 0
      -
      - 150
      - nA
+   * - Photocurrent, full scale, range 2
+     - 0
+     -
+     - 1.2
+     - uA
    * - Photodiode capacitance, each input
      -
      - 10
@@ -153,30 +169,30 @@ over 20 fixed-seed mismatch samples at tt.
      - Run, view
    * - Transimpedance
      - 1 kHz
-     - 1.411
+     - 1.409
      - 1.928
      - 2.501
      - Mohm
      - S ac, extracted core
    * - Step transimpedance
      - 150 nA step
-     - 1.419
+     - 1.418
      - 1.933
      - 2.508
      - Mohm
      - S func, extracted core
    * - Step transimpedance, 20 samples
      - 150 nA step
-     - 1.929
-     - 1.942
+     - 1.925
+     - 1.943
      - 1.959
      - Mohm
      - S func, extracted core
    * - -3 dB bandwidth
      -
-     - 190.8
-     - 235.1
-     - 286.7
+     - 190.4
+     - 234.7
+     - 286.2
      - kHz
      - S ac, extracted core
    * - Peaking
@@ -189,15 +205,15 @@ over 20 fixed-seed mismatch samples at tt.
    * - Rise time, 10 to 90 %
      - 15 nA step
      - 1.20
-     - 1.47
-     - 1.81
+     - 1.48
+     - 1.82
      - us
      - R step, extracted core
    * - Settling to 1 %
      - 15 nA step
-     - 2.57
-     - 3.15
-     - 3.88
+     - 2.58
+     - 3.17
+     - 3.90
      - us
      - R step, extracted core
    * - Input noise density
@@ -211,33 +227,33 @@ over 20 fixed-seed mismatch samples at tt.
      - 1 Hz to 150 kHz
      - 71.4
      - 88.2
-     - 114.0
+     - 114.1
      - pA rms
      - R, model
    * - THD
      - 150 nA peak, 10 kHz
      - -62.9
      - -59.6
-     - -57.8
+     - -57.6
      - dBc
      - S thd, extracted core
    * - Static linearity error
      - 0 to 150 nA, % of full-scale output
      -
-     - 0.040
-     - 0.080
+     - 0.039
+     - 0.074
      - %
      - R, model
    * - Static linearity error
      - 0 to 300 nA, % of full-scale output
      -
      - 0.385
-     - 0.385
+     - 0.410
      - %
      - R, model
    * - Gain change after a calibration at 27 C
      - -20 to 85 C, worst of each corner
-     - -9.02
+     - -9.03
      -
      - -8.06
      - %
@@ -251,37 +267,37 @@ over 20 fixed-seed mismatch samples at tt.
      - S op, extracted core
    * - Output common mode, 20 samples
      -
-     - 0.437
-     - 0.444
-     - 0.454
+     - 0.435
+     - 0.445
+     - 0.456
      - V
      - S op, extracted core
    * - Differential output offset, 20 samples
-     - sigma 2.98 mV
-     - -5.64
-     - -0.82
-     - 4.43
+     - sigma 3.26 mV
+     - -6.61
+     - 0.13
+     - 4.76
      - mV
      - S op, extracted core
    * - Supply rejection, 20 samples
      - 100 kHz
-     - 52.9
-     - 64.1
-     - 81.3
+     - 55.2
+     - 63.6
+     - 83.8
      - dB
      - S psrr, extracted core
    * - Supply rejection, 20 samples
      - 1 MHz
-     - 54.2
-     - 64.0
-     - 80.9
+     - 56.0
+     - 61.5
+     - 72.6
      - dB
      - S psrr, extracted core
    * - Output spur, 20 samples
      - 20 MHz square-wave aggressor on vdd
-     - -107.7
-     - -103.3
-     - -101.0
+     - -106.4
+     - -102.3
+     - -95.6
      - dBV
      - S aggressor, extracted core
    * - Power
@@ -300,23 +316,23 @@ over 20 fixed-seed mismatch samples at tt.
      - S startup, extracted core
    * - Phase margin, TIA loop
      -
+     - 91.4
      - 91.7
-     - 91.9
-     - 92.2
+     - 92.1
      - deg
      - S stb, extracted core
    * - Phase margin, FDA loop
      -
-     - 52.8
-     - 57.4
-     - 60.2
+     - 65.7
+     - 71.1
+     - 73.0
      - deg
      - S stb, extracted core
    * - Phase margin, CMFB loop
      -
-     - 65.3
-     - 70.1
-     - 71.8
+     - 65.1
+     - 70.0
+     - 71.6
      - deg
      - S stb, extracted core
    * - Phase margin, reference loop
@@ -329,8 +345,8 @@ over 20 fixed-seed mismatch samples at tt.
    * - Model against transistors
      - transimpedance, 1 kHz to 150 kHz
      -
-     - 0.010
-     - 0.019
+     - 0.013
+     - 0.023
      - dB
      - R model bench, model and extracted core
 
@@ -343,6 +359,93 @@ records/crossings.toml (``signoff sim records/crossings.toml model --samples 0``
 the model agrees with the transistors within 0.014 dB, and its bandwidth is
 187.5 kHz at worst (ff, 1.32 V, 85 C, wcs passives).
 
+In range 2 (rng high) the characteristics below hold, from the same run S
+and corners. The range change time runs from the edge of rng until v_od
+stays within 1 % of its new level, the worse of the two edges at each
+corner. Range 2 has no supply rejection row, because it lowers each TIA's
+output impedance and leaves the FDA's paths as in range 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run, view
+   * - Transimpedance
+     - 1 kHz
+     - 0.1738
+     - 0.2379
+     - 0.3090
+     - Mohm
+     - S ac, extracted core
+   * - -3 dB bandwidth
+     -
+     - 1037
+     - 1312
+     - 1641
+     - kHz
+     - S ac, extracted core
+   * - Peaking
+     - above the 1 kHz level
+     -
+     - 0.0
+     - 0.0
+     - dB
+     - S ac, extracted core
+   * - Input noise density
+     - 10 kHz
+     - 0.82
+     - 1.10
+     - 1.55
+     - pA/rtHz
+     - S noise, extracted core
+   * - THD
+     - 0.6 uA (1 - cos), 10 kHz
+     - -76.8
+     - -68.0
+     - -62.9
+     - dBc
+     - S thd, extracted core
+   * - Phase margin, TIA loop
+     -
+     - 89.4
+     - 89.8
+     - 90.5
+     - deg
+     - S stb, extracted core
+   * - Phase margin, FDA loop
+     -
+     - 73.6
+     - 77.7
+     - 80.9
+     - deg
+     - S stb, extracted core
+   * - Range change time
+     - rng either way, 75 nA, to 1 % of the new level
+     - 2.44
+     - 3.00
+     - 3.68
+     - us
+     - S rangechange, extracted core
+   * - RF2 branch, switch included
+     - RF over R_F2
+     - 6.947
+     - 6.974
+     - 6.976
+     -
+     - S model bench, extracted core
+   * - Model against transistors, range 2
+     - transimpedance, 1 kHz to 150 kHz
+     -
+     - 0.0011
+     - 0.0015
+     - dB
+     - S model bench, model and extracted core
+
 6. Typical characteristics
 --------------------------
 
@@ -351,9 +454,9 @@ The model is drawn as lines over the transistors of the same run as markers.
 
 .. figure:: zt.png
 
-   Transimpedance against frequency, and the model's error in dB against the
-   0.5 dB agreement limit of the specification (run R, model over extracted
-   core).
+   Transimpedance against frequency in range 1 (solid) and range 2
+   (dash-dot), and the model's error in dB against the 0.5 dB agreement
+   limit of the specification (run R, model over extracted core).
 
 .. figure:: noise.png
 
@@ -370,8 +473,9 @@ The model is drawn as lines over the transistors of the same run as markers.
 .. figure:: core_layout.png
 
    Layout of the core: both inverter TIAs, their common-centroid feedback
-   resistors and the interdigitated FDA input pair (build/gds/core.gds,
-   drawn by layout/core.py).
+   resistors with the range-2 strips in the same rows, the two range
+   switches and the interdigitated FDA input pair (build/gds/core.gds, drawn
+   by layout/core.py).
 
 7. Error budget
 ---------------
@@ -401,12 +505,12 @@ given below as its error from the ideal value.
    * - 2 R_F (Mohm)
      - 2.0651
      - 2.6694
-     - 1.5262
+     - 1.5231
      - 1.7644
    * - Loop gain A/(1+A) (%)
      - -5.02
-     - -4.70
-     - -5.72
+     - -4.69
+     - -5.71
      - -4.74
    * - FDA ratio H/2 (%)
      - -0.96
@@ -421,12 +525,12 @@ given below as its error from the ideal value.
    * - Z_t at 1 kHz (Mohm)
      - 1.9274
      - 2.5005
-     - 1.4115
+     - 1.4086
      - 1.6518
    * - Z_t against 2 Mohm (%)
      - -3.63
-     - +25.02
-     - -29.43
+     - +25.03
+     - -29.57
      - -17.41
 
 The spread over the corners is almost all the rhigh sheet resistance and its
@@ -440,8 +544,8 @@ temperature coefficient, as the factors' changes against tt show below.
      - fast (%)
      - ss_cold_low_bcs (%)
    * - R_F
-     - +29.26
-     - -26.09
+     - +29.27
+     - -26.25
      - -14.56
    * - Loop gain
      - +0.34
@@ -457,7 +561,7 @@ temperature coefficient, as the factors' changes against tt show below.
      - -0.06
    * - Z_t
      - +29.73
-     - -26.77
+     - -26.92
      - -14.30
 
 After a one-point gain calibration at 27 C, the gain still moves with
@@ -476,23 +580,23 @@ its working temperature or correct for it.
      - Dark share (%)
      - Z_t (%)
    * - tt
-     - -8.13
+     - -8.17
      - -0.52
      - -0.12
      - +0.00
-     - -8.72
+     - -8.75
    * - slow
      - -8.51
      - -0.47
      - -0.10
      - +0.01
-     - -9.02
+     - -9.03
    * - fast
-     - -7.57
+     - -7.75
      - -0.76
      - -0.19
      - +0.01
-     - -8.44
+     - -8.63
    * - ss_cold_low_bcs
      - -7.57
      - -0.44
@@ -500,7 +604,84 @@ its working temperature or correct for it.
      - +0.01
      - -8.06
 
-7.2 Offset
+7.2 Range ratio
+~~~~~~~~~~~~~~~
+
+RF2 is a seventh of RF in each material, so the ratio of the two ranges
+rests on strip lengths and not on sheet resistance. The model's ratio of
+the transimpedances at 1 kHz is listed below at each corner. It lies 1.2 to
+1.3 % above 8, because the switch's on-resistance adds to RF2 and the loop
+gain of range 2 is lower, and it moves by at most 0.13 % over the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - ss_cold_low_bcs
+   * - Z_t, range 1 (Mohm)
+     - 1.9274
+     - 2.5005
+     - 1.4086
+     - 1.6518
+   * - Z_t, range 2 (Mohm)
+     - 0.2378
+     - 0.3089
+     - 0.1739
+     - 0.2039
+   * - Range ratio
+     - 8.1045
+     - 8.0941
+     - 8.1022
+     - 8.1026
+   * - Ratio against 8 (%)
+     - +1.31
+     - +1.18
+     - +1.28
+     - +1.28
+   * - Ratio against tt (%)
+     - +0.00
+     - -0.13
+     - -0.03
+     - -0.02
+
+A gain calibrated in one range at 27 C therefore holds in the other to
+about 0.1 % over -20 to 85 C. The change of the ratio from its 27 C value is
+listed below for each process and supply, from the temperature runs of run
+R (folders CORNER_temp_T, zt_1k over zt_1k_range2 of the model bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and supply
+     - -20 C (%)
+     - 0 C (%)
+     - 50 C (%)
+     - 85 C (%)
+   * - tt
+     - -0.07
+     - -0.04
+     - +0.03
+     - +0.05
+   * - slow
+     - -0.06
+     - -0.03
+     - +0.03
+     - +0.06
+   * - fast
+     - -0.08
+     - -0.04
+     - +0.02
+     - -0.09
+   * - ss_cold_low_bcs
+     - -0.04
+     - -0.02
+     - +0.01
+     - +0.03
+
+7.3 Offset
 ~~~~~~~~~~
 
 The differential output offset at rest is split into the TIA pair's share,
@@ -517,19 +698,19 @@ holds about four fifths of the offset power.
      - Sigma (mV)
      - Sigma at the input (nA)
    * - TIA pair
-     - -0.13
-     - 1.17
-     - 0.61
+     - -0.01
+     - 1.22
+     - 0.63
    * - FDA
-     - -0.69
-     - 2.45
-     - 1.27
+     - +0.14
+     - 2.95
+     - 1.53
    * - Total
-     - -0.82
-     - 2.98
-     - 1.55
+     - +0.13
+     - 3.26
+     - 1.69
 
-7.3 Noise
+7.4 Noise
 ~~~~~~~~~
 
 Each group's input-referred noise and its share of the noise power are
@@ -554,12 +735,12 @@ loop, bias and reference add nothing that the differential output sees.
    * - Inverters
      - 0.036 (3 %)
      - 0.028 (3 %)
-     - 0.050 (3 %)
+     - 0.051 (3 %)
      - 0.037 (3 %)
    * - FDA transistors
      - 0.092 (18 %)
      - 0.067 (15 %)
-     - 0.133 (22 %)
+     - 0.134 (22 %)
      - 0.100 (21 %)
    * - FDA gain resistors
      - 0.071 (11 %)
@@ -579,17 +760,17 @@ loop, bias and reference add nothing that the differential output sees.
    * - Feedback resistors RF (pA rms, 1 Hz to 150 kHz)
      - 69.4 (62 %)
      - 56.1 (62 %)
-     - 88.2 (60 %)
+     - 88.3 (60 %)
      - 69.0 (62 %)
    * - Inverters
      - 33.1 (14 %)
      - 30.6 (18 %)
-     - 37.6 (11 %)
-     - 30.0 (12 %)
+     - 37.7 (11 %)
+     - 30.1 (12 %)
    * - FDA transistors
      - 32.4 (14 %)
      - 23.6 (11 %)
-     - 46.9 (17 %)
+     - 47.0 (17 %)
      - 35.1 (16 %)
    * - FDA gain resistors
      - 28.5 (10 %)
@@ -604,18 +785,18 @@ loop, bias and reference add nothing that the differential output sees.
    * - Total (pA rms, 1 Hz to 150 kHz)
      - 88.2
      - 71.4
-     - 114.0
-     - 87.7
+     - 114.1
+     - 87.8
 
-7.4 Supply rejection
+7.5 Supply rejection
 ~~~~~~~~~~~~~~~~~~~~
 
 A matched chain rejects the supply by its symmetry, so the supply gain at
 100 kHz is set by mismatch. It is split below into the TIA pair's share, the
 FDA's gain times the difference of the two TIA outputs' supply gains, and
 the FDA's share. The TIA pair's mismatch sets the rejection. The worst
-sample, 2.25 mV/V, matches the 52.9 dB that the psrr bench of run S gives for
-the same seed.
+sample, 1.743 mV/V, matches the 55.2 dB that the psrr bench of run S gives
+for the same seed.
 
 .. list-table::
    :header-rows: 1
@@ -625,14 +806,14 @@ the same seed.
      - Worst (mV/V)
      - Rejection of the rms (dB)
    * - TIA pair mismatch
-     - 1.000
-     - 2.012
-     - 60.0
+     - 1.012
+     - 1.854
+     - 59.9
    * - FDA
-     - 0.281
-     - 0.780
-     - 71.0
+     - 0.265
+     - 0.556
+     - 71.5
    * - Total
-     - 1.065
-     - 2.253
-     - 59.5
+     - 1.004
+     - 1.743
+     - 60.0

@@ -9,7 +9,9 @@ disturbance cancel on chip. A common-mode feedback loop holds the outputs at
 0.45 V, and a beta-multiplier bias and a 0.45 V current-mode bandgap supply
 every block. Every device is an sg13_lv transistor or a kit passive (npn13G2
 only as the reference's diodes). The supply is 1.08 to 1.32 V over -20 to
-85 C.
+85 C. A logic-level range pin, rng, closes a second feedback branch of
+RF/7 beside each RF through an NMOS switch at the TIA input, which divides
+the transimpedance by 8 for photocurrents up to 1.2 uA.
 
 ```
             vdd (1.2 V, shared with logic)
@@ -17,6 +19,7 @@ only as the reference's diodes). The supply is 1.08 to 1.32 V over -20 to
    +---------+-----------------------------------------+
    |  bias (beta multiplier) --pbias/nbias--> all      |
    |  reference + refamp ------vref (0.45 V)--> cmfb   |
+   |  rng --[ctrl]--rng_on--> switches to RF2 = RF/7   |
    |                                                   |
    |  in_lit --[inverter]--tia_lit--Rin--+             |
    |     +-----[RF 1 MOhm]-----+          |  +-----+   |
@@ -30,7 +33,7 @@ only as the reference's diodes). The supply is 1.08 to 1.32 V over -20 to
 
 ## 1. Results
 
-The table below gives the figures of the sign-off run of
+The tables below give the figures of the sign-off run of
 `signoff/pipnirsfront.toml` (`make signoff`). Every bench of that run
 simulates the whole chain with the drawn core extracted (capacitance only,
 Magic through `signoff`) and every other block as its schematic netlist, so
@@ -38,75 +41,115 @@ the column View reads "core extracted" for each figure. The corners are tt
 (1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs) and fast (ff, 1.32 V, 85 C,
 bcs), and the project's own corner ss_cold_low_bcs (ss, 1.08 V, -20 C,
 bcs), a crossing of the ranges that is kept in sign-off because its
-operating point once failed to converge.
+operating point once failed to converge. The specification's rows run in
+range 1 (rng low).
 
 | Row | Limit | tt | slow | fast | ss_cold_low_bcs | View |
 |---|---|---|---|---|---|---|
-| Transimpedance at 1 kHz (ac) | 1.3 to 2.7 Mohm | 1.928 | 2.501 | 1.412 | 1.652 | core extracted |
-| Step transimpedance, whole chain (func) | 1.3 to 2.7 Mohm | 1.933 | 2.508 | 1.419 | 1.655 | core extracted |
-| -3 dB bandwidth (ac) | >= 150 kHz | 235.1 | 190.8 | 284.6 | 286.7 | core extracted |
+| Transimpedance at 1 kHz (ac) | 1.3 to 2.7 Mohm | 1.928 | 2.501 | 1.409 | 1.652 | core extracted |
+| Step transimpedance, whole chain (func) | 1.3 to 2.7 Mohm | 1.933 | 2.508 | 1.418 | 1.655 | core extracted |
+| -3 dB bandwidth (ac) | >= 150 kHz | 234.7 | 190.4 | 284.6 | 286.2 | core extracted |
 | Peaking (ac) | <= 1 dB | 0.0 | 0.0 | 0.0 | 0.0 | core extracted |
 | Input noise at 10 kHz (noise) | <= 0.35 pA/rtHz | 0.217 | 0.170 | 0.288 | 0.220 | core extracted |
-| THD, 150 nA peak at 10 kHz (thd) | <= -40 dBc | -59.6 | -57.8 | -58.6 | -62.9 | core extracted |
+| THD, 150 nA peak at 10 kHz (thd) | <= -40 dBc | -59.6 | -57.8 | -57.6 | -62.9 | core extracted |
 | Output common mode (op) | 0.42 to 0.48 V | 0.444 | 0.446 | 0.442 | 0.442 | core extracted |
 | Power (op) | <= 180 uW at tt | 119.8 | | | | core extracted |
 | Start-up after 10 us and 1 ms ramps (startup) | <= 20 us | 0.0 | 2.5 | 0.0 | 0.7 | core extracted |
-| Phase margin, TIA loop (stb) | >= 45 deg | 91.9 | 92.0 | 92.2 | 91.7 | core extracted |
-| Phase margin, FDA loop (stb) | >= 45 deg | 57.4 | 60.2 | 54.0 | 52.8 | core extracted |
-| Phase margin, CMFB loop (stb) | >= 45 deg | 70.1 | 71.8 | 66.9 | 65.3 | core extracted |
+| Phase margin, TIA loop (stb) | >= 45 deg | 91.7 | 91.7 | 92.0 | 91.4 | core extracted |
+| Phase margin, FDA loop (stb) | >= 45 deg, own row >= 60 deg | 71.1 | 73.0 | 68.5 | 65.7 | core extracted |
+| Phase margin, CMFB loop (stb) | >= 45 deg | 70.0 | 71.6 | 66.7 | 65.1 | core extracted |
 | Phase margin, reference loop (stb) | >= 45 deg | 64.3 | 65.7 | 64.2 | 64.2 | core extracted |
-| Model against transistors, 1 to 150 kHz (model) | <= 0.5 dB | 0.010 | 0.019 | 0.005 | 0.006 | model over core extracted |
-| Transimpedance at 1 kHz (model) | 1.3 to 2.7 Mohm | 1.927 | 2.500 | 1.412 | 1.652 | model |
-| -3 dB bandwidth (model) | >= 150 kHz | 234.1 | 189.7 | 283.5 | 285.6 | model |
+| Model against transistors, 1 to 150 kHz (model) | <= 0.5 dB | 0.013 | 0.023 | 0.008 | 0.008 | model over core extracted |
+| Transimpedance at 1 kHz (model) | 1.3 to 2.7 Mohm | 1.927 | 2.501 | 1.409 | 1.652 | model |
+| -3 dB bandwidth (model) | >= 150 kHz | 233.1 | 189.0 | 282.7 | 284.3 | model |
 | Input noise at 10 kHz (model) | <= 0.35 pA/rtHz | 0.216 | 0.170 | 0.287 | 0.219 | model |
+
+Range 2 (rng high) adds a feedback branch of RF/7 in parallel with each RF,
+so the transimpedance falls to about 0.24 Mohm and full scale rises to
+1.2 uA. Its rows are the project's own, at range 1's limits divided by 8
+where they scale, and run the same benches with rng high in the same run.
+The range change is timed from each edge of rng, with 75 nA present, until
+v_od stays within 1 % of its new level.
+
+| Row | Limit | tt | slow | fast | ss_cold_low_bcs | View |
+|---|---|---|---|---|---|---|
+| Range-2 transimpedance at 1 kHz (ac) | 0.1625 to 0.3375 Mohm | 0.2379 | 0.3090 | 0.1738 | 0.2039 | core extracted |
+| Range-2 -3 dB bandwidth (ac) | >= 150 kHz | 1312 | 1037 | 1641 | 1582 | core extracted |
+| Range-2 peaking (ac) | <= 1 dB | 0.0 | 0.0 | 0.0 | 0.0 | core extracted |
+| Range-2 input noise at 10 kHz (noise) | <= 2.0 pA/rtHz | 1.10 | 0.82 | 1.55 | 1.15 | core extracted |
+| Range-2 THD, 0.6 uA (1 - cos) at 10 kHz (thd) | <= -40 dBc | -68.0 | -73.4 | -62.9 | -76.8 | core extracted |
+| Range-2 phase margin, TIA loop (stb) | >= 45 deg | 89.8 | 89.6 | 90.5 | 89.4 | core extracted |
+| Range-2 phase margin, FDA loop (stb) | >= 60 deg | 77.7 | 80.9 | 73.7 | 73.6 | core extracted |
+| Range change, worse edge (rangechange) | <= 10 us | 3.00 | 3.68 | 2.44 | 2.47 | core extracted |
+| Range-2 model against transistors, 1 to 150 kHz (model) | <= 0.5 dB | 0.0011 | 0.0015 | 0.0008 | 0.0013 | model over core extracted |
 
 The model rows come from the model bench (`pipnirsfront/modelbench.py`) of
 the same run. At each corner it simulates the blocks alone (RF, the inverter
 with its real load, the dark TIA's output impedance, the FDA closed at gain
 2, one Rin unit, each group's noise), fits the error-and-noise model of
 `pipnirsfront/model.py` to them, and compares the model's transimpedance with
-the whole chain's at 88 points from 1 kHz to 150 kHz. The model's own rows
+the whole chain's at 88 points from 1 kHz to 150 kHz. For range 2 it runs
+the RF input block, the inverter and the dark TIA's output impedance again
+with rng high, takes the RF2 branch as the difference of the two feedback
+admittances, and compares with a range-2 chain run. The model's own rows
 are held to the specification's limits of the transistor rows. The planted
 fault `fda_feedback_unit_missing` leaves one feedback unit out of each half
-of the FDA's gain network and must fail the model's transimpedance row.
+of the FDA's gain network and must fail the model's transimpedance row, and
+`range_line_inverted` feeds the range switches from the inverted range line
+and must fail the range-2 transimpedance row.
 
 The rows below are judged on 20 fixed-seed mismatch samples at tt in the
 same run. The 1 MHz rejection, the spur, the offset and vref are stretch
-rows, printed and gating nothing.
+rows, printed and gating nothing. The range buffer and switches added
+devices to the netlist, which moved every sample's draw, so these spreads
+are not comparable one for one with earlier runs.
 
 | Row | Limit | Mean | Sigma | Range | View |
 |---|---|---|---|---|---|
-| Supply rejection at 100 kHz (psrr) | >= 34 dB | 64.1 | 7.8 | 52.9 to 81.3 | core extracted |
-| Supply rejection at 1 MHz (psrr, stretch) | >= 40 dB | 64.0 | 7.8 | 54.2 to 80.9 | core extracted |
-| 20 MHz aggressor spur (aggressor, stretch) | none, dBV | -103.3 | 1.9 | -107.7 to -101.0 | core extracted |
-| Output common mode (op) | 0.42 to 0.48 V | 0.4440 | 0.0049 | 0.4368 to 0.4543 | 0.442 | core extracted |
-| Step transimpedance (func) | 1.3 to 2.7 Mohm | 1.942 | 0.009 | 1.929 to 1.959 | core extracted |
-| Differential offset at rest (op, stretch) | none, mV | -0.82 | 2.98 | -5.64 to 4.43 | core extracted |
-| vref at rest (op, stretch) | 0.42 to 0.48 V | 0.4493 | 0.0042 | 0.4436 to 0.4585 | core extracted |
+| Supply rejection at 100 kHz (psrr) | >= 34 dB | 63.6 | 7.7 | 55.2 to 83.8 | core extracted |
+| Supply rejection at 1 MHz (psrr, stretch) | >= 40 dB | 61.5 | 4.1 | 56.0 to 72.6 | core extracted |
+| 20 MHz aggressor spur (aggressor, stretch) | none, dBV | -102.3 | 2.5 | -106.4 to -95.6 | core extracted |
+| Output common mode (op) | 0.42 to 0.48 V | 0.4452 | 0.0063 | 0.4345 to 0.4556 | core extracted |
+| Step transimpedance (func) | 1.3 to 2.7 Mohm | 1.943 | 0.008 | 1.925 to 1.959 | core extracted |
+| Differential offset at rest (op, stretch) | none, mV | 0.13 | 3.26 | -6.61 to 4.76 | core extracted |
+| vref at rest (op, stretch) | 0.42 to 0.48 V | 0.4498 | 0.0047 | 0.4425 to 0.4571 | core extracted |
 | vref after either ramp (refstart) | 0.40 to 0.50 V | 0.4508 | 0.0048 | 0.4433 to 0.4602 | schematic |
 
 The refstart bench holds the bias, reference and refamp blocks alone, so
 its rows are schematic. With a 10 mV offset of either sign added in front of
-the reference OTA, vref still lands between 0.421 and 0.479 V after both
+the reference OTA, vref still lands between 0.420 and 0.479 V after both
 ramps at every corner (rows reference_start_offset and
 reference_start_offset_fast).
 
 The drawn core has a configuration of its own, `signoff/core.toml`, run by
-the same `make signoff`. It passes the kit's KLayout DRC with no error and
-LVS with a match, and the lit TIA alone (rf_lit joined to tia_lit, one Rin
-unit as load, the real bias block) gives 0.973, 1.261 and 0.714 Mohm at tt,
-slow and fast on the extracted core (limit 0.65 to 1.35 Mohm). The core is
-13,773 um2. LU.b, measured on every point of N+ active by
-`pipnirsfront/latchup.py`, gives 11.26 um at worst (limit 20 um). The layout
-is shown in `doc/core_layout.png`.
+the same `make signoff`. It holds both TIAs with their RF and RF2 strips
+and range switches, and the FDA input pair. It passes the kit's KLayout DRC
+with no error and LVS with a match, and the lit TIA alone (rf_lit joined to
+tia_lit, one Rin unit as load, the real bias block, range 1) gives 0.973,
+1.261 and 0.713 Mohm at tt, slow and fast on the extracted core (limit 0.65
+to 1.35 Mohm). The core is 13,773 um2. LU.b, measured on every point of N+
+active by `pipnirsfront/latchup.py`, gives 11.63 um at worst (limit 20 um),
+at the dark range switch. The layout is shown in `doc/core_layout.png`.
 
-The datasheet, `doc/datasheet.rst`, gives the electrical characteristics,
-the main curves and the error budget from the model. The crossings that the
-specification's ranges allow and the overload recovery are recorded outside
-CI in `doc/crossings.rst`, and the model's static linearity, integrated
-noise and gain after a calibration at 27 C over -20 to 85 C in
-`doc/model_records.rst`. What is not met or
-not built yet is listed in `signoff/pending`, with its reason.
+Magic extracts the body of every rhigh and rppd strip (its resistor-body
+layers xres and pres, from PolyRes with the strip's implants) as a net of
+its own with its capacitance to the substrate, about 10.8 fF for an 83 um
+rppd strip, and nothing else connects to it. `signoff` ties each such net,
+34 in the core, to ground through 1e15 Ohm. The kit's resistor models
+already carry that capacitance (postsim=0, area and perimeter terms of
+90 aF/um2 and 25 aF/um, about 8 fF for the same strip, split between the
+two ends), so the chain counts it once, through the model, and only the
+aF-level coupling from wires to the strip bodies is lost. This was read
+from the core configuration's run of `make signoff` (its extracted
+netlist, flat.ext and ties) and the kit's resistors_mod.lib.
+
+The datasheet, `doc/datasheet.rst`, gives the electrical characteristics in
+both ranges, the main curves and the error budget from the model. The
+crossings that the specification's ranges allow and the overload recovery
+in both ranges are recorded outside CI in `doc/crossings.rst`, and the
+model's static linearity, integrated noise and gain after a calibration at
+27 C over -20 to 85 C in `doc/model_records.rst`. What is not met or not
+built yet is listed in `signoff/pending`, with its reason.
 
 ## 2. Use
 
@@ -142,7 +185,7 @@ module). No GDS is kept in the repository. `.ci/run` calls
 
 | Folder | Contents |
 |---|---|
-| circuit/ | one block a file: core, fda, cmfb, bias, reference, refamp, and the top cell pipnirsfront |
+| circuit/ | one block a file: core, fda, cmfb, bias, reference, refamp, ctrl (range pin buffer), and the top cell pipnirsfront |
 | benches/ | ngspice decks and the shared fixture |
 | pipnirsfront/ | gm/ID sweeper, THD, spur, settling, recovery and noise measurement, bench post scripts, LU.b measurement, error-and-noise model and its bench |
 | layout/ | gdstk script of the core, the PCell device maker, the supply-coupling report and the layout picture |
