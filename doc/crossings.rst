@@ -60,18 +60,19 @@ of the front end's sign-off configuration, and CI runs every row there.
 Every figure below comes from one run of ``make crossings``, which
 simulates the whole chain with the drawn core extracted (capacitance only)
 and every other block as its schematic. The table is written by
-``records/table.py`` from that run. Every row is met at all eight corners,
-except model_agreement, whose model bench is not built yet. The mismatch
-rows run at tt only and are left out of the table.
+``records/table.py`` from that run. Every row, range 2's included, is met at
+all eight corners. The mismatch rows run at tt only and are left out of the
+table.
 
-The crossings move the figures inside the corners' span, with four
+The crossings move the figures inside the corners' span, with a few
 exceptions that stay within their limits. THD is worst at ff_hot_high_wcs
-(-54.7 dBc), and the bandwidth is lowest there too (188.3 kHz, against the
-slow corner's 190.8 kHz). The FDA loop has
-its least margin at ss_cold_low_bcs (52.8 deg), and the reference loop at
-ff_cold_high (58.4 deg). Start-up after the 10 us ramp takes 0.72 us at
-ss_cold_low_bcs, against 2.45 us at slow, and 0 us after the 1 ms ramp
-everywhere.
+(-53.7 dBc in range 1, -60.8 dBc in range 2), and the range-1 bandwidth is
+lowest there too (188.7 kHz, against the slow corner's 190.4 kHz). The
+reference loop has its least margin at ff_cold_high (58.4 deg), and the
+range-2 TIA loop there too (89.1 deg). The range-2 transimpedance is lowest
+at ff_hot_low (0.1735 Mohm, limit 0.1625). Start-up after the 10 us ramp
+takes 0.72 us at ss_cold_low_bcs, against 2.46 us at slow, and 0 us after
+the 1 ms ramp everywhere. The range change takes 3.68 us at worst (slow).
 
 Before the operating-point start of the small-signal benches was added, the
 ac and noise benches at ss_cold_low_bcs converged only by ngspice's
@@ -82,12 +83,13 @@ transient fallback and gave no figure (design failure 14).
 3. Overload recovery
 --------------------
 
-The overload bench applies 150 nA (full scale) for 100 us, then after a
-dark spell a photocurrent of 300 nA or 1.5 uA (2 or 10 times full scale)
-for 60 us, with 1 us edges. The recovery time runs from the end of the
-overload until v(out_p) - v(out_n) stays within 1 % of full scale of its
-level before the overload. The figures below, in us, are
-the overload_recovery row of the same run.
+The overload bench applies full scale for 100 us, then after a dark spell a
+photocurrent of 2 or 10 times full scale for 60 us, with 1 us edges. Full
+scale is 150 nA in range 1 and 1.2 uA in range 2 (rng high). The recovery
+time runs from the end of the overload until v(out_p) - v(out_n) stays
+within 1 % of full scale of its level before the overload. The figures
+below, in us, are the overload_recovery and range2_overload_recovery rows
+of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -101,26 +103,47 @@ the overload_recovery row of the same run.
      - ss_cold_low_bcs
      - ff_hot_high_wcs
      - ff_cold_high
-   * - 300 nA
-     - 3.04
-     - 3.86
-     - 2.36
-     - 2.42
-     - 3.74
-     - 2.43
-     - 3.80
-     - 2.29
-   * - 1.5 uA
-     - 8.80
-     - 15.42
-     - 3.45
-     - 5.00
-     - 11.25
-     - 7.81
-     - 8.87
-     - 4.69
+   * - 300 nA, range 1
+     - 3.05
+     - 3.88
+     - 2.37
+     - 2.44
+     - 3.76
+     - 2.44
+     - 3.81
+     - 2.32
+   * - 1.5 uA, range 1
+     - 7.08
+     - 11.34
+     - 3.46
+     - 4.52
+     - 8.62
+     - 7.36
+     - 6.46
+     - 4.70
+   * - 2.4 uA, range 2
+     - 0.39
+     - 0.55
+     - 0.28
+     - 0.29
+     - 0.51
+     - 0.32
+     - 0.47
+     - 0.28
+   * - 12 uA, range 2
+     - 1.04
+     - 2.22
+     - 0.44
+     - 0.50
+     - 1.51
+     - 0.95
+     - 1.05
+     - 0.49
 
-The slowest recovery is 15.4 us at slow after 10 times full scale. In a
-hand run of the same bench at slow with the schematic core, in_lit fell to
--0.67 V during that overload, so the photodiode junction was forward
-biased.
+The slowest recovery is 11.3 us at slow after 10 times range 1's full
+scale. An earlier run of the same bench, before the FDA gained its feedback
+capacitors (design failure 23), gave 15.4 us there. In a hand run at slow
+with the schematic core, in_lit fell to -0.67 V during that overload, so
+the photodiode junction was forward biased. Range 2 recovers within 2.2 us,
+because its feedback holds the input far closer to its rest level at the
+same multiple of full scale.

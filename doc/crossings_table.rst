@@ -8,9 +8,9 @@
      - tt
      - slow
      - fast
+     - ss_cold_low_bcs
      - ff_hot_low
      - ss_hot_low
-     - ss_cold_low_bcs
      - ff_hot_high_wcs
      - ff_cold_high
      - Verdict
@@ -29,34 +29,34 @@
      - Mohm
      - 1.933
      - 2.508
-     - 1.419
-     - 1.416
-     - 2.11
+     - 1.418
      - 1.655
-     - 2.111
+     - 1.415
+     - 2.11
+     - 2.108
      - 1.659
      - pass
    * - transimpedance
      - Mohm
      - 1.928
      - 2.501
-     - 1.411
-     - 1.408
-     - 2.103
+     - 1.409
      - 1.652
-     - 2.095
+     - 1.405
+     - 2.103
+     - 2.085
      - 1.656
      - pass
    * - bandwidth
      - kHz
-     - 235.1
-     - 190.8
+     - 234.7
+     - 190.4
      - 284.6
-     - 278.1
-     - 196.4
-     - 286.7
-     - 188.3
-     - 296.5
+     - 286.2
+     - 278.2
+     - 196
+     - 188.7
+     - 296
      - pass
    * - peaking
      - dB
@@ -65,30 +65,30 @@
      - 0.0001
      - 0
      - 0.0001
-     - 0
      - 0.0001
+     - 0.0002
      - 0
      - pass
    * - input_noise
      - pA/rtHz
      - 0.217
      - 0.1704
-     - 0.2877
-     - 0.2879
-     - 0.2273
+     - 0.2881
      - 0.2199
-     - 0.2247
+     - 0.2884
+     - 0.2273
+     - 0.2254
      - 0.2168
      - pass
    * - thd
      - dBc
      - -59.6
      - -57.79
-     - -58.55
-     - -58.4
-     - -57.66
-     - -62.93
-     - -54.74
+     - -57.62
+     - -62.92
+     - -57.35
+     - -57.65
+     - -53.73
      - -61.94
      - pass
    * - output_cm
@@ -96,9 +96,9 @@
      - 0.4443
      - 0.4461
      - 0.4423
+     - 0.4419
      - 0.4398
      - 0.4423
-     - 0.4419
      - 0.447
      - 0.4437
      - pass
@@ -116,66 +116,77 @@
    * - startup
      - us
      - 0
-     - 2.45 / 0
+     - 2.456 / 0
+     - 0
+     - 0.721 / 0
      - 0
      - 0
-     - 0
-     - 0.716 / 0
      - 0
      - 0
      - pass
    * - stability_tia
      - deg
-     - 91.9 / 91.91
-     - 91.95 / 91.97
-     - 92.19 / 92.2
-     - 92.32 / 92.33
-     - 92.38 / 92.39
-     - 91.67 / 91.69
-     - 92.51 / 92.52
-     - 91.41 / 91.43
+     - 91.71 / 91.73
+     - 91.75 / 91.77
+     - 92.03 / 92.05
+     - 91.45 / 91.47
+     - 92.16 / 92.18
+     - 92.2 / 92.22
+     - 92.37 / 92.39
+     - 91.22 / 91.24
      - pass
    * - stability_fda
      - deg
-     - 57.37
-     - 60.15
-     - 54.03
-     - 53.92
-     - 60.89
-     - 52.77
-     - 62.14
-     - 53.21
+     - 71.15
+     - 73.03
+     - 68.46
+     - 65.67
+     - 67.55
+     - 74.02
+     - 76.63
+     - 67.69
      - pass
    * - stability_cmfb
      - deg
-     - 70.12
-     - 71.81
-     - 66.87
-     - 65.32
-     - 70.42
-     - 65.27
-     - 73.27
-     - 68.34
+     - 69.96
+     - 71.63
+     - 66.71
+     - 65.08
+     - 65.14
+     - 70.24
+     - 73.1
+     - 68.18
      - pass
    * - stability_reference
      - deg
      - 64.26
      - 65.71
-     - 64.2
+     - 64.21
+     - 64.19
      - 65.23
      - 69.28
-     - 64.19
      - 65.54
      - 58.43
+     - pass
+   * - model_agreement
+     - dB
+     - 0.01294
+     - 0.02279
+     - 0.00773
+     - 0.007768
+     - 0.008369
+     - 0.01689
+     - 0.02163
+     - 0.008698
      - pass
    * - reference_start_offset (vos=-0.01)
      - V
      - 0.4771
      - 0.4785
      - 0.4776
+     - 0.4756
      - 0.4776
      - 0.4804
-     - 0.4756
      - 0.482
      - 0.4753
      - pass
@@ -184,9 +195,9 @@
      - 0.4213
      - 0.423
      - 0.4214
+     - 0.4201
      - 0.4215
      - 0.4242
-     - 0.4201
      - 0.4258
      - 0.4199
      - pass
@@ -195,9 +206,9 @@
      - 0.4771
      - 0.4785
      - 0.4776
+     - 0.4756
      - 0.4776
      - 0.4804
-     - 0.4756
      - 0.482
      - 0.4753
      - pass
@@ -206,473 +217,198 @@
      - 0.4213
      - 0.423
      - 0.4214
+     - 0.4201
      - 0.4215
      - 0.4242
-     - 0.4201
      - 0.4258
      - 0.4199
      - pass
-   * - reference_start_mismatch (vos=0 sample 1)
-     - V
-     - 0.4522
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+   * - range2_transimpedance (rng=1)
+     - Mohm
+     - 0.2379
+     - 0.309
+     - 0.1738
+     - 0.2039
+     - 0.1735
+     - 0.2595
+     - 0.2584
+     - 0.2043
      - pass
-   * - reference_start_mismatch (vos=0 sample 2)
-     - V
-     - 0.4541
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+   * - range2_bandwidth (rng=1)
+     - kHz
+     - 1312
+     - 1037
+     - 1641
+     - 1582
+     - 1591
+     - 1064
+     - 1070
+     - 1695
      - pass
-   * - reference_start_mismatch (vos=0 sample 3)
-     - V
-     - 0.4514
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+   * - range2_peaking (rng=1)
+     - dB
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
      - pass
-   * - reference_start_mismatch (vos=0 sample 4)
-     - V
-     - 0.4521
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+   * - range2_noise (rng=1)
+     - pA/rtHz
+     - 1.098
+     - 0.8195
+     - 1.551
+     - 1.15
+     - 1.552
+     - 1.153
+     - 1.122
+     - 1.111
      - pass
-   * - reference_start_mismatch (vos=0 sample 5)
-     - V
-     - 0.4508
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+   * - range2_thd (ipeak=1.2u rng=1)
+     - dBc
+     - -67.98
+     - -73.36
+     - -62.86
+     - -76.78
+     - -63.12
+     - -66.4
+     - -60.84
+     - -69.61
      - pass
-   * - reference_start_mismatch (vos=0 sample 6)
-     - V
-     - 0.4573
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+   * - range2_stability_tia (rng=1)
+     - deg
+     - 89.82 / 89.88
+     - 89.61 / 89.67
+     - 90.47 / 90.52
+     - 89.35 / 89.42
+     - 90.65 / 90.7
+     - 90.48 / 90.54
+     - 90.95 / 91
+     - 89.11 / 89.18
      - pass
-   * - reference_start_mismatch (vos=0 sample 7)
-     - V
-     - 0.4441
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+   * - stability_fda_margin
+     - deg
+     - 71.15
+     - 73.03
+     - 68.46
+     - 65.67
+     - 67.55
+     - 74.02
+     - 76.63
+     - 67.69
      - pass
-   * - reference_start_mismatch (vos=0 sample 8)
-     - V
-     - 0.447
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+   * - range2_stability_fda_margin (rng=1)
+     - deg
+     - 77.72
+     - 80.89
+     - 73.66
+     - 73.61
+     - 73.13
+     - 80.7
+     - 81.54
+     - 74.08
      - pass
-   * - reference_start_mismatch (vos=0 sample 9)
-     - V
-     - 0.4433
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+   * - range_change
+     - us
+     - 3.004
+     - 3.682
+     - 2.438
+     - 2.47
+     - 2.478
+     - 3.582
+     - 3.579
+     - 2.393
      - pass
-   * - reference_start_mismatch (vos=0 sample 10)
-     - V
-     - 0.45
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+   * - range2_model_agreement
+     - dB
+     - 0.001133
+     - 0.001519
+     - 0.0007846
+     - 0.001258
+     - 0.0007166
+     - 0.001042
+     - 0.001812
+     - 0.0009461
      - pass
-   * - reference_start_mismatch (vos=0 sample 11)
-     - V
-     - 0.4587
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+   * - model_zt_1k
+     - Mohm
+     - 1.927
+     - 2.501
+     - 1.409
+     - 1.652
+     - 1.405
+     - 2.103
+     - 2.085
+     - 1.655
      - pass
-   * - reference_start_mismatch (vos=0 sample 12)
-     - V
-     - 0.4464
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+   * - model_bw
+     - kHz
+     - 233.1
+     - 189
+     - 282.7
+     - 284.3
+     - 276.4
+     - 194.8
+     - 187.4
+     - 293.6
      - pass
-   * - reference_start_mismatch (vos=0 sample 13)
-     - V
-     - 0.4453
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch (vos=0 sample 14)
-     - V
-     - 0.4515
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch (vos=0 sample 15)
-     - V
-     - 0.4512
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch (vos=0 sample 16)
-     - V
-     - 0.4488
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch (vos=0 sample 17)
-     - V
-     - 0.4602
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch (vos=0 sample 18)
-     - V
-     - 0.4522
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch (vos=0 sample 19)
-     - V
-     - 0.4446
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch (vos=0 sample 20)
-     - V
-     - 0.4549
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 1)
-     - V
-     - 0.4522
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 2)
-     - V
-     - 0.4541
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 3)
-     - V
-     - 0.4514
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 4)
-     - V
-     - 0.4521
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 5)
-     - V
-     - 0.4508
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 6)
-     - V
-     - 0.4573
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 7)
-     - V
-     - 0.4441
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 8)
-     - V
-     - 0.447
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 9)
-     - V
-     - 0.4433
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 10)
-     - V
-     - 0.45
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 11)
-     - V
-     - 0.4587
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 12)
-     - V
-     - 0.4464
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 13)
-     - V
-     - 0.4453
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 14)
-     - V
-     - 0.4515
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 15)
-     - V
-     - 0.4512
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 16)
-     - V
-     - 0.4488
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 17)
-     - V
-     - 0.4602
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 18)
-     - V
-     - 0.4522
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 19)
-     - V
-     - 0.4446
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - pass
-   * - reference_start_mismatch_fast (vos=0 sample 20)
-     - V
-     - 0.4549
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+   * - model_in_10k
+     - pA/rtHz
+     - 0.2165
+     - 0.1701
+     - 0.2873
+     - 0.2195
+     - 0.2875
+     - 0.2266
+     - 0.2246
+     - 0.2163
      - pass
    * - overload_recovery (iover=300n)
      - us
-     - 3.037
-     - 3.857
-     - 2.36
-     - 2.423
-     - 3.738
-     - 2.43
-     - 3.798
-     - 2.292
+     - 3.053
+     - 3.882
+     - 2.37
+     - 2.444
+     - 2.437
+     - 3.761
+     - 3.807
+     - 2.316
      - not judged
    * - overload_recovery (iover=1.5u)
      - us
-     - 8.799
-     - 15.42
-     - 3.449
-     - 5
-     - 11.25
-     - 7.806
-     - 8.87
-     - 4.69
+     - 7.078
+     - 11.34
+     - 3.459
+     - 7.359
+     - 4.519
+     - 8.624
+     - 6.46
+     - 4.704
+     - not judged
+   * - range2_overload_recovery (ifull=1.2u iover=2.4u rng=1)
+     - us
+     - 0.391
+     - 0.551
+     - 0.28
+     - 0.323
+     - 0.292
+     - 0.512
+     - 0.472
+     - 0.276
+     - not judged
+   * - range2_overload_recovery (ifull=1.2u iover=12u rng=1)
+     - us
+     - 1.04
+     - 2.218
+     - 0.438
+     - 0.953
+     - 0.5
+     - 1.511
+     - 1.052
+     - 0.488
      - not judged
    * - supply_rejection
      - 
@@ -685,17 +421,6 @@
      - -
      - -
      - pass
-   * - model_agreement
-     - 
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - fail
    * - output_cm_mismatch
      - 
      - -
@@ -718,7 +443,25 @@
      - -
      - -
      - pass
-
-The run gave these rows no pass:
-
-* model_agreement (fail): there is no [[bench]] named model yet
+   * - reference_start_mismatch
+     - 
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - pass
+   * - reference_start_mismatch_fast
+     - 
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - pass

@@ -6,12 +6,13 @@
     python records/table.py RUN_FOLDER OUTPUT.rst
 
 RUN_FOLDER is a sign-off output folder (build/signoff/NAME) holding
-spec/values.csv and report.json. Mismatch samples are left out. A corner
-that gave a row no value shows "no value", and the last column repeats the
-verdict that the run gave the row. A row that prints more than one value
-at a corner (start-up, once for each ramp) shows them all. A dash marks a corner where the row
-has no value, either because the row is not run there or because the run
-gave none; the verdicts that follow the table say which.
+spec/values.csv and report.json. Mismatch samples and their statistics are
+left out. A corner that gave a row no value shows "no value", and the last
+column repeats the verdict that the run gave the row. A row that prints more
+than one value at a corner (start-up, once for each ramp) shows them all. A
+dash marks a corner where the row has no value, either because the row is
+not run there or because the run gave none; the verdicts that follow the
+table say which.
 """
 
 import csv
@@ -52,9 +53,11 @@ def split_where(where):
 def build(records, items):
     corners, lines, units, values = [], [], {}, {}
     for record in records:
-        corner, condition = split_where(record["where"])
-        if condition.startswith("sample"):
+        # single samples ("tt sample 3") and statistics over them
+        # ("tt, sigma of 20 samples") are mismatch rows
+        if "sample" in record["where"]:
             continue
+        corner, condition = split_where(record["where"])
         if corner not in corners:
             corners.append(corner)
         line = (record["row"], condition)

@@ -25,6 +25,7 @@ def test_table_places_values_and_verdicts(tmp_path):
                          ("bw", "tt", "236.0", "kHz", "schematic"),
                          ("bw", "tt", "240.0", "kHz", "schematic"),
                          ("bw", "tt sample 3", "1.0", "kHz", "schematic"),
+                         ("bw", '"tt, sigma of 20 samples"', "0.5", "kHz", "schematic"),
                          ("gain", "tt vos=0.01", "2.0", "V", "schematic")],
               [{"name": "bw", "status": "pass", "text": ""},
                {"name": "gain", "status": "error", "text": "1 of 2 runs gave no value"}])
@@ -34,7 +35,7 @@ def test_table_places_values_and_verdicts(tmp_path):
 
     header = text[text.index("* - Row"):text.index("* - bw")]
     assert header.index("- tt") < header.index("- ff_hot_low")
-    assert "sample" not in text
+    assert "sample" not in text and "- tt," not in text
     bw = text[text.index("* - bw"):text.index("* - gain")].split("\n")
     assert bw[2].strip() == "- 236 / 240" and bw[3].strip() == "- 201.5"
     assert "* - gain (vos=0.01)" in text
