@@ -355,9 +355,11 @@ linearity error is the distance from the least-squares line over 0 to
 150 nA, in % of the full-scale output. Over 0 to 300 nA it is worst at tt.
 The records run gives every figure of the model at each corner and
 temperature in doc/model_records.rst. At the four crossings of
-records/crossings.toml (``signoff sim records/crossings.toml model --samples 0``)
-the model agrees with the transistors within 0.014 dB, and its bandwidth is
-187.5 kHz at worst (ff, 1.32 V, 85 C, wcs passives).
+records/crossings.toml (``make crossings``, extracted core) the model agrees
+with the transistors within 0.022 dB in range 1 and 0.0018 dB in range 2,
+and its range-1 bandwidth is 187.4 kHz at worst (ff, 1.32 V, 85 C, wcs
+passives). Every range-2 row is met at those crossings too
+(doc/crossings.rst).
 
 In range 2 (rng high) the characteristics below hold, from the same run S
 and corners. The range change time runs from the edge of rng until v_od
