@@ -167,11 +167,12 @@ make crossings  # crossings and overload recovery, outside CI
 make records    # the model's records over corners and temperature, outside CI
 ```
 
-A whole `.ci/run` on a clean clone took 6 min 20 s of wall time on 8 cores
-(42 min 6 s of CPU time), most of it the sign-off run of the front end with
-its mismatch samples and the model bench. On a 2-core machine the same CPU
-time gives about 21 minutes. `make crossings` took 4 min 25 s on 8 cores
-before the model bench was added, and `make records` 4 min 4 s.
+A whole `.ci/run` on a clean clone took 7 min 13 s of wall time on 8 cores
+(46 min 1 s of CPU time), most of it the sign-off run of the front end with
+its mismatch samples, its range-2 rows and the model bench. On a 2-core
+machine the same CPU time gives about 23 minutes. With range 2 in place,
+`make records` took about 4 min 50 s and `make crossings` about 7 min 40 s
+on 8 cores, read from the times of their logs.
 
 Both commands set up their own Python environment in `build/venv` (numpy,
 scipy, matplotlib, pytest, gdstk from the package registry), sweep the
