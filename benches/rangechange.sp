@@ -11,7 +11,7 @@ vsup     vsrc   0 dc 0 pwl(0 0 10u {vdd})
 iph      in_lit 0 dc 0 pwl(0 0 100u 0 101u 75n)
 xdut     in_lit in_dark out_p out_n rng vdd 0 pipnirsfront
 .options method=gear reltol=1e-4
-.save v(out_p) v(out_n) v(rng) v(xdut.tia_lit)
+.save v(out_p) v(out_n) v(rng)
 
 .control
 set num_threads=1
