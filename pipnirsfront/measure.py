@@ -233,10 +233,10 @@ def edges(time, signal):
     high = float(np.max(signal))
     if not high > 0:
         raise MeasureError("the logic waveform never goes high")
-    above = signal > high / 2
+    middle = high / 2
+    above = signal > middle
     rising, falling = [], []
     for index in np.flatnonzero(above[1:] != above[:-1]):
-        middle = high / 2
         fraction = (middle - signal[index]) / (signal[index + 1] - signal[index])
         crossing = float(time[index] + fraction * (time[index + 1] - time[index]))
         (rising if above[index + 1] else falling).append(crossing)

@@ -199,8 +199,8 @@ def post_range(folder, args):
                 f"{second * 1e3:.4g} mV, not a change of range")
 
     times = {}
-    for name, start, level in (("t_change_up", up, range2), ("t_change_down", down, range1)):
-        end = falling[0] if name == "t_change_up" else time[-1]
+    for name, start, end, level in (("t_change_up", up, down, range2),
+                                    ("t_change_down", down, time[-1], range1)):
         inside = time <= end
         value = measure.recovery_time(time[inside], output[inside], start, level,
                                       RANGE_BAND * abs(level))
