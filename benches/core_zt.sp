@@ -8,13 +8,14 @@ pipnirsfront core transimpedance bench
 rtie_p   out_p   0       1g
 rtie_n   out_n   0       1g
 
-* supply, bias and the TIA loops closed at the core's ports; the fixture's
-* range drive holds the switches, unbuffered here, in range 1
+* supply, bias out of power-down and the TIA loops closed at the core's
+* ports; the fixture's range drive holds the switches, unbuffered here, in
+* range 1
 vsup     vsrc    0       dc {vdd}
 iph      in_lit  0       dc 0 ac 1
 xcore    in_lit in_dark tia_lit tia_dark tia_lit tia_dark pbias sum_p sum_n
 +        tail d_p d_n rng vdd 0 core
-xbias    pbias   nbias   vdd 0 bias
+xbias    pbias   nbias   0 vdd vdd 0 bias
 
 * FDA side of the core: tail source and first-stage loads as in the FDA,
 * loads diode-connected, summing nodes held at their rest level

@@ -21,6 +21,14 @@ rsupply  vsrc    vdd     1
 vrng     rng_drive 0     dc {rng*vdd} pwl(0 0 {trng} 0 {trng+1n} {rng*vdd}
 +        {tfall} {rng*vdd} {tfall+1n} 0)
 rrng     rng_drive rng   1k
+
+* Power-down pin, driven the same way. It holds {pd*vdd} in an operating
+* point and, in a transient, steps to the other level at tpd and back
+* tpd_width later, every tpd_period.
+.param pd=0 tpd=1 tpd_width=1 tpd_period=2
+vpd      pd_drive  0     dc {pd*vdd} pulse({pd*vdd} {(1-pd)*vdd} {tpd} 1n 1n
++        {tpd_width} {tpd_period})
+rpd      pd_drive  pd    1k
 xpd_lit  0       in_lit  photodiode
 xpd_dark 0       in_dark photodiode
 cload_p  out_p   0       2p

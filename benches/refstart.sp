@@ -20,9 +20,9 @@ pipnirsfront reference start-up bench
 vsup   vsrc  0     dc 0 pwl(0 0 {tramp} {vdd})
 rsup   vsrc  vdd   1
 
-* chip blocks; vos is a test offset in front of the OTA
-xbias  pbias nbias vdd 0 bias
-xref   vref  pgate sense_a sense_b pbias vdd 0 reference
+* chip blocks, out of power-down; vos is a test offset in front of the OTA
+xbias  pbias nbias 0 vdd vdd 0 bias
+xref   vref  pgate sense_a sense_b pbias 0 vdd vdd 0 reference
 vos    amp_b sense_b {vos}
 xamp   sense_a amp_b pgate nbias vdd 0 refamp
 cload  vref  0     50f

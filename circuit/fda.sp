@@ -12,7 +12,7 @@ xr3 m2 b  vss rppd w=0.5u l=64u
 
 * ---------------------------------------------------------------- fda
 .subckt fda tia_lit tia_dark sum_p sum_n tail d_p d_n out_p out_n ctl pbias
-+ nbias vdd vss
++ nbias pd_on vdd vss
 
 * tail
 xtail  tail  pbias vdd  vdd sg13_lv_pmos w=30u l=2u ng=3   $ 3 pbias units, 15 uA, gm/ID 11.3
@@ -49,6 +49,10 @@ xrf2_p fb_p     out_p vss rin_unit
 * away from the summing node.
 xcf_n  sum_n    out_n cap_cmim w=8u l=8u   $ 97 fF, lifts pm_fda from 53 to 66 deg at the worst corner
 xcf_p  sum_p    out_p cap_cmim w=8u l=8u   $ as xcf_n
+
+* power-down: outputs held at vss, so that the ADC never sees them float
+xpd_p  out_p pd_on vss  vss sg13_lv_nmos w=1u l=0.5u   $ matched pair, its leakage common mode
+xpd_n  out_n pd_on vss  vss sg13_lv_nmos w=1u l=0.5u   $ as xpd_p
 
 * wire loads
 xw1 sum_p vss cparasitic c=5f

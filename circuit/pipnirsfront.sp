@@ -13,28 +13,30 @@
 * The whole chain with every loop brought out as a pair of nets: the
 * driving side and the receiving side. The top cell joins each pair, and
 * the stability bench puts its probe between them.
-.subckt pipnirsfront_loops in_lit in_dark out_p out_n rng vdd vss
+.subckt pipnirsfront_loops in_lit in_dark out_p out_n rng pd vdd vss
 + tia_lit rf_lit tia_dark rf_dark sum_p gate_p sum_n gate_n ctl ctl_load
 + pgate pgate_ref
 xcore in_lit in_dark tia_lit tia_dark rf_lit rf_dark pbias gate_p gate_n
 + tail d_p d_n rng_on vdd vss core
 xfda  tia_lit tia_dark sum_p sum_n tail d_p d_n out_p out_n ctl_load pbias
-+ nbias vdd vss fda
++ nbias pd_on vdd vss fda
 xcmfb out_p out_n vref ctl pbias nbias vdd vss cmfb
-xbias pbias nbias vdd vss bias
-xref  vref pgate_ref sense_a sense_b pbias vdd vss reference
+xbias pbias nbias pd_on pd_off vdd vss bias
+xref  vref pgate_ref sense_a sense_b pbias pd_on pd_off vdd vss reference
 xamp  sense_a sense_b pgate nbias vdd vss refamp
-xctrl rng rng_on vdd vss ctrl
+xctrl rng pd rng_on pd_on pd_off vdd vss ctrl
 xw1 tia_lit  vss cparasitic c=10f
 xw2 tia_dark vss cparasitic c=10f
 xw3 pbias    vss cparasitic c=20f
 xw4 nbias    vss cparasitic c=10f
 xw5 vref     vss cparasitic c=10f
 xw6 rng_on   vss cparasitic c=10f
+xw7 pd_on    vss cparasitic c=20f
+xw8 pd_off   vss cparasitic c=20f
 .ends pipnirsfront_loops
 
 * ---------------------------------------------------------------- top
-.subckt pipnirsfront in_lit in_dark out_p out_n rng vdd vss
-xchain in_lit in_dark out_p out_n rng vdd vss tia_lit tia_lit tia_dark tia_dark
+.subckt pipnirsfront in_lit in_dark out_p out_n rng pd vdd vss
+xchain in_lit in_dark out_p out_n rng pd vdd vss tia_lit tia_lit tia_dark tia_dark
 + sum_p sum_p sum_n sum_n ctl ctl pgate pgate pipnirsfront_loops
 .ends pipnirsfront

@@ -2,7 +2,7 @@
 * reference.sp  Current-mode bandgap core for the 0.45 V reference
 * ----------------------------------------------------------------------------
 
-.subckt reference vref pgate sense_a sense_b pbias vdd vss
+.subckt reference vref pgate sense_a sense_b pbias pd_on pd_off vdd vss
 
 * PMOS branches, 2.1 uA each in 10 um fingers
 xmp_a sense_a pgate vdd vdd sg13_lv_pmos w=80u l=4u ng=8   $ gm/ID 23.5, |Vgs| 0.42 V at slow keeps pgate >= 0.60 V
@@ -64,6 +64,11 @@ xms_diod copy  copy  vss vss sg13_lv_nmos w=2u  l=2u        $ gm/ID 21.6 at 0.53
 xms_sink kick  copy  vss vss sg13_lv_nmos w=6u  l=2u ng=3   $ sinks three copies, 1.6 uA
 xms_ref  kick  pbias vdd vdd sg13_lv_pmos w=1u  l=2u        $ 0.6 uA from pbias sets the release point
 xms_kick pgate kick  vss vss sg13_lv_nmos w=0.5u l=4u       $ long and narrow to keep leakage off pgate
+
+* power-down: nbias stops the OTA and then nothing drives pgate, which would
+* hold its level on xcg and leave the branches on, so pgate has its own switch
+xpd_g    pgate pd_off vdd vdd sg13_lv_pmos w=2u   l=0.5u   $ L above minimum for less leakage into pgate
+xpd_k    kick  pd_on  vss vss sg13_lv_nmos w=0.5u l=1u     $ holds the start-up kick off
 
 * wire loads
 xw1 sense_a vss cparasitic c=3f

@@ -276,14 +276,16 @@ def start_time(time, supply):
 
 
 def startup(time, vdd, current, vref,
-            vref_window=(0.42, 0.48), current_window=(40e-6, 250e-6)):
-    """Start-up time in us after the supply ramp, the later of current and vref.
+            vref_window=(0.42, 0.48), current_window=(40e-6, 250e-6), begin=None):
+    """Start-up time in us after begin, the later of current and vref.
 
-    Returns (time, None), or (None, reason) when the final vref or supply
-    current is outside its live window or never settles. A dead bias is flat
-    and so reads as settled, which the windows exclude.
+    begin defaults to the end of the supply ramp. Returns (time, None), or
+    (None, reason) when the final vref or supply current is outside its live
+    window or never settles. A dead bias is flat and so reads as settled,
+    which the windows exclude.
     """
-    begin = start_time(time, vdd)
+    if begin is None:
+        begin = start_time(time, vdd)
 
     # live windows
     reasons = []

@@ -174,6 +174,8 @@ FIXTURE_PARTS = """
 rsupply  vsrc      vdd     1
 vrng     rng_drive 0       dc {rng*vdd}
 rrng     rng_drive rng     1k
+vpd      pd_drive  0       dc 0
+rpd      pd_drive  pd      1k
 xpd_lit  0         in_lit  photodiode
 xpd_dark 0         in_dark photodiode
 """
@@ -184,7 +186,7 @@ cload_n  out_n   0       2p
 
 
 def chain(rf_lit="tia_lit"):
-    return (f"xdut in_lit in_dark out_p out_n rng vdd 0 tia_lit {rf_lit} tia_dark tia_dark "
+    return (f"xdut in_lit in_dark out_p out_n rng pd vdd 0 tia_lit {rf_lit} tia_dark tia_dark "
             "sum_p sum_p sum_n sum_n ctl ctl pgate pgate pipnirsfront_loops\n")
 
 
@@ -512,7 +514,7 @@ def inverter_run(bench, core_groups, found, feedback, full=True):
 def tia_out_run(bench):
     level, name = bench.rest, bench.name("tia_out")
     body = ("xcore in_lit in_dark tia_lit tia_dark tia_lit tia_dark pbias sum_p sum_n tail d_p d_n rng_on vdd 0 core\n"
-            "xbias pbias nbias vdd 0 bias\nxctrl rng rng_on vdd 0 ctrl\n"
+            "xbias pbias nbias pd_on pd_off vdd 0 bias\nxctrl rng pd rng_on pd_on pd_off vdd 0 ctrl\n"
             f"vsum_p sum_p 0 dc {level['sum_p']:.9g}\nvsum_n sum_n 0 dc {level['sum_n']:.9g}\n"
             f"vtail tail 0 dc {level['xdut.tail']:.9g}\n"
             f"vd_p d_p 0 dc {level['xdut.d_p']:.9g}\nvd_n d_n 0 dc {level['xdut.d_n']:.9g}\n"

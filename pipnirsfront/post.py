@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# post.py: bench post scripts for THD, spur and start-up
+# post.py: bench post scripts for THD, spur, start-up and power-down
 # ----------------------------------------------------------------------------
 """Post scripts of the ngspice benches.
 
@@ -24,10 +24,15 @@ The posts read the following files and print the following figures.
     overload   overload.txt        v(out_p) v(out_n)               full_scale (V), t_recover (us)
     range      rangechange.txt     v(out_p) v(out_n) v(rng)        t_change_up, t_change_down,
                                                                    t_change (us)
+    powerdown  powerdown.txt       v(out_p) v(out_n) v(pd)         i_pd_N, i_pd (nA),
+                                   isupply v(xdut.vref)            t_wake_N, t_wake (us),
+                                                                   vref_wake_N (V)
     noise      noise_parts.raw     (ASCII raw file, one point)     noise_* (pA/rtHz)
                cells.spice         (the run's cells, when present)
     startup    startup_fast.txt    v(vdd) isupply v(xdut.vref)     t_start (us)
                startup_slow.txt    v(vdd) isupply v(xdut.vref)     t_start (us)
+    startup_pd startup_pd_fast.txt v(vdd) isupply v(xdut.vref)     t_start (us)
+               startup_pd_slow.txt v(pd)                           t_start (us)
     opcheck    run.log             (the deck's own log)            none
 
 The opcheck, noise and aggressor posts fail a run whose operating point
@@ -44,7 +49,19 @@ record. A range change is timed from each edge of v(rng) (half the final
 high level) until v(out_p) - v(out_n) stays within 1 % of its new level,
 the mean of the 20 us before the next edge or the end of the record; the
 record must hold one rising and one falling edge, and the two levels must
-differ by the range ratio within a factor of two. A start-up file whose final vref or supply current lies outside
+differ by the range ratio within a factor of two.
+
+The power-down record must hold three pd pulses, entered from a live
+chain. Every span below ends 1 us before the pd edge that follows it. The
+settled output is the mean of v(out_p) - v(out_n) over 20 us before the
+first rising edge of v(pd). In each cycle the power-down current is the mean
+supply current over 10 us before pd falls, the wake-up time runs from that
+falling edge until the output stays within 1 % of the settled output, up to
+the next rising edge or the end of the record, and vref is the mean over the
+last 10 us of that span. The worst cycle gives i_pd and t_wake. The
+power-down start-up is timed as a start-up, from the falling edge of v(pd)
+instead of the end of the ramp, and only when pd held the supply current
+under 2 uA over the 10 us before that edge. A start-up file whose final vref or supply current lies outside
 its live window gets no t_start line, and the reason goes to standard error.
 A missing, truncated or garbled file, or a missing column, ends the post with
 exit status 1.
@@ -78,6 +95,17 @@ MIN_FULL_SCALE    = 0.1                # V, below it the chain is not live
 RANGE_LEVEL_SPAN  = 20e-6              # s, settled level before the next edge
 RANGE_BAND        = 0.01               # of the new level
 RANGE_RATIO       = 8.0                # range 1 over range 2
+
+# power-down record
+PD_CYCLES         = 3
+PD_LEVEL_SPAN     = 20e-6              # s, settled output before the first entry
+PD_CURRENT_SPAN   = 10e-6              # s, end of each power-down
+PD_GUARD          = 1e-6               # s, between a span and the pd edge after it
+PD_VREF_SPAN      = 10e-6              # s, end of each live span
+WAKE_BAND         = 0.01               # of the settled output
+MIN_SETTLED       = 0.05               # V, 75 nA gives 0.1 V or more when live
+HELD_CURRENT      = 2e-6               # A, most that pd may leave on before release
+STARTUP_PD_FILES  = ("startup_pd_fast.txt", "startup_pd_slow.txt")
 
 
 def _note(text):
@@ -212,6 +240,76 @@ def post_range(folder, args):
     _figure("t_change", max(times.values()), 3)
 
 
+def post_powerdown(folder, args):
+    columns = ("time",) + OUTPUTS + ("v(pd)", "isupply", args.vref)
+    time, positive, negative, pin, current, vref = measure.read_wrdata(folder / "powerdown.txt",
+                                                                       columns)
+    output = positive - negative
+    rising, falling = measure.edges(time, pin)
+    alternate = all(enter < release for enter, release in zip(rising, falling)) and \
+        all(release < enter for release, enter in zip(falling, rising[1:]))
+    if len(rising) != PD_CYCLES or len(falling) != PD_CYCLES or not alternate:
+        raise measure.MeasureError(f"v(pd) has {len(rising)} rising and {len(falling)} falling "
+                                   f"edges, {PD_CYCLES} pulses expected")
+    entry = rising[0] - PD_GUARD
+    settled = measure.mean_between(time, output, entry - PD_LEVEL_SPAN, entry)
+    if settled < MIN_SETTLED:
+        raise measure.MeasureError(f"the output is {settled * 1e3:.4g} mV before power-down, "
+                                   f"below {MIN_SETTLED * 1e3:g} mV, so the chain is not live")
+
+    currents, wakes = [], []
+    for cycle, release in enumerate(falling, start=1):
+        end = rising[cycle] if cycle < PD_CYCLES else time[-1]
+        currents.append(measure.mean_between(time, current, release - PD_GUARD - PD_CURRENT_SPAN,
+                                             release - PD_GUARD) * 1e9)
+        _figure(f"i_pd_{cycle}", currents[-1], 4)
+
+        inside = time <= end
+        wake = measure.recovery_time(time[inside], output[inside], release, settled,
+                                     WAKE_BAND * settled)
+        if wake is None:
+            _note(f"t_wake_{cycle} not printed, the output is still outside the band at "
+                  f"{end * 1e6:.4g} us")
+        else:
+            wakes.append(wake * 1e6)
+            _figure(f"t_wake_{cycle}", wakes[-1], 3)
+        vref_end = end - PD_GUARD
+        _figure(f"vref_wake_{cycle}",
+                measure.mean_between(time, vref, vref_end - PD_VREF_SPAN, vref_end), 4)
+
+    _figure("i_pd", max(currents), 4)
+    if len(wakes) == PD_CYCLES:
+        _figure("t_wake", max(wakes), 3)
+    else:
+        _note("t_wake not printed, a cycle did not settle")
+
+
+def post_startup_pd(folder, args):
+    columns = ("time", "v(vdd)", "isupply", args.vref, "v(pd)")
+    for name in STARTUP_PD_FILES:
+        time, vdd, current, vref, pin = measure.read_wrdata(folder / name, columns)
+        rising, falling = measure.edges(time, pin)
+        if rising or len(falling) != 1:
+            raise measure.MeasureError(f"{name}: v(pd) has {len(rising)} rising and "
+                                       f"{len(falling)} falling edges, one release expected")
+        release = falling[0]
+        if not release > measure.start_time(time, vdd):
+            raise measure.MeasureError(f"{name}: pd falls before the end of the supply ramp")
+        held = measure.mean_between(time, current, release - PD_GUARD - PD_CURRENT_SPAN,
+                                    release - PD_GUARD)
+        if held > HELD_CURRENT:
+            _note(f"{name}: no t_start, pd left {held * 1e6:.4g} uA on before its release")
+            continue
+        value, reason = measure.startup(time, vdd, current, vref,
+                                        vref_window=tuple(args.vref_window),
+                                        current_window=tuple(args.current_window),
+                                        begin=release)
+        if value is None:
+            _note(f"{name}: no t_start, {reason}")
+            continue
+        _figure("t_start", value, 3)
+
+
 def post_startup(folder, args):
     columns = ("time", "v(vdd)", "isupply", args.vref)
     for name in STARTUP_FILES:
@@ -249,15 +347,22 @@ def _parser():
             ("range", post_range, "range change settling in us from rangechange.txt")):
         benches.add_parser(name, parents=[common], help=text).set_defaults(run=run)
 
-    startup = benches.add_parser("startup", parents=[common],
-                                 help="t_start in us from the fast and slow ramps")
-    startup.add_argument("--vref-window", type=float, nargs=2, default=VREF_WINDOW,
-                         metavar=("LOW", "HIGH"), help="live final vref, V")
-    startup.add_argument("--current-window", type=float, nargs=2, default=CURRENT_WINDOW,
-                         metavar=("LOW", "HIGH"), help="live final supply current, A")
-    startup.add_argument("--vref", default="v(xdut.vref)", metavar="VECTOR",
-                         help="column of the reference voltage")
-    startup.set_defaults(run=post_startup)
+    reference = argparse.ArgumentParser(add_help=False)
+    reference.add_argument("--vref", default="v(xdut.vref)", metavar="VECTOR",
+                           help="column of the reference voltage")
+    for name, run, text in (
+            ("startup", post_startup, "t_start in us from the fast and slow ramps"),
+            ("startup_pd", post_startup_pd, "t_start in us from the release of pd after each ramp")):
+        startup = benches.add_parser(name, parents=[common, reference], help=text)
+        startup.add_argument("--vref-window", type=float, nargs=2, default=VREF_WINDOW,
+                             metavar=("LOW", "HIGH"), help="live final vref, V")
+        startup.add_argument("--current-window", type=float, nargs=2, default=CURRENT_WINDOW,
+                             metavar=("LOW", "HIGH"), help="live final supply current, A")
+        startup.set_defaults(run=run)
+
+    powerdown = benches.add_parser("powerdown", parents=[common, reference],
+                                   help="power-down current in nA and wake-up in us from powerdown.txt")
+    powerdown.set_defaults(run=post_powerdown)
     return parser
 
 

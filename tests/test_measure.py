@@ -477,3 +477,119 @@ def test_opcheck_refuses_fallback_and_lost_nodeset(tmp_path, log, status):
     if log is not None:
         (tmp_path / "run.log").write_text(log)
     assert post.main(["opcheck", "--dir", str(tmp_path)]) == status
+
+
+# ---------------------------------------------------------------- power-down
+
+POWERDOWN_COLUMNS = ("time",) + post.OUTPUTS + ("v(pd)", "isupply", "v(xdut.vref)")
+PD_RELEASES       = (200e-6, 300e-6, 400e-6)
+
+
+def powerdown_record(taus, currents, swap=False, pulses=3, settled=0.144):
+    """Three pd pulses of 50 us from 150 us. In power-down the outputs sit at
+    vss and the supply draws currents[k]; after each release the output
+    returns to its settled level with taus[k]."""
+    time = uneven_time(4.5e-4, 5e-8)
+    pin = np.zeros_like(time)
+    level = np.full_like(time, settled)
+    supply = np.full_like(time, 100e-6)
+    vref = np.full_like(time, 0.45)
+    for cycle in range(pulses):
+        release = PD_RELEASES[cycle]
+        held = (time >= release - 50e-6) & (time < release)
+        pin[held] = 1.2
+        level[held] = 0.0
+        supply[held] = currents[cycle]
+        vref[held] = 0.0
+        after = (time >= release) & (time < release + 50e-6)
+        level[after] = settled * (1 - np.exp(-(time[after] - release) / taus[cycle]))
+    outputs = (0.45 - level / 2, 0.45 + level / 2) if swap else (0.45 + level / 2, 0.45 - level / 2)
+    return (time,) + outputs + (pin, supply, vref)
+
+
+@pytest.mark.parametrize("taus, currents", [((1e-6, 2e-6, 1.5e-6), (5e-9, 7e-9, 6e-9)),
+                                            ((2e-6, 1e-6, 1.5e-6), (7e-9, 5e-9, 6e-9))])
+def test_post_powerdown_takes_the_worst_cycle(tmp_path, capsys, taus, currents):
+    write_wrdata(tmp_path / "powerdown.txt", POWERDOWN_COLUMNS, powerdown_record(taus, currents))
+    assert post.main(["powerdown", "--dir", str(tmp_path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+    # each release comes back from 0 to within 1 % of the settled level
+    for cycle, (tau, current) in enumerate(zip(taus, currents), start=1):
+        assert float(lines[f"t_wake_{cycle}"]) == pytest.approx(tau * 1e6 * math.log(100), abs=0.05)
+        assert float(lines[f"i_pd_{cycle}"]) == pytest.approx(current * 1e9, abs=1e-3)
+        assert float(lines[f"vref_wake_{cycle}"]) == pytest.approx(0.45, abs=1e-4)
+    assert float(lines["t_wake"]) == pytest.approx(2 * math.log(100), abs=0.05)
+    assert float(lines["i_pd"]) == pytest.approx(7.0, abs=1e-3)
+
+
+def test_post_powerdown_leaves_out_a_cycle_that_does_not_settle(tmp_path, capsys):
+    write_wrdata(tmp_path / "powerdown.txt", POWERDOWN_COLUMNS,
+                 powerdown_record((1e-6, 30e-6, 1e-6), (5e-9, 5e-9, 5e-9)))
+    assert post.main(["powerdown", "--dir", str(tmp_path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert "t_wake_2" not in lines and "t_wake" not in lines
+    assert "t_wake_1" in lines and "t_wake_3" in lines and "i_pd" in lines
+
+
+@pytest.mark.parametrize("kind", ["swapped", "two_pulses", "dead", "missing", "garbled"])
+def test_post_powerdown_refuses(tmp_path, capsys, kind):
+    path = tmp_path / "powerdown.txt"
+    record = powerdown_record((1e-6,) * 3, (5e-9,) * 3)
+    if kind == "swapped":
+        write_wrdata(path, POWERDOWN_COLUMNS, powerdown_record((1e-6,) * 3, (5e-9,) * 3, swap=True))
+    elif kind == "two_pulses":
+        write_wrdata(path, POWERDOWN_COLUMNS, powerdown_record((1e-6,) * 3, (5e-9,) * 3, pulses=2))
+    elif kind == "dead":
+        write_wrdata(path, POWERDOWN_COLUMNS, powerdown_record((1e-6,) * 3, (5e-9,) * 3, settled=1e-3))
+    elif kind == "garbled":
+        write_wrdata(path, POWERDOWN_COLUMNS, record)
+        path.write_text(path.read_text()[:3000] + "x\n")
+    assert post.main(["powerdown", "--dir", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "t_wake" not in out and "i_pd" not in out
+
+
+def startup_pd_record(tau_current, tau_vref, held=1e-9, release=60e-6):
+    """10 us ramp with pd high, released at 60 us; current and vref rise after it."""
+    time = uneven_time(1.6e-4, 2e-8)
+    vdd = 1.2 * np.clip(time / 1e-5, 0, 1)
+    pin = np.where(time < release, 1.2, 0.0)
+    current = held + rise(100e-6, release, tau_current)(time)
+    return time, vdd, current, rise(0.45, release, tau_vref)(time), pin
+
+
+STARTUP_PD_COLUMNS = RC_COLUMNS + ("v(pd)",)
+
+
+@pytest.mark.parametrize("tau_current, tau_vref", [(3e-6, 1e-6), (1e-6, 3e-6)])
+def test_post_startup_pd_times_from_the_release(tmp_path, capsys, tau_current, tau_vref):
+    for name in post.STARTUP_PD_FILES:
+        write_wrdata(tmp_path / name, STARTUP_PD_COLUMNS, startup_pd_record(tau_current, tau_vref))
+    assert post.main(["startup_pd", "--dir", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 2
+    for line in lines:
+        assert line.startswith("t_start = ")
+        assert float(line[10:]) == pytest.approx(3 * math.log(100), abs=0.02)
+
+
+def test_post_startup_pd_needs_pd_to_hold_the_chain_off(tmp_path, capsys):
+    write_wrdata(tmp_path / "startup_pd_fast.txt", STARTUP_PD_COLUMNS, startup_pd_record(1e-6, 1e-6))
+    write_wrdata(tmp_path / "startup_pd_slow.txt", STARTUP_PD_COLUMNS,
+                 startup_pd_record(1e-6, 1e-6, held=50e-6))
+    assert post.main(["startup_pd", "--dir", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    assert len(captured.out.splitlines()) == 1
+    assert "startup_pd_slow.txt: no t_start" in captured.err
+
+
+@pytest.mark.parametrize("kind", ["no_release", "early_release", "missing"])
+def test_post_startup_pd_refuses(tmp_path, capsys, kind):
+    for name in post.STARTUP_PD_FILES:
+        if kind == "no_release":
+            write_wrdata(tmp_path / name, STARTUP_PD_COLUMNS, startup_pd_record(1e-6, 1e-6, release=1.0))
+        elif kind == "early_release":
+            write_wrdata(tmp_path / name, STARTUP_PD_COLUMNS, startup_pd_record(1e-6, 1e-6, release=5e-6))
+    assert post.main(["startup_pd", "--dir", str(tmp_path)]) == 1
+    assert "t_start" not in capsys.readouterr().out

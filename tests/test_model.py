@@ -274,19 +274,21 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 
 # ---------------------------------------------------------------- range pin and branch fit
 
-def test_chain_takes_the_range_pin():
+def test_chain_takes_the_control_pins():
     ports = modelbench.chain().split()
-    assert ports[1:9] == ["in_lit", "in_dark", "out_p", "out_n", "rng", "vdd", "0", "tia_lit"]
+    assert ports[1:10] == ["in_lit", "in_dark", "out_p", "out_n", "rng", "pd", "vdd", "0", "tia_lit"]
     assert ports[-1] == "pipnirsfront_loops"
 
 
 @pytest.mark.parametrize("rng", [0, 1])
-def test_deck_drives_the_range_pin_through_1k(rng):
+def test_deck_drives_the_control_pins_through_1k(rng):
     text = modelbench.deck_text("rest", "header.spice", "cells.spice", modelbench.chain(), "op", rng=rng)
     lines = [line.split() for line in text.splitlines()]
     assert [".param", f"rng={rng}"] in lines
     assert ["vrng", "rng_drive", "0", "dc", "{rng*vdd}"] in lines
     assert ["rrng", "rng_drive", "rng", "1k"] in lines
+    assert ["vpd", "pd_drive", "0", "dc", "0"] in lines
+    assert ["rpd", "pd_drive", "pd", "1k"] in lines
     assert "set num_threads=1" in text
 
 
