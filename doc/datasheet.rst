@@ -82,6 +82,12 @@ pins are listed below in the order of the subcircuit's ports.
        range 1 (about 2 Mohm), high selects range 2 (about 0.24 Mohm). It
        drives two small inverters (ctrl), whose second drives both range
        switches.
+   * - pd
+     - input
+     - Power-down, a CMOS level from logic on the same rail. High turns off
+       every current source and holds out_p and out_n at vss. The inputs
+       are not held and drift toward vss. Low runs the chain, which is back
+       within 1 % of its output within the wake-up time of section 5.
    * - vdd
      - supply
      - 1.08 to 1.32 V, may be shared with digital logic
@@ -448,6 +454,64 @@ output impedance and leaves the FDA's paths as in range 1.
      - dB
      - S model bench, model and extracted core
 
+With pd high every current source is off and the outputs sit at vss. The
+characteristics below come from the same run S and corners. The power-down
+bench settles the chain with 75 nA on in_lit, then holds pd high for 50 us
+and low for 50 us, three times. The current is the supply current over the
+last 10 us of each power-down, and the wake-up time runs from the falling
+edge of pd until v_od stays within 1 % of its level before the first
+power-down. Both are the worst of the three cycles. The start-up after pd
+is timed from the release of pd, 50 us after a supply ramp of 10 us or 1 ms
+with pd high, until the supply current and vref stay within 1 % of their
+final values, the worse of the two ramps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run, view
+   * - Supply current in power-down
+     - pd high, 75 nA on in_lit
+     - 0.35
+     - 5.2
+     - 142
+     - nA
+     - S powerdown, extracted core
+   * - Wake-up time
+     - pd released, 75 nA, to 1 % of v_od
+     - 4.67
+     - 7.44
+     - 10.94
+     - us
+     - S powerdown, extracted core
+   * - vref after each wake-up
+     - 50 us after the release of pd
+     - 0.4479
+     - 0.4493
+     - 0.4508
+     - V
+     - S powerdown, extracted core
+   * - Start-up after pd
+     - ramp with pd high, then pd released
+     - 1.60
+     - 2.87
+     - 5.10
+     - us
+     - S startup_pd, extracted core
+
+The photodiode inputs are not held in power-down. The photocurrent and the
+dark current pull them toward vss, and on wake-up each inverter recharges
+its input through RF before the loop settles, which is most of the wake-up
+time at slow (figure below). A hold would draw supply current in power-down
+and would put a switch on the two nodes whose noise and matching set the
+transimpedance rows. With 150 nA the wake-up at slow is 12.36 us (hand run
+of the power-down bench, extracted core).
+
 6. Typical characteristics
 --------------------------
 
@@ -471,6 +535,13 @@ The model is drawn as lines over the transistors of the same run as markers.
 
    Response to a 15 nA photocurrent step from rest (run R, model over
    extracted core). The step settles with no overshoot.
+
+.. figure:: wakeup.png
+
+   Wake-up from power-down with 75 nA on in_lit, the first of the three
+   cycles of the power-down bench (run S, extracted core). The output stays
+   at vss until the bias and the reference are up, overshoots while each
+   inverter recharges its input through RF, and then settles.
 
 .. figure:: core_layout.png
 

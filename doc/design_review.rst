@@ -311,11 +311,11 @@ run of the core counts the fault as caught.
 
 The plan of the two modes (second range and power-down) was reviewed before
 either was built, by a reviewer who had no part in it and got the
-specification, the plan and the as-built netlists. The findings on range 2
-are listed below with their cover. M1 and M4 concern power-down, which is
-not built yet. The figures come from the sign-off run of the front end
-(``make signoff``), with the core extracted and the other blocks as
-schematics, at tt, slow, fast and ss_cold_low_bcs.
+specification, the plan and the as-built netlists. The findings are listed
+below with their cover. M1 and M4 concern power-down and the others range
+2. The figures come from the sign-off run of the front end (``make
+signoff``), with the core extracted and the other blocks as schematics, at
+tt, slow, fast and ss_cold_low_bcs, in that order.
 
 .. list-table::
    :header-rows: 1
@@ -326,6 +326,20 @@ schematics, at tt, slow, fast and ss_cold_low_bcs.
      - Severity
      - Fix
      - Covered by
+   * - M1
+     - Power-down that acts only on pbias and nbias leaves pgate to hold its
+       level on its 5.4 pF once nbias stops the reference OTA, and the three
+       reference branches go on drawing about 7 uA. A supply ramp with pd
+       already high hides it.
+     - serious
+     - pgate has its own PMOS switch to vdd, nbias goes to vss and pbias to
+       vdd, the start-up kick of the bias and of the reference is held at
+       vss, and the bias pull-up is off. The outputs go to vss. On release
+       both start-up branches restart from pgate and pbias at vdd.
+     - Row pd_current, entered three times from a settled, live chain:
+       5.18, 0.38, 142.0 and 0.35 nA. Row startup_pd: 2.87, 5.10, 1.60 and
+       3.64 us. The fault pgate_switch_missing leaves the pgate switch out
+       and fails pd_current at every corner, at 4.18 to 6.60 uA.
    * - M2
      - A range switch at the output end of RF2 loses half its overdrive at
        range-2 full scale and gives about -45 dBc of second harmonic by
@@ -349,6 +363,21 @@ schematics, at tt, slow, fast and ss_cold_low_bcs.
      - Rows stability_fda_margin (65.7 deg at worst) and
        range2_stability_fda_margin (73.6 deg at worst), range2_peaking
        (0.0 dB at every corner) and range2_bandwidth (1037 kHz at worst).
+   * - M4
+     - In power-down the photodiode inputs drift toward vss and on wake-up
+       are recharged only through RF, about 7 us plus 5 us to settle at
+       slow, which with the bias and reference start-up leaves little of
+       20 us.
+     - moderate
+     - The inputs are not held. A hold would need a level that draws
+       supply current in power-down and would source any ambient current
+       from vdd, and its switch would add leakage and capacitance at the
+       two nodes whose noise and matching set the specification's rows. The
+       wake-up is measured with the recharge in it.
+     - Row wake_up, three pd cycles with 75 nA: 7.44, 10.94, 4.67 and
+       7.30 us, vref back within 0.4479 to 0.4508 V in every cycle. With
+       150 nA at slow, 12.36 us (hand run of the powerdown bench at
+       iphoto=150n, extracted core).
    * - M5
      - A range-2 supply rejection row cannot fail, because range 2 lowers
        each TIA's output impedance and leaves the FDA's paths as they are.

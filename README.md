@@ -83,6 +83,26 @@ v_od stays within 1 % of its new level.
 | Range change, worse edge (rangechange) | <= 10 us | 3.00 | 3.68 | 2.44 | 2.47 | core extracted |
 | Range-2 model against transistors, 1 to 150 kHz (model) | <= 0.5 dB | 0.0011 | 0.0015 | 0.0008 | 0.0013 | model over core extracted |
 
+A second logic-level pin, pd, powers the chain down. High, it pulls pbias to
+vdd, nbias to vss and the reference's pgate to vdd through switches of their
+own, holds both start-up branches off and the outputs at vss, and leaves the
+photodiode inputs free. Low, the start-up branches restart the bias and the
+reference as after a supply ramp. The power-down bench settles the chain
+with 75 nA present and then enters power-down three times for 50 us, with
+50 us between; its rows are the worst cycle. The start-up row with pd is
+timed from the release of pd, 50 us after 10 us and 1 ms supply ramps with
+pd high. Every other row runs with pd low.
+
+| Row | Limit | tt | slow | fast | ss_cold_low_bcs | View |
+|---|---|---|---|---|---|---|
+| Supply current in power-down, nA (powerdown) | <= 1000 nA | 5.18 | 0.38 | 142.0 | 0.35 | core extracted |
+| Wake-up to 1 % of v_od, 75 nA (powerdown) | <= 20 us | 7.44 | 10.94 | 4.67 | 7.30 | core extracted |
+| Start-up after pd, 10 us and 1 ms ramps (startup_pd) | <= 20 us | 2.87 | 5.10 | 1.60 | 3.64 | core extracted |
+
+The planted fault `pgate_switch_missing` leaves the reference's pgate switch
+out and must fail the power-down current row, which it does at every corner
+by drawing 4.18 to 6.60 uA.
+
 The model rows come from the model bench (`pipnirsfront/modelbench.py`) of
 the same run. At each corner it simulates the blocks alone (RF, the inverter
 with its real load, the dark TIA's output impedance, the FDA closed at gain
