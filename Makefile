@@ -63,7 +63,12 @@ crossings: venv gmid layout
 # The model bench at every corner, at five temperatures and on the mismatch
 # samples, outside CI: the model's records, the datasheet's curves and the
 # error budget (build/records/budget.rst, copied into doc/datasheet.rst).
+# The wake-up curve comes from the power-down bench of the same run.
 records: venv gmid layout
+	signoff sim signoff/pipnirsfront.toml powerdown --samples 0 --out build/records/powerdown
+	$(PYTHON) doc/wakeup.py --out doc/wakeup.png --run "make records" \
+	  build/records/powerdown/spec/powerdown/tt build/records/powerdown/spec/powerdown/slow \
+	  build/records/powerdown/spec/powerdown/fast
 	signoff sim records/model.toml model --out build/records
 	$(PYTHON) records/model.py build/records doc/model_records.rst
 	$(PYTHON) doc/plots.py --out doc --run "make records" build/records/spec/model/tt/model.json \

@@ -515,8 +515,9 @@ of the power-down bench, extracted core).
 6. Typical characteristics
 --------------------------
 
-The curves below are drawn by doc/plots.py from run R at tt, slow and fast.
-The model is drawn as lines over the transistors of the same run as markers.
+The curves below are drawn by doc/plots.py and doc/wakeup.py from run R at
+tt, slow and fast. The model is drawn as lines over the transistors of the
+same run as markers.
 
 .. figure:: zt.png
 
@@ -539,7 +540,7 @@ The model is drawn as lines over the transistors of the same run as markers.
 .. figure:: wakeup.png
 
    Wake-up from power-down with 75 nA on in_lit, the first of the three
-   cycles of the power-down bench (run S, extracted core). The output stays
+   cycles of the power-down bench (run R, extracted core). The output stays
    at vss until the bias and the reference are up, overshoots while each
    inverter recharges its input through RF, and then settles.
 
