@@ -23,6 +23,9 @@ untrimmed, so the system calibrates absolute gain. A second range, chosen
 by the logic-level pin rng, closes a branch of RF/7 beside each RF through
 an NMOS switch at the TIA input. It divides the transimpedance by 8, to
 about 0.24 Mohm for photocurrents up to 1.2 uA, with the same output swing.
+A power-down pin, pd, turns every current source off between measurements
+and holds the outputs at vss, and the chain is back within 20 us of its
+release.
 Every device is an sg13_lv transistor or a kit passive, and the core (both
 TIAs, their feedback resistors and range branches, and the FDA input pair)
 is drawn and extracted.
@@ -41,6 +44,7 @@ FDA's resistive gain network to the differential output.
       |  bias (beta multiplier) ---pbias, nbias---> all blocks |
       |  reference + refamp ------vref 0.45 V----> cmfb        |
       |  rng --[ctrl]--rng_on--> range switches, RF2 = RF/7    |
+      |  pd  --[ctrl]--pd_on, pd_off--> power-down switches    |
       |                                                        |
       |  in_lit --+--[inverter]--tia_lit---Rin--+              |
       |           +----[RF 1 Mohm]----+         |  +-------+   |

@@ -11,7 +11,8 @@ every block. Every device is an sg13_lv transistor or a kit passive (npn13G2
 only as the reference's diodes). The supply is 1.08 to 1.32 V over -20 to
 85 C. A logic-level range pin, rng, closes a second feedback branch of
 RF/7 beside each RF through an NMOS switch at the TIA input, which divides
-the transimpedance by 8 for photocurrents up to 1.2 uA.
+the transimpedance by 8 for photocurrents up to 1.2 uA. A second pin, pd,
+powers the chain down to a supply current under 1 uA.
 
 ```
             vdd (1.2 V, shared with logic)
@@ -20,6 +21,7 @@ the transimpedance by 8 for photocurrents up to 1.2 uA.
    |  bias (beta multiplier) --pbias/nbias--> all      |
    |  reference + refamp ------vref (0.45 V)--> cmfb   |
    |  rng --[ctrl]--rng_on--> switches to RF2 = RF/7   |
+   |  pd  --[ctrl]--pd_on/off--> power-down switches   |
    |                                                   |
    |  in_lit --[inverter]--tia_lit--Rin--+             |
    |     +-----[RF 1 MOhm]-----+          |  +-----+   |
@@ -206,7 +208,7 @@ module). No GDS is kept in the repository. `.ci/run` calls
 
 | Folder | Contents |
 |---|---|
-| circuit/ | one block a file: core, fda, cmfb, bias, reference, refamp, ctrl (range pin buffer), and the top cell pipnirsfront |
+| circuit/ | one block a file: core, fda, cmfb, bias, reference, refamp, ctrl (range and power-down pin buffers), and the top cell pipnirsfront |
 | benches/ | ngspice decks and the shared fixture |
 | pipnirsfront/ | gm/ID sweeper, THD, spur, settling, recovery and noise measurement, bench post scripts, LU.b measurement, error-and-noise model and its bench |
 | layout/ | gdstk script of the core, the PCell device maker, the supply-coupling report and the layout picture |
