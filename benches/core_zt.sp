@@ -8,14 +8,15 @@ pipnirsfront core transimpedance bench
 rtie_p   out_p   0       1g
 rtie_n   out_n   0       1g
 
-* supply, bias out of power-down and the TIA loops closed at the core's
-* ports; the fixture's range drive holds the switches, unbuffered here, in
-* range 1
+* supply, bias and the TIA loops closed at the core's ports; the fixture's
+* range drive holds the switches, unbuffered here, in range 1, and its pd
+* drive holds the bias up through the pd buffer
 vsup     vsrc    0       dc {vdd}
 iph      in_lit  0       dc 0 ac 1
 xcore    in_lit in_dark tia_lit tia_dark tia_lit tia_dark pbias sum_p sum_n
 +        tail d_p d_n rng vdd 0 core
-xbias    pbias   nbias   0 vdd vdd 0 bias
+xbias    pbias   nbias   pd_on pd_off vdd 0 bias
+xctrl    0       pd      rng_on pd_on pd_off vdd 0 ctrl
 
 * FDA side of the core: tail source and first-stage loads as in the FDA,
 * loads diode-connected, summing nodes held at their rest level

@@ -5,6 +5,7 @@ pipnirsfront reference start-up bench
 .include ../circuit/bias.sp
 .include ../circuit/reference.sp
 .include ../circuit/refamp.sp
+.include ../circuit/ctrl.sp
 
 * corner for hand runs; the sign-off tool replaces these lines
 .lib cornerMOSlv.lib mos_tt
@@ -20,9 +21,14 @@ pipnirsfront reference start-up bench
 vsup   vsrc  0     dc 0 pwl(0 0 {tramp} {vdd})
 rsup   vsrc  vdd   1
 
-* chip blocks, out of power-down; vos is a test offset in front of the OTA
-xbias  pbias nbias 0 vdd vdd 0 bias
-xref   vref  pgate sense_a sense_b pbias 0 vdd vdd 0 reference
+* pd held low from 1 kOhm, as the chip's logic would, through its buffer
+vpd    pd_drive 0  dc 0
+rpd    pd_drive pd 1k
+xctrl  0     pd    rng_on pd_on pd_off vdd 0 ctrl
+
+* chip blocks; vos is a test offset in front of the OTA
+xbias  pbias nbias pd_on pd_off vdd 0 bias
+xref   vref  pgate sense_a sense_b pbias pd_on pd_off vdd 0 reference
 vos    amp_b sense_b {vos}
 xamp   sense_a amp_b pgate nbias vdd 0 refamp
 cload  vref  0     50f
