@@ -53,6 +53,7 @@ range 1 (rng low).
 | -3 dB bandwidth (ac) | >= 150 kHz | 234.7 | 190.4 | 284.6 | 286.2 | core extracted |
 | Peaking (ac) | <= 1 dB | 0.0 | 0.0 | 0.0 | 0.0 | core extracted |
 | Input noise at 10 kHz (noise) | <= 0.35 pA/rtHz | 0.217 | 0.170 | 0.288 | 0.220 | core extracted |
+| Input noise at 10 kHz, own bound (noise, stretch) | <= 0.25 pA/rtHz | 0.217 | 0.170 | 0.288, unmet | 0.220 | core extracted |
 | THD, 150 nA peak at 10 kHz (thd) | <= -40 dBc | -59.6 | -57.8 | -57.6 | -62.9 | core extracted |
 | Output common mode (op) | 0.42 to 0.48 V | 0.444 | 0.446 | 0.442 | 0.442 | core extracted |
 | Power (op) | <= 180 uW at tt | 119.8 | | | | core extracted |
@@ -104,6 +105,13 @@ pd high. Every other row runs with pd low.
 The planted fault `pgate_switch_missing` leaves the reference's pgate switch
 out and must fail the power-down current row, which it does at every corner
 by drawing 4.18 to 6.60 uA.
+
+The stretch row of input noise at 0.25 pA/rtHz is not met at fast. RF, the
+inverters and the bench parts alone give 0.2345 pA/rtHz there, and three
+attempts on the FDA's gain network, loads and input pair reached at best
+0.2811 with every other row held, at a cost in margin on other rows, so
+none was kept. The attempts are recorded in the design failures and the row
+in `signoff/pending`.
 
 The model rows come from the model bench (`pipnirsfront/modelbench.py`) of
 the same run. At each corner it simulates the blocks alone (RF, the inverter
