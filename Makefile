@@ -65,11 +65,10 @@ crossings: venv gmid layout
 # error budget (build/records/budget.rst, copied into doc/datasheet.rst).
 # The wake-up curve comes from the power-down bench of the same run.
 records: venv gmid layout
-	signoff sim signoff/pipnirsfront.toml powerdown --samples 0 --out build/records/powerdown
-	$(PYTHON) doc/wakeup.py --out doc/wakeup.png --run "make records" \
-	  build/records/powerdown/spec/powerdown/tt build/records/powerdown/spec/powerdown/slow \
-	  build/records/powerdown/spec/powerdown/fast
 	signoff sim records/model.toml model --out build/records
+	signoff sim signoff/pipnirsfront.toml powerdown --samples 0 --out build/wakeup
+	$(PYTHON) doc/wakeup.py --out doc/wakeup.png --run "make records" \
+	  build/wakeup/spec/powerdown/tt build/wakeup/spec/powerdown/slow build/wakeup/spec/powerdown/fast
 	$(PYTHON) records/model.py build/records doc/model_records.rst
 	$(PYTHON) doc/plots.py --out doc --run "make records" build/records/spec/model/tt/model.json \
 	  build/records/spec/model/slow/model.json build/records/spec/model/fast/model.json

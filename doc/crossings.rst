@@ -60,19 +60,24 @@ of the front end's sign-off configuration, and CI runs every row there.
 Every figure below comes from one run of ``make crossings``, which
 simulates the whole chain with the drawn core extracted (capacitance only)
 and every other block as its schematic. The table is written by
-``records/table.py`` from that run. Every row, range 2's included, is met at
-all eight corners. The mismatch rows run at tt only and are left out of the
-table.
+``records/table.py`` from that run. Every row, range 2's and power-down's
+included, is met at all eight corners. The stretch row input_noise_margin
+is missed at fast (0.2881 pA/rtHz) and ff_hot_low (0.2884 pA/rtHz) against
+0.25. The mismatch rows run at tt only and are left out of the table.
 
 The crossings move the figures inside the corners' span, with a few
 exceptions that stay within their limits. THD is worst at ff_hot_high_wcs
 (-53.7 dBc in range 1, -60.8 dBc in range 2), and the range-1 bandwidth is
-lowest there too (188.7 kHz, against the slow corner's 190.4 kHz). The
+lowest there too (188.6 kHz, against the slow corner's 190.4 kHz). The
 reference loop has its least margin at ff_cold_high (58.4 deg), and the
 range-2 TIA loop there too (89.1 deg). The range-2 transimpedance is lowest
 at ff_hot_low (0.1735 Mohm, limit 0.1625). Start-up after the 10 us ramp
-takes 0.72 us at ss_cold_low_bcs, against 2.46 us at slow, and 0 us after
+takes 0.76 us at ss_cold_low_bcs, against 2.49 us at slow, and 0 us after
 the 1 ms ramp everywhere. The range change takes 3.68 us at worst (slow).
+The supply current in power-down is set by leakage at 85 C with fast
+devices, 142 nA at fast and 141.5 nA at ff_hot_high_wcs, and stays under
+14 nA wherever the devices are slow or cold. The wake-up is slowest at slow
+(10.94 us) and the start-up after pd too (5.10 us).
 
 Before the operating-point start of the small-signal benches was added, the
 ac and noise benches at ss_cold_low_bcs converged only by ngspice's

@@ -51,11 +51,11 @@
      - kHz
      - 234.7
      - 190.4
-     - 284.6
+     - 284.5
      - 286.2
-     - 278.2
+     - 278.1
      - 196
-     - 188.7
+     - 188.6
      - 296
      - pass
    * - peaking
@@ -64,9 +64,9 @@
      - 0.0001
      - 0.0001
      - 0
+     - 0
      - 0.0001
      - 0.0001
-     - 0.0002
      - 0
      - pass
    * - input_noise
@@ -84,9 +84,9 @@
      - dBc
      - -59.6
      - -57.79
-     - -57.62
+     - -57.61
      - -62.92
-     - -57.35
+     - -57.34
      - -57.65
      - -53.73
      - -61.94
@@ -97,9 +97,9 @@
      - 0.4461
      - 0.4423
      - 0.4419
-     - 0.4398
+     - 0.4397
      - 0.4423
-     - 0.447
+     - 0.4469
      - 0.4437
      - pass
    * - power
@@ -116,9 +116,9 @@
    * - startup
      - us
      - 0
-     - 2.456 / 0
+     - 2.486 / 0
      - 0
-     - 0.721 / 0
+     - 0.755 / 0
      - 0
      - 0
      - 0
@@ -128,55 +128,55 @@
      - deg
      - 91.71 / 91.73
      - 91.75 / 91.77
-     - 92.03 / 92.05
+     - 92.04 / 92.05
      - 91.45 / 91.47
      - 92.16 / 92.18
      - 92.2 / 92.22
-     - 92.37 / 92.39
+     - 92.38 / 92.39
      - 91.22 / 91.24
      - pass
    * - stability_fda
      - deg
-     - 71.15
-     - 73.03
-     - 68.46
-     - 65.67
-     - 67.55
-     - 74.02
-     - 76.63
-     - 67.69
+     - 71.14
+     - 73.02
+     - 68.43
+     - 65.66
+     - 67.51
+     - 74.01
+     - 76.59
+     - 67.68
      - pass
    * - stability_cmfb
      - deg
      - 69.96
      - 71.63
-     - 66.71
-     - 65.08
-     - 65.14
-     - 70.24
-     - 73.1
-     - 68.18
+     - 66.68
+     - 65.07
+     - 65.12
+     - 70.23
+     - 73.07
+     - 68.17
      - pass
    * - stability_reference
      - deg
      - 64.26
-     - 65.71
-     - 64.21
-     - 64.19
-     - 65.23
-     - 69.28
-     - 65.54
+     - 65.72
+     - 64.24
+     - 64.2
+     - 65.26
+     - 69.29
+     - 65.57
      - 58.43
      - pass
    * - model_agreement
      - dB
      - 0.01294
      - 0.02279
-     - 0.00773
+     - 0.007738
      - 0.007768
-     - 0.008369
+     - 0.008383
      - 0.01689
-     - 0.02163
+     - 0.02164
      - 0.008698
      - pass
    * - reference_start_offset (vos=-0.01)
@@ -185,9 +185,9 @@
      - 0.4785
      - 0.4776
      - 0.4756
-     - 0.4776
+     - 0.4775
      - 0.4804
-     - 0.482
+     - 0.4819
      - 0.4753
      - pass
    * - reference_start_offset (vos=0.01)
@@ -196,9 +196,9 @@
      - 0.423
      - 0.4214
      - 0.4201
-     - 0.4215
+     - 0.4214
      - 0.4242
-     - 0.4258
+     - 0.4257
      - 0.4199
      - pass
    * - reference_start_offset_fast (vos=-0.01)
@@ -207,9 +207,9 @@
      - 0.4785
      - 0.4776
      - 0.4756
-     - 0.4776
+     - 0.4775
      - 0.4804
-     - 0.482
+     - 0.4819
      - 0.4753
      - pass
    * - reference_start_offset_fast (vos=0.01)
@@ -218,9 +218,9 @@
      - 0.423
      - 0.4214
      - 0.4201
-     - 0.4215
+     - 0.4214
      - 0.4242
-     - 0.4258
+     - 0.4257
      - 0.4199
      - pass
    * - range2_transimpedance (rng=1)
@@ -231,25 +231,25 @@
      - 0.2039
      - 0.1735
      - 0.2595
-     - 0.2584
+     - 0.2583
      - 0.2043
      - pass
    * - range2_bandwidth (rng=1)
      - kHz
      - 1312
      - 1037
-     - 1641
+     - 1640
      - 1582
-     - 1591
+     - 1590
      - 1064
-     - 1070
+     - 1069
      - 1695
      - pass
    * - range2_peaking (rng=1)
      - dB
      - 0
      - 0
-     - 0
+     - 0.0001
      - 0
      - 0
      - 0
@@ -284,32 +284,32 @@
      - 89.61 / 89.67
      - 90.47 / 90.52
      - 89.35 / 89.42
-     - 90.65 / 90.7
+     - 90.66 / 90.71
      - 90.48 / 90.54
-     - 90.95 / 91
-     - 89.11 / 89.18
+     - 90.96 / 91.01
+     - 89.12 / 89.18
      - pass
    * - stability_fda_margin
      - deg
-     - 71.15
-     - 73.03
-     - 68.46
-     - 65.67
-     - 67.55
-     - 74.02
-     - 76.63
-     - 67.69
+     - 71.14
+     - 73.02
+     - 68.43
+     - 65.66
+     - 67.51
+     - 74.01
+     - 76.59
+     - 67.68
      - pass
    * - range2_stability_fda_margin (rng=1)
      - deg
-     - 77.72
+     - 77.71
      - 80.89
-     - 73.66
+     - 73.64
      - 73.61
-     - 73.13
-     - 80.7
-     - 81.54
-     - 74.08
+     - 73.1
+     - 80.69
+     - 81.51
+     - 74.07
      - pass
    * - range_change
      - us
@@ -317,22 +317,66 @@
      - 3.682
      - 2.438
      - 2.47
-     - 2.478
+     - 2.479
      - 3.582
-     - 3.579
+     - 3.581
      - 2.393
      - pass
    * - range2_model_agreement
      - dB
      - 0.001133
      - 0.001519
-     - 0.0007846
+     - 0.0007834
      - 0.001258
-     - 0.0007166
-     - 0.001042
-     - 0.001812
+     - 0.00072
+     - 0.001043
+     - 0.001811
      - 0.0009461
      - pass
+   * - pd_current
+     - nA
+     - 5.179
+     - 0.383
+     - 142
+     - 0.3523
+     - 121.5
+     - 13.09
+     - 141.5
+     - 9.408
+     - pass
+   * - wake_up
+     - us
+     - 7.435
+     - 10.94
+     - 4.666
+     - 7.304
+     - 5.094
+     - 8.988
+     - 6.51
+     - 5.795
+     - pass
+   * - startup_pd
+     - us
+     - 2.869 / 2.866
+     - 5.097 / 5.059
+     - 1.601 / 1.598
+     - 3.64 / 3.632
+     - 1.952 / 1.949
+     - 3.672
+     - 1.959 / 1.95
+     - 2.187 / 2.185
+     - pass
+   * - input_noise_margin
+     - pA/rtHz
+     - 0.217
+     - 0.1704
+     - 0.2881
+     - 0.2199
+     - 0.2884
+     - 0.2273
+     - 0.2254
+     - 0.2168
+     - not judged
    * - model_zt_1k
      - Mohm
      - 1.927
@@ -348,11 +392,11 @@
      - kHz
      - 233.1
      - 189
-     - 282.7
+     - 282.6
      - 284.3
-     - 276.4
+     - 276.3
      - 194.8
-     - 187.4
+     - 187.3
      - 293.6
      - pass
    * - model_in_10k
@@ -370,22 +414,22 @@
      - us
      - 3.053
      - 3.882
-     - 2.37
+     - 2.371
      - 2.444
-     - 2.437
+     - 2.438
      - 3.761
-     - 3.807
+     - 3.809
      - 2.316
      - not judged
    * - overload_recovery (iover=1.5u)
      - us
      - 7.078
      - 11.34
-     - 3.459
+     - 3.46
      - 7.359
      - 4.519
      - 8.624
-     - 6.46
+     - 6.461
      - 4.704
      - not judged
    * - range2_overload_recovery (ifull=1.2u iover=2.4u rng=1)
@@ -394,20 +438,20 @@
      - 0.551
      - 0.28
      - 0.323
-     - 0.292
+     - 0.294
      - 0.512
-     - 0.472
+     - 0.473
      - 0.276
      - not judged
    * - range2_overload_recovery (ifull=1.2u iover=12u rng=1)
      - us
-     - 1.04
-     - 2.218
-     - 0.438
+     - 1.039
+     - 2.219
+     - 0.439
      - 0.953
      - 0.5
-     - 1.511
-     - 1.052
+     - 1.512
+     - 1.053
      - 0.488
      - not judged
    * - supply_rejection

@@ -193,9 +193,9 @@ over 20 fixed-seed mismatch samples at tt.
      - S func, extracted core
    * - Step transimpedance, 20 samples
      - 150 nA step
-     - 1.925
+     - 1.926
      - 1.943
-     - 1.959
+     - 1.956
      - Mohm
      - S func, extracted core
    * - -3 dB bandwidth
@@ -251,14 +251,14 @@ over 20 fixed-seed mismatch samples at tt.
      - 0 to 150 nA, % of full-scale output
      -
      - 0.039
-     - 0.074
+     - 0.061
      - %
      - R, model
    * - Static linearity error
      - 0 to 300 nA, % of full-scale output
      -
-     - 0.385
-     - 0.410
+     - 0.386
+     - 0.440
      - %
      - R, model
    * - Gain change after a calibration at 27 C
@@ -277,37 +277,37 @@ over 20 fixed-seed mismatch samples at tt.
      - S op, extracted core
    * - Output common mode, 20 samples
      -
-     - 0.435
-     - 0.445
-     - 0.456
+     - 0.438
+     - 0.443
+     - 0.454
      - V
      - S op, extracted core
    * - Differential output offset, 20 samples
      - sigma 3.26 mV
-     - -6.61
+     - -6.62
      - 0.13
-     - 4.76
+     - 4.75
      - mV
      - S op, extracted core
    * - Supply rejection, 20 samples
      - 100 kHz
-     - 55.2
+     - 55.3
      - 63.6
-     - 83.8
+     - 84.0
      - dB
      - S psrr, extracted core
    * - Supply rejection, 20 samples
      - 1 MHz
-     - 56.0
+     - 56.1
      - 61.5
-     - 72.6
+     - 72.5
      - dB
      - S psrr, extracted core
    * - Output spur, 20 samples
      - 20 MHz square-wave aggressor on vdd
-     - -106.4
+     - -106.2
      - -102.3
-     - -95.6
+     - -95.9
      - dBV
      - S aggressor, extracted core
    * - Power
@@ -362,12 +362,12 @@ over 20 fixed-seed mismatch samples at tt.
 
 The typical values of the rows with 20 samples are their means. The static
 linearity error is the distance from the least-squares line over 0 to
-150 nA, in % of the full-scale output. Over 0 to 300 nA it is worst at tt.
+150 nA, in % of the full-scale output. Over both spans it is worst at fast.
 The records run gives every figure of the model at each corner and
 temperature in doc/model_records.rst. At the four crossings of
 records/crossings.toml (``make crossings``, extracted core) the model agrees
 with the transistors within 0.022 dB in range 1 and 0.0018 dB in range 2,
-and its range-1 bandwidth is 187.4 kHz at worst (ff, 1.32 V, 85 C, wcs
+and its range-1 bandwidth is 187.3 kHz at worst (ff, 1.32 V, 85 C, wcs
 passives). Every range-2 row is met at those crossings too
 (doc/crossings.rst).
 
@@ -398,7 +398,7 @@ output impedance and leaves the FDA's paths as in range 1.
      -
      - 1037
      - 1312
-     - 1641
+     - 1640
      - kHz
      - S ac, extracted core
    * - Peaking
@@ -588,7 +588,7 @@ given below as its error from the ideal value.
    * - Loop gain A/(1+A) (%)
      - -5.02
      - -4.69
-     - -5.71
+     - -5.72
      - -4.74
    * - FDA ratio H/2 (%)
      - -0.96
@@ -603,7 +603,7 @@ given below as its error from the ideal value.
    * - Z_t at 1 kHz (Mohm)
      - 1.9274
      - 2.5005
-     - 1.4086
+     - 1.4085
      - 1.6518
    * - Z_t against 2 Mohm (%)
      - -3.63
@@ -627,7 +627,7 @@ temperature coefficient, as the factors' changes against tt show below.
      - -14.56
    * - Loop gain
      - +0.34
-     - -0.73
+     - -0.74
      - +0.29
    * - FDA ratio
      - +0.09
@@ -702,12 +702,12 @@ gain of range 2 is lower, and it moves by at most 0.13 % over the corners.
    * - Z_t, range 1 (Mohm)
      - 1.9274
      - 2.5005
-     - 1.4086
+     - 1.4085
      - 1.6518
    * - Z_t, range 2 (Mohm)
      - 0.2378
      - 0.3089
-     - 0.1739
+     - 0.1738
      - 0.2039
    * - Range ratio
      - 8.1045
@@ -780,7 +780,7 @@ holds about four fifths of the offset power.
      - 1.22
      - 0.63
    * - FDA
-     - +0.14
+     - +0.13
      - 2.95
      - 1.53
    * - Total
@@ -873,7 +873,7 @@ A matched chain rejects the supply by its symmetry, so the supply gain at
 100 kHz is set by mismatch. It is split below into the TIA pair's share, the
 FDA's gain times the difference of the two TIA outputs' supply gains, and
 the FDA's share. The TIA pair's mismatch sets the rejection. The worst
-sample, 1.743 mV/V, matches the 55.2 dB that the psrr bench of run S gives
+sample, 1.724 mV/V, matches the 55.3 dB that the psrr bench of run S gives
 for the same seed.
 
 .. list-table::
@@ -884,14 +884,14 @@ for the same seed.
      - Worst (mV/V)
      - Rejection of the rms (dB)
    * - TIA pair mismatch
-     - 1.012
-     - 1.854
+     - 1.016
+     - 1.833
      - 59.9
    * - FDA
-     - 0.265
-     - 0.556
+     - 0.267
+     - 0.569
      - 71.5
    * - Total
-     - 1.004
-     - 1.743
-     - 60.0
+     - 1.009
+     - 1.724
+     - 59.9

@@ -42,7 +42,7 @@ first transistor cut.
        differential and common mode.
      - stb.pm_fda (row stability_fda): 57.3 deg at tt, 60.2 at slow, 53.9
        at fast, schematic. With the feedback capacitors across Rfb (design
-       failure 23), 71.1, 73.0 and 68.5 deg (make signoff, extracted core).
+       failure 23), 71.1, 73.0 and 68.4 deg (make signoff, extracted core).
    * - R2
      - The psrr row passes on a dead operating point.
      - serious

@@ -22,8 +22,9 @@ the netlist as given, so that the blocks are this corner's and this layout's.
     step        whole chain, photocurrent step            step response of the transistors
 
 Every deck drives the range pin from a 1 kOhm source, as benches/fixture.sp
-does, low for range 1. Range 2 (rng high) runs again, small-signal only,
-the blocks that the range switch reaches:
+does, low for range 1, and holds the power-down pin low the same way. Range
+2 (rng high) runs again, small-signal only, the blocks that the range switch
+reaches:
 
     rest_range2       whole chain at rest                 levels, nodesets
     input_range2      as input                            Y_F2 - Y_F as R_F2, tau_F2; C_in, C_gd, g_m

@@ -50,16 +50,16 @@ range 1 (rng low).
 |---|---|---|---|---|---|---|
 | Transimpedance at 1 kHz (ac) | 1.3 to 2.7 Mohm | 1.928 | 2.501 | 1.409 | 1.652 | core extracted |
 | Step transimpedance, whole chain (func) | 1.3 to 2.7 Mohm | 1.933 | 2.508 | 1.418 | 1.655 | core extracted |
-| -3 dB bandwidth (ac) | >= 150 kHz | 234.7 | 190.4 | 284.6 | 286.2 | core extracted |
+| -3 dB bandwidth (ac) | >= 150 kHz | 234.7 | 190.4 | 284.5 | 286.2 | core extracted |
 | Peaking (ac) | <= 1 dB | 0.0 | 0.0 | 0.0 | 0.0 | core extracted |
 | Input noise at 10 kHz (noise) | <= 0.35 pA/rtHz | 0.217 | 0.170 | 0.288 | 0.220 | core extracted |
 | Input noise at 10 kHz, own bound (noise, stretch) | <= 0.25 pA/rtHz | 0.217 | 0.170 | 0.288, unmet | 0.220 | core extracted |
 | THD, 150 nA peak at 10 kHz (thd) | <= -40 dBc | -59.6 | -57.8 | -57.6 | -62.9 | core extracted |
 | Output common mode (op) | 0.42 to 0.48 V | 0.444 | 0.446 | 0.442 | 0.442 | core extracted |
 | Power (op) | <= 180 uW at tt | 119.8 | | | | core extracted |
-| Start-up after 10 us and 1 ms ramps (startup) | <= 20 us | 0.0 | 2.5 | 0.0 | 0.7 | core extracted |
+| Start-up after 10 us and 1 ms ramps (startup) | <= 20 us | 0.0 | 2.5 | 0.0 | 0.8 | core extracted |
 | Phase margin, TIA loop (stb) | >= 45 deg | 91.7 | 91.7 | 92.0 | 91.4 | core extracted |
-| Phase margin, FDA loop (stb) | >= 45 deg, own row >= 60 deg | 71.1 | 73.0 | 68.5 | 65.7 | core extracted |
+| Phase margin, FDA loop (stb) | >= 45 deg, own row >= 60 deg | 71.1 | 73.0 | 68.4 | 65.7 | core extracted |
 | Phase margin, CMFB loop (stb) | >= 45 deg | 70.0 | 71.6 | 66.7 | 65.1 | core extracted |
 | Phase margin, reference loop (stb) | >= 45 deg | 64.3 | 65.7 | 64.2 | 64.2 | core extracted |
 | Model against transistors, 1 to 150 kHz (model) | <= 0.5 dB | 0.013 | 0.023 | 0.008 | 0.008 | model over core extracted |
@@ -77,12 +77,12 @@ v_od stays within 1 % of its new level.
 | Row | Limit | tt | slow | fast | ss_cold_low_bcs | View |
 |---|---|---|---|---|---|---|
 | Range-2 transimpedance at 1 kHz (ac) | 0.1625 to 0.3375 Mohm | 0.2379 | 0.3090 | 0.1738 | 0.2039 | core extracted |
-| Range-2 -3 dB bandwidth (ac) | >= 150 kHz | 1312 | 1037 | 1641 | 1582 | core extracted |
+| Range-2 -3 dB bandwidth (ac) | >= 150 kHz | 1312 | 1037 | 1640 | 1582 | core extracted |
 | Range-2 peaking (ac) | <= 1 dB | 0.0 | 0.0 | 0.0 | 0.0 | core extracted |
 | Range-2 input noise at 10 kHz (noise) | <= 2.0 pA/rtHz | 1.10 | 0.82 | 1.55 | 1.15 | core extracted |
 | Range-2 THD, 0.6 uA (1 - cos) at 10 kHz (thd) | <= -40 dBc | -68.0 | -73.4 | -62.9 | -76.8 | core extracted |
 | Range-2 phase margin, TIA loop (stb) | >= 45 deg | 89.8 | 89.6 | 90.5 | 89.4 | core extracted |
-| Range-2 phase margin, FDA loop (stb) | >= 60 deg | 77.7 | 80.9 | 73.7 | 73.6 | core extracted |
+| Range-2 phase margin, FDA loop (stb) | >= 60 deg | 77.7 | 80.9 | 73.6 | 73.6 | core extracted |
 | Range change, worse edge (rangechange) | <= 10 us | 3.00 | 3.68 | 2.44 | 2.47 | core extracted |
 | Range-2 model against transistors, 1 to 150 kHz (model) | <= 0.5 dB | 0.0011 | 0.0015 | 0.0008 | 0.0013 | model over core extracted |
 
@@ -130,24 +130,25 @@ and must fail the range-2 transimpedance row.
 
 The rows below are judged on 20 fixed-seed mismatch samples at tt in the
 same run. The 1 MHz rejection, the spur, the offset and vref are stretch
-rows, printed and gating nothing. The range buffer and switches added
-devices to the netlist, which moved every sample's draw, so these spreads
+rows, printed and gating nothing. The power-down switches added devices to
+the bias, the reference and the range buffer, which moved the draws of
+those blocks' devices, so the spreads of vref and the output common mode
 are not comparable one for one with earlier runs.
 
 | Row | Limit | Mean | Sigma | Range | View |
 |---|---|---|---|---|---|
-| Supply rejection at 100 kHz (psrr) | >= 34 dB | 63.6 | 7.7 | 55.2 to 83.8 | core extracted |
-| Supply rejection at 1 MHz (psrr, stretch) | >= 40 dB | 61.5 | 4.1 | 56.0 to 72.6 | core extracted |
-| 20 MHz aggressor spur (aggressor, stretch) | none, dBV | -102.3 | 2.5 | -106.4 to -95.6 | core extracted |
-| Output common mode (op) | 0.42 to 0.48 V | 0.4452 | 0.0063 | 0.4345 to 0.4556 | core extracted |
-| Step transimpedance (func) | 1.3 to 2.7 Mohm | 1.943 | 0.008 | 1.925 to 1.959 | core extracted |
-| Differential offset at rest (op, stretch) | none, mV | 0.13 | 3.26 | -6.61 to 4.76 | core extracted |
-| vref at rest (op, stretch) | 0.42 to 0.48 V | 0.4498 | 0.0047 | 0.4425 to 0.4571 | core extracted |
-| vref after either ramp (refstart) | 0.40 to 0.50 V | 0.4508 | 0.0048 | 0.4433 to 0.4602 | schematic |
+| Supply rejection at 100 kHz (psrr) | >= 34 dB | 63.6 | 7.7 | 55.3 to 84.0 | core extracted |
+| Supply rejection at 1 MHz (psrr, stretch) | >= 40 dB | 61.5 | 4.1 | 56.1 to 72.5 | core extracted |
+| 20 MHz aggressor spur (aggressor, stretch) | none, dBV | -102.3 | 2.5 | -106.2 to -95.9 | core extracted |
+| Output common mode (op) | 0.42 to 0.48 V | 0.4433 | 0.0034 | 0.4379 to 0.4542 | core extracted |
+| Step transimpedance (func) | 1.3 to 2.7 Mohm | 1.943 | 0.008 | 1.926 to 1.956 | core extracted |
+| Differential offset at rest (op, stretch) | none, mV | 0.13 | 3.26 | -6.62 to 4.75 | core extracted |
+| vref at rest (op, stretch) | 0.42 to 0.48 V | 0.4491 | 0.0034 | 0.4439 to 0.4573 | core extracted |
+| vref after either ramp (refstart) | 0.40 to 0.50 V | 0.4515 | 0.0055 | 0.4429 to 0.4600 | schematic |
 
 The refstart bench holds the bias, reference and refamp blocks alone, so
 its rows are schematic. With a 10 mV offset of either sign added in front of
-the reference OTA, vref still lands between 0.420 and 0.479 V after both
+the reference OTA, vref still lands between 0.420 and 0.478 V after both
 ramps at every corner (rows reference_start_offset and
 reference_start_offset_fast).
 
