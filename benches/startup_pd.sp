@@ -5,8 +5,8 @@ pipnirsfront power-down start-up bench
 .include fixture.sp
 
 * pd is high from the start and falls 50 us after the end of each ramp. It
-* holds its full level from time 0, which is no easier for the chain than a
-* level that follows the rail.
+* holds its full level from time 0, where the chip's logic would follow the
+* rail, and the buffer reads it as high either way.
 .param pd=1 tramp=10u tpd=60u
 vsup     vsrc   0 dc 0 pwl(0 0 {tramp} {vdd})
 xdut     in_lit in_dark out_p out_n rng pd vdd 0 pipnirsfront

@@ -198,12 +198,12 @@ make crossings  # crossings and overload recovery, outside CI
 make records    # the model's records over corners and temperature, outside CI
 ```
 
-A whole `.ci/run` on a clean clone took 7 min 13 s of wall time on 8 cores
-(46 min 1 s of CPU time), most of it the sign-off run of the front end with
-its mismatch samples, its range-2 rows and the model bench. On a 2-core
-machine the same CPU time gives about 23 minutes. With range 2 in place,
-`make records` took about 4 min 50 s and `make crossings` about 7 min 40 s
-on 8 cores, read from the times of their logs.
+A whole `.ci/run` on a clean clone took 7 min 34 s of wall time on 8 cores
+(50 min 21 s of CPU time), most of it the sign-off run of the front end with
+its mismatch samples, its range-2 rows, the power-down benches and the model
+bench. On a 2-core machine the same CPU time gives about 25 minutes. With
+power-down in place, the spec check of `make crossings` took 678 s while
+other runs shared the 8 cores, and `make records` was not timed.
 
 Both commands set up their own Python environment in `build/venv` (numpy,
 scipy, matplotlib, pytest, gdstk from the package registry), sweep the
