@@ -461,13 +461,13 @@ output impedance and leaves the FDA's paths as in range 1.
 With pd high every current source is off and the outputs sit at vss. The
 characteristics below come from the same run S and corners. The power-down
 bench settles the chain with 75 nA on in_lit, then holds pd high for 50 us
-and low for 50 us, three times. The current is the supply current over the
-last 10 us of each power-down, and the wake-up time runs from the falling
-edge of pd until v_od stays within 1 % of its level before the first
-power-down. Both are the worst of the three cycles. The start-up after pd
-is timed from the release of pd, 50 us after a supply ramp of 10 us or 1 ms
-with pd high, until the supply current and vref stay within 1 % of their
-final values, the worse of the two ramps.
+and low for 50 us, three times. The current is the mean supply current over
+10 us that end 1 us before each release, and the wake-up time runs from the
+falling edge of pd until v_od stays within 1 % of its level before the
+first power-down. Both are the worst of the three cycles. The start-up
+after pd is timed from the release of pd, 50 us after a supply ramp of
+10 us or 1 ms with pd high, until the supply current and vref stay within
+1 % of their final values, the worse of the two ramps.
 
 .. list-table::
    :header-rows: 1
