@@ -61,8 +61,9 @@ the next rising edge or the end of the record, and vref is the mean over the
 last 10 us of that span. The worst cycle gives i_pd and t_wake. The
 power-down start-up is timed as a start-up, from the falling edge of v(pd)
 instead of the end of the ramp, and only when pd held the supply current
-under 2 uA over the 10 us before that edge. A start-up file whose final vref or supply current lies outside
-its live window gets no t_start line, and the reason goes to standard error.
+under 2 uA over the 10 us before that edge. A start-up file whose final vref
+or supply current lies outside its live window gets no t_start line, and the
+reason goes to standard error.
 A missing, truncated or garbled file, or a missing column, ends the post with
 exit status 1.
 """
@@ -240,6 +241,22 @@ def post_range(folder, args):
     _figure("t_change", max(times.values()), 3)
 
 
+def _mean_before(time, signal, edge, span):
+    """Mean over span, ending PD_GUARD before a pd edge."""
+    return measure.mean_between(time, signal, edge - PD_GUARD - span, edge - PD_GUARD)
+
+
+def _print_startup(name, time, vdd, current, vref, args, begin=None):
+    value, reason = measure.startup(time, vdd, current, vref,
+                                    vref_window=tuple(args.vref_window),
+                                    current_window=tuple(args.current_window),
+                                    begin=begin)
+    if value is None:
+        _note(f"{name}: no t_start, {reason}")
+        return
+    _figure("t_start", value, 3)
+
+
 def post_powerdown(folder, args):
     columns = ("time",) + OUTPUTS + ("v(pd)", "isupply", args.vref)
     time, positive, negative, pin, current, vref = measure.read_wrdata(folder / "powerdown.txt",
@@ -251,8 +268,7 @@ def post_powerdown(folder, args):
     if len(rising) != PD_CYCLES or len(falling) != PD_CYCLES or not alternate:
         raise measure.MeasureError(f"v(pd) has {len(rising)} rising and {len(falling)} falling "
                                    f"edges, {PD_CYCLES} pulses expected")
-    entry = rising[0] - PD_GUARD
-    settled = measure.mean_between(time, output, entry - PD_LEVEL_SPAN, entry)
+    settled = _mean_before(time, output, rising[0], PD_LEVEL_SPAN)
     if settled < MIN_SETTLED:
         raise measure.MeasureError(f"the output is {settled * 1e3:.4g} mV before power-down, "
                                    f"below {MIN_SETTLED * 1e3:g} mV, so the chain is not live")
@@ -260,8 +276,7 @@ def post_powerdown(folder, args):
     currents, wakes = [], []
     for cycle, release in enumerate(falling, start=1):
         end = rising[cycle] if cycle < PD_CYCLES else time[-1]
-        currents.append(measure.mean_between(time, current, release - PD_GUARD - PD_CURRENT_SPAN,
-                                             release - PD_GUARD) * 1e9)
+        currents.append(_mean_before(time, current, release, PD_CURRENT_SPAN) * 1e9)
         _figure(f"i_pd_{cycle}", currents[-1], 4)
 
         inside = time <= end
@@ -273,9 +288,7 @@ def post_powerdown(folder, args):
         else:
             wakes.append(wake * 1e6)
             _figure(f"t_wake_{cycle}", wakes[-1], 3)
-        vref_end = end - PD_GUARD
-        _figure(f"vref_wake_{cycle}",
-                measure.mean_between(time, vref, vref_end - PD_VREF_SPAN, vref_end), 4)
+        _figure(f"vref_wake_{cycle}", _mean_before(time, vref, end, PD_VREF_SPAN), 4)
 
     _figure("i_pd", max(currents), 4)
     if len(wakes) == PD_CYCLES:
@@ -295,32 +308,18 @@ def post_startup_pd(folder, args):
         release = falling[0]
         if not release > measure.start_time(time, vdd):
             raise measure.MeasureError(f"{name}: pd falls before the end of the supply ramp")
-        held = measure.mean_between(time, current, release - PD_GUARD - PD_CURRENT_SPAN,
-                                    release - PD_GUARD)
+        held = _mean_before(time, current, release, PD_CURRENT_SPAN)
         if held > HELD_CURRENT:
             _note(f"{name}: no t_start, pd left {held * 1e6:.4g} uA on before its release")
             continue
-        value, reason = measure.startup(time, vdd, current, vref,
-                                        vref_window=tuple(args.vref_window),
-                                        current_window=tuple(args.current_window),
-                                        begin=release)
-        if value is None:
-            _note(f"{name}: no t_start, {reason}")
-            continue
-        _figure("t_start", value, 3)
+        _print_startup(name, time, vdd, current, vref, args, begin=release)
 
 
 def post_startup(folder, args):
     columns = ("time", "v(vdd)", "isupply", args.vref)
     for name in STARTUP_FILES:
         time, vdd, current, vref = measure.read_wrdata(folder / name, columns)
-        value, reason = measure.startup(time, vdd, current, vref,
-                                        vref_window=tuple(args.vref_window),
-                                        current_window=tuple(args.current_window))
-        if value is None:
-            _note(f"{name}: no t_start, {reason}")
-            continue
-        _figure("t_start", value, 3)
+        _print_startup(name, time, vdd, current, vref, args)
 
 
 # ---------------------------------------------------------------- command line
