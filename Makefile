@@ -9,7 +9,7 @@ PACKAGES    := numpy scipy matplotlib pytest gdstk
 PYTHON_EXE  ?= /opt/eda/bin/python3
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid layout pytest signoff test crossings records clean
+.PHONY: all venv gmid layout pictures pytest signoff test crossings records clean
 
 all: test
 
@@ -29,13 +29,21 @@ build/gmid/.ready: pipnirsfront/gmid.py $(VENV)/.ready
 	touch $@
 
 # ---------------------------------------------------------------- layout
-layout: build/gds/core.gds
+BLOCKS := core fda cmfb
+
+layout: $(BLOCKS:%=build/gds/%.gds)
 
 build/gds/devices.gds: layout/devices.py
 	$(PYTHON_EXE) layout/devices.py $@
 
-build/gds/core.gds: layout/core.py build/gds/devices.gds $(VENV)/.ready
-	$(PYTHON) layout/core.py build/gds/devices.gds $@
+build/gds/%.gds: layout/%.py layout/draw.py build/gds/devices.gds $(VENV)/.ready
+	$(PYTHON) layout/$*.py build/gds/devices.gds $@
+
+# The layout pictures in doc/ are drawn from the built GDS by layout/plot.py.
+pictures: layout
+	for block in $(BLOCKS); do \
+	  $(PYTHON) layout/plot.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 # ---------------------------------------------------------------- checks
 pytest: venv
@@ -46,7 +54,10 @@ signoff: venv gmid layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
-	$(PYTHON) -m pipnirsfront.latchup build/gds/core.gds || status=1; \
+	for block in $(BLOCKS); do \
+	  echo "LU.b of $$block"; \
+	  $(PYTHON) -m pipnirsfront.latchup build/gds/$$block.gds || status=1; \
+	done; \
 	exit $$status
 
 test: pytest

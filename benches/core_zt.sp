@@ -21,8 +21,8 @@ xctrl    0       pd      rng_on pd_on pd_off vdd 0 ctrl
 * FDA side of the core: tail source and first-stage loads as in the FDA,
 * loads diode-connected, summing nodes held at their rest level
 xtail    tail    pbias   vdd vdd sg13_lv_pmos w=30u l=2u ng=3
-xld_p    d_p     d_p     0   0   sg13_lv_nmos w=7.5u l=4u ng=3
-xld_n    d_n     d_n     0   0   sg13_lv_nmos w=7.5u l=4u ng=3
+xld_p    d_p     d_p     0   0   sg13_lv_nmos w=7.5u l=4u ng=6
+xld_n    d_n     d_n     0   0   sg13_lv_nmos w=7.5u l=4u ng=6
 xrin_n   tia_lit  sum_n  0   rin_unit
 xrin_p   tia_dark sum_p  0   rin_unit
 vsum_n   sum_n   0       dc 0.34

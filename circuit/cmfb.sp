@@ -4,13 +4,15 @@
 
 .subckt cmfb out_p out_n vref ctl pbias nbias vdd vss
 
-* averaging pair, 100 kOhm each, matched rppd
-xra1 out_p ma1 vss rppd w=0.5u l=64u
-xra2 ma1   ma2 vss rppd w=0.5u l=64u
-xra3 ma2   cm  vss rppd w=0.5u l=64u
-xrb1 out_n mb1 vss rppd w=0.5u l=64u
-xrb2 mb1   mb2 vss rppd w=0.5u l=64u
-xrb3 mb2   cm  vss rppd w=0.5u l=64u
+* averaging pair, 100 kOhm each, four strips a side for an A B B A array
+xra1 out_p ma1 vss rppd w=0.5u l=48u
+xra2 ma1   ma2 vss rppd w=0.5u l=48u
+xra3 ma2   ma3 vss rppd w=0.5u l=48u
+xra4 ma3   cm  vss rppd w=0.5u l=48u
+xrb1 out_n mb1 vss rppd w=0.5u l=48u
+xrb2 mb1   mb2 vss rppd w=0.5u l=48u
+xrb3 mb2   mb3 vss rppd w=0.5u l=48u
+xrb4 mb3   cm  vss rppd w=0.5u l=48u
 
 * error amplifier
 xtail  tcm   pbias vdd  vdd  sg13_lv_pmos w=10u l=2u   $ one pbias unit, 5 uA
@@ -24,11 +26,8 @@ xsb    rdio  vref  sb   tcm  sg13_lv_pmos w=20u l=1u ng=2   $ as xsa
 xdga   sa    tcm   vss  rppd w=0.5u l=38u   $ 20 kOhm, 50 mV
 xdgb   sb    tcm   vss  rppd w=0.5u l=38u   $ as xdga
 
-* ctl diode: one finger of an FDA load, so the FDA tail (3 units) and this
+* ctl diode: two fingers of an FDA load, so the FDA tail (3 units) and this
 * tail (1 unit) balance at exactly a 3:1 mirror
-xdc    ctl   ctl   vss  vss  sg13_lv_nmos w=2.5u l=4u   $ one finger of an FDA load
-xdr    rdio  rdio  vss  vss  sg13_lv_nmos w=2.5u l=4u   $ as xdc, keeps the pair symmetric
-
-xw1 cm  vss cparasitic c=5f
-xw2 ctl vss cparasitic c=10f
+xdc    ctl   ctl   vss  vss  sg13_lv_nmos w=2.5u l=4u ng=2   $ two fingers of an FDA load
+xdr    rdio  rdio  vss  vss  sg13_lv_nmos w=2.5u l=4u ng=2   $ as xdc, keeps the pair symmetric
 .ends cmfb

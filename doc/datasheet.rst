@@ -26,9 +26,9 @@ about 0.24 Mohm for photocurrents up to 1.2 uA, with the same output swing.
 A power-down pin, pd, turns every current source off between measurements
 and holds the outputs at vss, and the chain is back within 20 us of its
 release.
-Every device is an sg13_lv transistor or a kit passive, and the core (both
-TIAs, their feedback resistors and range branches, and the FDA input pair)
-is drawn and extracted.
+Every device is an sg13_lv transistor or a kit passive. The core (both
+TIAs, their feedback resistors and range branches, and the FDA input pair),
+the FDA and the CMFB are drawn and extracted.
 
 2. Block diagram
 ----------------
@@ -155,14 +155,15 @@ diode made up to 10 pF with a shunt of 1 Gohm).
 
 The figures come from two runs. Run S is the sign-off run of
 signoff/pipnirsfront.toml (``make signoff``, folder build/signoff/pipnirsfront).
-It simulates the whole chain as transistors, with the core extracted from its
-layout and every other block as its schematic netlist, so its view reads
-"extracted core". Run R is the records run (``make records``, folder
-build/records). It fits the error-and-noise model of pipnirsfront/model.py to
-transistor-level block runs of the same netlists at each corner, and its
-view reads "model" where the figure comes from the model and "extracted
-core" where the model bench simulated the whole chain itself. Min and max
-are over the corners tt (1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs
+It simulates the whole chain as transistors, with the core, the FDA and the
+CMFB extracted from their layouts and the bias, reference, refamp and ctrl
+blocks as schematic netlists, so its view reads "extracted". Run R is the
+records run (``make records``, folder build/records). It fits the
+error-and-noise model of pipnirsfront/model.py to transistor-level block
+runs of the same netlists at each corner, and its view reads "model" where
+the figure comes from the model and "extracted" where the model bench
+simulated the whole chain itself, with the same blocks extracted. Min and
+max are over the corners tt (1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs
 passives), fast (ff, 1.32 V, 85 C, bcs passives) and ss_cold_low_bcs (ss,
 1.08 V, -20 C, bcs passives), and typ is tt. Rows marked "20 samples" are
 over 20 fixed-seed mismatch samples at tt.
@@ -183,56 +184,56 @@ over 20 fixed-seed mismatch samples at tt.
      - 1.928
      - 2.501
      - Mohm
-     - S ac, extracted core
+     - S ac, extracted
    * - Step transimpedance
      - 150 nA step
      - 1.418
      - 1.933
-     - 2.508
+     - 2.509
      - Mohm
-     - S func, extracted core
+     - S func, extracted
    * - Step transimpedance, 20 samples
      - 150 nA step
-     - 1.926
-     - 1.943
-     - 1.956
+     - 1.925
+     - 1.944
+     - 1.957
      - Mohm
-     - S func, extracted core
+     - S func, extracted
    * - -3 dB bandwidth
      -
-     - 190.4
-     - 234.7
+     - 190.3
+     - 234.5
      - 286.2
      - kHz
-     - S ac, extracted core
+     - S ac, extracted
    * - Peaking
      - above the 1 kHz level
      -
      - 0.0
      - 0.0
      - dB
-     - S ac, extracted core
+     - S ac, extracted
    * - Rise time, 10 to 90 %
      - 15 nA step
      - 1.20
      - 1.48
      - 1.82
      - us
-     - R step, extracted core
+     - R step, extracted
    * - Settling to 1 %
      - 15 nA step
-     - 2.58
-     - 3.17
-     - 3.90
+     - 2.59
+     - 3.18
+     - 3.91
      - us
-     - R step, extracted core
+     - R step, extracted
    * - Input noise density
      - 10 kHz
      - 0.170
      - 0.217
      - 0.288
      - pA/rtHz
-     - S noise, extracted core
+     - S noise, extracted
    * - Input noise
      - 1 Hz to 150 kHz
      - 71.4
@@ -244,9 +245,9 @@ over 20 fixed-seed mismatch samples at tt.
      - 150 nA peak, 10 kHz
      - -62.9
      - -59.6
-     - -57.6
+     - -57.5
      - dBc
-     - S thd, extracted core
+     - S thd, extracted
    * - Static linearity error
      - 0 to 150 nA, % of full-scale output
      -
@@ -257,115 +258,115 @@ over 20 fixed-seed mismatch samples at tt.
    * - Static linearity error
      - 0 to 300 nA, % of full-scale output
      -
-     - 0.386
-     - 0.440
+     - 0.391
+     - 0.456
      - %
      - R, model
    * - Gain change after a calibration at 27 C
      - -20 to 85 C, worst of each corner
      - -9.03
      -
-     - -8.06
+     - -8.07
      - %
      - R, model
    * - Output common mode
      -
      - 0.442
-     - 0.444
+     - 0.445
      - 0.446
      - V
-     - S op, extracted core
+     - S op, extracted
    * - Output common mode, 20 samples
      -
      - 0.438
-     - 0.443
-     - 0.454
+     - 0.446
+     - 0.461
      - V
-     - S op, extracted core
+     - S op, extracted
    * - Differential output offset, 20 samples
-     - sigma 3.26 mV
-     - -6.62
-     - 0.13
-     - 4.75
+     - sigma 2.37 mV
+     - -3.46
+     - 0.02
+     - 3.89
      - mV
-     - S op, extracted core
+     - S op, extracted
    * - Supply rejection, 20 samples
      - 100 kHz
-     - 55.3
-     - 63.6
-     - 84.0
+     - 54.9
+     - 61.4
+     - 74.6
      - dB
-     - S psrr, extracted core
+     - S psrr, extracted
    * - Supply rejection, 20 samples
      - 1 MHz
-     - 56.1
-     - 61.5
-     - 72.5
+     - 54.9
+     - 61.9
+     - 79.3
      - dB
-     - S psrr, extracted core
+     - S psrr, extracted
    * - Output spur, 20 samples
      - 20 MHz square-wave aggressor on vdd
-     - -106.2
-     - -102.3
-     - -95.9
+     - -99.3
+     - -98.0
+     - -95.6
      - dBV
-     - S aggressor, extracted core
+     - S aggressor, extracted
    * - Power
      - tt
      -
      - 119.8
      -
      - uW
-     - S op, extracted core
+     - S op, extracted
    * - Start-up after a supply ramp
      - 10 us and 1 ms ramps
      - 0.0
      - 0.0
-     - 2.5
+     - 2.6
      - us
-     - S startup, extracted core
+     - S startup, extracted
    * - Phase margin, TIA loop
      -
-     - 91.4
-     - 91.7
-     - 92.1
+     - 91.3
+     - 91.6
+     - 92.0
      - deg
-     - S stb, extracted core
+     - S stb, extracted
    * - Phase margin, FDA loop
      -
-     - 65.7
-     - 71.1
-     - 73.0
+     - 68.7
+     - 74.7
+     - 76.2
      - deg
-     - S stb, extracted core
+     - S stb, extracted
    * - Phase margin, CMFB loop
      -
-     - 65.1
-     - 70.0
-     - 71.6
+     - 63.9
+     - 69.1
+     - 70.7
      - deg
-     - S stb, extracted core
+     - S stb, extracted
    * - Phase margin, reference loop
      -
      - 64.2
      - 64.3
      - 65.7
      - deg
-     - S stb, extracted core
+     - S stb, extracted
    * - Model against transistors
      - transimpedance, 1 kHz to 150 kHz
      -
-     - 0.013
-     - 0.023
+     - 0.015
+     - 0.026
      - dB
-     - R model bench, model and extracted core
+     - R model bench, model and extracted
 
 The typical values of the rows with 20 samples are their means. The static
 linearity error is the distance from the least-squares line over 0 to
 150 nA, in % of the full-scale output. Over both spans it is worst at fast.
 The records run gives every figure of the model at each corner and
 temperature in doc/model_records.rst. At the four crossings of
-records/crossings.toml (``make crossings``, extracted core) the model agrees
+records/crossings.toml (``make crossings``, extracted) the model agrees
 with the transistors within 0.022 dB in range 1 and 0.0018 dB in range 2,
 and its range-1 bandwidth is 187.3 kHz at worst (ff, 1.32 V, 85 C, wcs
 passives). Every range-2 row is met at those crossings too
@@ -389,74 +390,74 @@ output impedance and leaves the FDA's paths as in range 1.
      - Run, view
    * - Transimpedance
      - 1 kHz
-     - 0.1738
+     - 0.1739
      - 0.2379
-     - 0.3090
+     - 0.3091
      - Mohm
-     - S ac, extracted core
+     - S ac, extracted
    * - -3 dB bandwidth
      -
-     - 1037
-     - 1312
-     - 1640
+     - 1000
+     - 1261
+     - 1574
      - kHz
-     - S ac, extracted core
+     - S ac, extracted
    * - Peaking
      - above the 1 kHz level
      -
      - 0.0
      - 0.0
      - dB
-     - S ac, extracted core
+     - S ac, extracted
    * - Input noise density
      - 10 kHz
      - 0.82
      - 1.10
      - 1.55
      - pA/rtHz
-     - S noise, extracted core
+     - S noise, extracted
    * - THD
      - 0.6 uA (1 - cos), 10 kHz
-     - -76.8
-     - -68.0
-     - -62.9
+     - -76.5
+     - -67.9
+     - -62.7
      - dBc
-     - S thd, extracted core
+     - S thd, extracted
    * - Phase margin, TIA loop
      -
-     - 89.4
-     - 89.8
-     - 90.5
+     - 88.7
+     - 89.2
+     - 90.0
      - deg
-     - S stb, extracted core
+     - S stb, extracted
    * - Phase margin, FDA loop
      -
-     - 73.6
-     - 77.7
-     - 80.9
+     - 76.1
+     - 80.8
+     - 83.6
      - deg
-     - S stb, extracted core
+     - S stb, extracted
    * - Range change time
      - rng either way, 75 nA, to 1 % of the new level
-     - 2.44
-     - 3.00
-     - 3.68
+     - 2.45
+     - 3.01
+     - 3.69
      - us
-     - S rangechange, extracted core
+     - S rangechange, extracted
    * - RF2 branch, switch included
      - RF over R_F2
      - 6.947
      - 6.974
      - 6.976
      -
-     - S model bench, extracted core
+     - S model bench, extracted
    * - Model against transistors, range 2
      - transimpedance, 1 kHz to 150 kHz
      -
-     - 0.0011
-     - 0.0015
+     - 0.0012
+     - 0.0014
      - dB
-     - S model bench, model and extracted core
+     - S model bench, model and extracted
 
 With pd high every current source is off and the outputs sit at vss. The
 characteristics below come from the same run S and corners. The power-down
@@ -485,36 +486,36 @@ after pd is timed from the release of pd, 50 us after a supply ramp of
      - 5.2
      - 142
      - nA
-     - S powerdown, extracted core
+     - S powerdown, extracted
    * - Wake-up time
      - pd released, 75 nA, to 1 % of v_od
      - 4.67
      - 7.44
-     - 10.94
+     - 10.95
      - us
-     - S powerdown, extracted core
+     - S powerdown, extracted
    * - vref after each wake-up
      - 50 us after the release of pd
      - 0.4479
      - 0.4493
      - 0.4508
      - V
-     - S powerdown, extracted core
+     - S powerdown, extracted
    * - Start-up after pd
      - ramp with pd high, then pd released
      - 1.60
      - 2.87
      - 5.10
      - us
-     - S startup_pd, extracted core
+     - S startup_pd, extracted
 
 The photodiode inputs are not held in power-down. The photocurrent and the
 dark current pull them toward vss, and on wake-up each inverter recharges
 its input through RF before the loop settles, which is most of the wake-up
 time at slow (figure below). A hold would draw supply current in power-down
 and would put a switch on the two nodes whose noise and matching set the
-transimpedance rows. With 150 nA the wake-up at slow is 12.36 us (hand run
-of the power-down bench, extracted core).
+transimpedance rows. With 150 nA the wake-up at slow is 12.37 us (hand run
+of the power-down bench, ``signoff sim`` with iphoto=150n, extracted).
 
 6. Typical characteristics
 --------------------------
@@ -527,33 +528,26 @@ same run as markers.
 
    Transimpedance against frequency in range 1 (solid) and range 2
    (dash-dot), and the model's error in dB against the 0.5 dB agreement
-   limit of the specification (run R, model over extracted core).
+   limit of the specification (run R, model over the extracted chain).
 
 .. figure:: noise.png
 
    Input-referred noise density at tt, the model's total and each group's
-   share over the whole chain's .noise (run R, model over extracted core).
+   share over the whole chain's .noise (run R, model over the extracted chain).
    The FDA's flicker noise dominates below 2.4 kHz and the feedback resistors
    above it.
 
 .. figure:: step.png
 
-   Response to a 15 nA photocurrent step from rest (run R, model over
-   extracted core). The step settles with no overshoot.
+   Response to a 15 nA photocurrent step from rest (run R, model over the
+   extracted chain). The step settles with no overshoot.
 
 .. figure:: wakeup.png
 
    Wake-up from power-down with 75 nA on in_lit, the first of the three
-   cycles of the power-down bench (run R, extracted core). The output stays
+   cycles of the power-down bench (run R, extracted). The output stays
    at vss until the bias and the reference are up, overshoots while each
    inverter recharges its input through RF, and then settles.
-
-.. figure:: core_layout.png
-
-   Layout of the core: both inverter TIAs, their common-centroid feedback
-   resistors with the range-2 strips in the same rows, the two range
-   switches and the interdigitated FDA input pair (build/gds/core.gds, drawn
-   by layout/core.py).
 
 7. Error budget
 ---------------
@@ -586,30 +580,30 @@ given below as its error from the ideal value.
      - 1.5231
      - 1.7644
    * - Loop gain A/(1+A) (%)
-     - -5.02
+     - -5.01
      - -4.69
-     - -5.72
+     - -5.71
      - -4.74
    * - FDA ratio H/2 (%)
-     - -0.96
-     - -0.88
-     - -1.18
-     - -0.89
+     - -0.95
+     - -0.86
+     - -1.15
+     - -0.87
    * - Dark share 1 - delta (%)
      - -0.78
      - -0.84
      - -0.74
      - -0.84
    * - Z_t at 1 kHz (Mohm)
-     - 1.9274
-     - 2.5005
-     - 1.4085
-     - 1.6518
+     - 1.9278
+     - 2.5011
+     - 1.4090
+     - 1.6522
    * - Z_t against 2 Mohm (%)
-     - -3.63
-     - +25.03
-     - -29.57
-     - -17.41
+     - -3.61
+     - +25.06
+     - -29.55
+     - -17.39
 
 The spread over the corners is almost all the rhigh sheet resistance and its
 temperature coefficient, as the factors' changes against tt show below.
@@ -631,15 +625,15 @@ temperature coefficient, as the factors' changes against tt show below.
      - +0.29
    * - FDA ratio
      - +0.09
-     - -0.22
+     - -0.20
      - +0.07
    * - Dark share
      - -0.06
      - +0.04
      - -0.06
    * - Z_t
-     - +29.73
-     - -26.92
+     - +29.74
+     - -26.91
      - -14.30
 
 After a one-point gain calibration at 27 C, the gain still moves with
@@ -672,15 +666,15 @@ its working temperature or correct for it.
    * - fast
      - -7.75
      - -0.76
-     - -0.19
+     - -0.17
      - +0.01
-     - -8.63
+     - -8.62
    * - ss_cold_low_bcs
      - -7.57
      - -0.44
      - -0.10
      - +0.01
-     - -8.06
+     - -8.07
 
 7.2 Range ratio
 ~~~~~~~~~~~~~~~
@@ -700,20 +694,20 @@ gain of range 2 is lower, and it moves by at most 0.13 % over the corners.
      - fast
      - ss_cold_low_bcs
    * - Z_t, range 1 (Mohm)
-     - 1.9274
-     - 2.5005
-     - 1.4085
-     - 1.6518
+     - 1.9278
+     - 2.5011
+     - 1.4090
+     - 1.6522
    * - Z_t, range 2 (Mohm)
-     - 0.2378
-     - 0.3089
-     - 0.1738
+     - 0.2379
+     - 0.3090
+     - 0.1739
      - 0.2039
    * - Range ratio
-     - 8.1045
+     - 8.1047
      - 8.0941
-     - 8.1022
-     - 8.1026
+     - 8.1024
+     - 8.1027
    * - Ratio against 8 (%)
      - +1.31
      - +1.18
@@ -750,14 +744,14 @@ R (folders CORNER_temp_T, zt_1k over zt_1k_range2 of the model bench).
      - +0.06
    * - fast
      - -0.08
-     - -0.04
-     - +0.02
-     - -0.09
+     - -0.05
+     - +0.01
+     - -0.10
    * - ss_cold_low_bcs
      - -0.04
      - -0.02
      - +0.01
-     - +0.03
+     - +0.02
 
 7.3 Offset
 ~~~~~~~~~~
@@ -766,7 +760,7 @@ The differential output offset at rest is split into the TIA pair's share,
 the FDA's gain times the difference of the two TIA outputs (inverter
 threshold and RF mismatch with the 1 nA dark current), and the FDA's share,
 the rest (input pair, loads, gain network and common-mode loop). The FDA
-holds about four fifths of the offset power.
+holds about three quarters of the offset power.
 
 .. list-table::
    :header-rows: 1
@@ -780,13 +774,13 @@ holds about four fifths of the offset power.
      - 1.22
      - 0.63
    * - FDA
-     - +0.13
-     - 2.95
-     - 1.53
+     - +0.03
+     - 2.17
+     - 1.13
    * - Total
-     - +0.13
-     - 3.26
-     - 1.69
+     - +0.02
+     - 2.37
+     - 1.23
 
 7.4 Noise
 ~~~~~~~~~
@@ -817,7 +811,7 @@ loop, bias and reference add nothing that the differential output sees.
      - 0.037 (3 %)
    * - FDA transistors
      - 0.092 (18 %)
-     - 0.067 (15 %)
+     - 0.066 (15 %)
      - 0.134 (22 %)
      - 0.100 (21 %)
    * - FDA gain resistors
@@ -846,25 +840,25 @@ loop, bias and reference add nothing that the differential output sees.
      - 37.7 (11 %)
      - 30.1 (12 %)
    * - FDA transistors
-     - 32.4 (14 %)
+     - 32.4 (13 %)
      - 23.6 (11 %)
      - 47.0 (17 %)
      - 35.1 (16 %)
    * - FDA gain resistors
      - 28.5 (10 %)
      - 21.4 (9 %)
-     - 40.1 (12 %)
-     - 28.4 (10 %)
+     - 40.2 (12 %)
+     - 28.4 (11 %)
    * - CMFB, bias and reference
      - 0.1 (0 %)
-     - 0.0 (0 %)
+     - 0.1 (0 %)
      - 0.1 (0 %)
      - 0.1 (0 %)
    * - Total (pA rms, 1 Hz to 150 kHz)
      - 88.2
      - 71.4
      - 114.1
-     - 87.8
+     - 87.7
 
 7.5 Supply rejection
 ~~~~~~~~~~~~~~~~~~~~
@@ -873,7 +867,7 @@ A matched chain rejects the supply by its symmetry, so the supply gain at
 100 kHz is set by mismatch. It is split below into the TIA pair's share, the
 FDA's gain times the difference of the two TIA outputs' supply gains, and
 the FDA's share. The TIA pair's mismatch sets the rejection. The worst
-sample, 1.724 mV/V, matches the 55.3 dB that the psrr bench of run S gives
+sample, 1.795 mV/V, matches the 54.9 dB that the psrr bench of run S gives
 for the same seed.
 
 .. list-table::
@@ -884,14 +878,131 @@ for the same seed.
      - Worst (mV/V)
      - Rejection of the rms (dB)
    * - TIA pair mismatch
-     - 1.016
-     - 1.833
-     - 59.9
+     - 1.001
+     - 1.737
+     - 60.0
    * - FDA
      - 0.267
-     - 0.569
+     - 0.579
      - 71.5
    * - Total
-     - 1.009
-     - 1.724
-     - 59.9
+     - 1.120
+     - 1.795
+     - 59.0
+
+
+8. Layout
+---------
+
+The core, the FDA and the CMFB are drawn from the kit's PCells by one
+gdstk script each (layout/core.py, layout/fda.py, layout/cmfb.py). Each
+block passes the kit's KLayout DRC with no error and LVS with a match, and
+has a sign-off configuration of its own in signoff/ with one row on the
+block alone at tt, slow and fast, on its extracted netlist (run S's
+``make signoff``). The table below gives each block's row, its area, the
+wiring capacitance that the extraction adds (sign-off's CELL.wiring_fF)
+against the estimated wire loads that it replaced, and LU.b, the largest
+distance from N+ active outside an n-well to a substrate tie, measured on
+every point by pipnirsfront/latchup.py (limit 20 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Row
+     - tt
+     - slow
+     - fast
+     - Area (um2)
+     - Wiring (fF)
+     - Wire loads before (fF)
+     - LU.b (um)
+   * - core
+     - lit TIA alone at 1 kHz, one Rin unit as load, 0.65 to 1.35 Mohm
+     - 0.973
+     - 1.261
+     - 0.713
+     - 13,773
+     - 454
+     - none
+     - 11.63
+   * - fda
+     - gain at 1 kHz from its inputs, TIAs as 2.26 kOhm sources, 1.96 to
+       2.01
+     - 1.9811
+     - 1.9828
+     - 1.9770
+     - 13,994
+     - 387
+     - 30
+     - 3.29
+   * - cmfb
+     - output common mode less vref at rest, -10 to 10 mV
+     - -4.57
+     - -4.45
+     - -6.61
+     - 2,334
+     - 126
+     - 15
+     - 2.29
+
+The FDA's and the CMFB's rows come from benches/fda_loop.sp. One core
+inverter with its input on its output sets the TIA's rest level at each
+corner, and each FDA input is driven from it through 2.26 kOhm, the TIA's
+closed-loop output impedance at 1 kHz at tt (2.0 to 2.7 kOhm over the
+corners). The core's input pair, the bias block and the other of the two
+blocks run as schematics, with 2 pF loads and an ideal 0.45 V in place of
+vref. The gain error of 0.9 to 1.2 % is the FDA's loop gain of 38 to
+42 dB.
+
+Every matched group is drawn common centroid or interdigitated with end
+dummies, and a dummy's every terminal is on one net. In the FDA the 24
+strips of the six gain units lie in one rppd row, both halves interleaved
+and each unit symmetric about the row's centre, with every net of the
+array on a Metal2 track of its own in a channel above or below the row.
+The load pair (six fingers a side), the second-stage pair and the row of
+PMOS sources (the tail between the two second-stage sources) follow, and
+the Miller and lead capacitors are mirror-image pairs. In the CMFB the
+averaging strips lie A B B A A B B A, and the error pair and the ctl and
+rdio diodes A B B A. The gain unit and the averaging resistor have four
+strips and the loads and diodes fingers of 1.25 um, so that every group
+has an even count.
+
+The channel tracks put about 77 fF on the inner nodes of the gain units,
+which lagged the FDA's feedback factor near its crossover and took 2.4 to
+2.9 deg of its phase margin. The lead capacitor across each Rfb went from
+97 to 150 fF to take that lag up, and the FDA's margin is 68.7 deg at worst
+(section 5).
+
+The kit draws every device's mismatch on its own and models no gradient,
+so a mismatch run compares the spread of the drawn FDA's devices with the
+schematic's and does not judge the common-centroid placement. Over 20
+samples at tt the gain's sigma is 0.0042 (0.21 %) on the drawn FDA (stretch
+row fda_gain_sigma of signoff/fda.toml) and 0.0031 (0.16 %) with the FDA as
+schematic (``signoff sim signoff/fda.toml fda_loop --corner tt
+--schematic``). The drawn FDA holds its devices as single fingers and
+strips in another order, so the two runs draw differently, and a sigma
+from 20 samples is known to about 16 %. The two differ by about two such
+errors.
+
+.. figure:: core_layout.png
+
+   Layout of the core: both inverter TIAs, their common-centroid feedback
+   resistors with the range-2 strips in the same rows, the two range
+   switches and the interdigitated FDA input pair (build/gds/core.gds, drawn
+   by layout/core.py, picture by layout/plot.py).
+
+.. figure:: fda_layout.png
+
+   Layout of the FDA: from the top, the gain row of 24 rppd strips with its
+   two track channels, the Cf pair, the PMOS sources, the second stage with
+   the power-down switches at its ends, the loads, and the Miller pair with
+   the zero resistors between them (build/gds/fda.gds, drawn by
+   layout/fda.py, picture by layout/plot.py).
+
+.. figure:: cmfb_layout.png
+
+   Layout of the CMFB: the averaging strips and the degeneration pair on
+   top, the error pair and the tail below them, the ptap row and the
+   diodes along the bottom (build/gds/cmfb.gds, drawn by layout/cmfb.py,
+   picture by layout/plot.py).

@@ -11,8 +11,8 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.t
 sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
-# ---------------------------------------------------------------- devices
-DEVICES = {
+# ---------------------------------------------------------------- core
+CORE = {
     "dev_head":      ("pmos",  {"w": "40u",   "l": "2u",    "ng": "4"}),
     "dev_pinv":      ("pmos",  {"w": "60u",   "l": "0.5u",  "ng": "6"}),
     "dev_ninv":      ("nmos",  {"w": "60u",   "l": "2u",    "ng": "6"}),
@@ -30,6 +30,38 @@ DEVICES = {
     "well_pinv":     ("ntap1", {"w": "5.58u", "l": "1u"}),
     "well_pair":     ("ntap1", {"w": "24u",   "l": "1u"}),
 }
+
+# ---------------------------------------------------------------- fda
+FDA = {
+    "fda_unit":       ("rppd",  {"w": "0.5u",  "l": "48u"}),
+    "fda_zero":       ("rppd",  {"w": "1u",    "l": "46u"}),
+    "fda_miller":     ("cmim",  {"w": "40u",   "l": "40u"}),
+    "fda_lead":       ("cmim",  {"w": "10u",   "l": "10u"}),
+    "fda_load":       ("nmos",  {"w": "1.25u", "l": "4u",    "ng": "1"}),
+    "fda_stage":      ("nmos",  {"w": "2.5u",  "l": "1u",    "ng": "1"}),
+    "fda_switch":     ("nmos",  {"w": "1u",    "l": "0.5u",  "ng": "1"}),
+    "fda_source":     ("pmos",  {"w": "10u",   "l": "2u",    "ng": "1"}),
+    "fda_tie_column": ("ptap1", {"w": "0.78u", "l": "49.8u"}),
+    "fda_tie_stage":  ("ptap1", {"w": "64u",   "l": "0.78u"}),
+    "fda_tie_load":   ("ptap1", {"w": "75u",   "l": "0.78u"}),
+    "fda_well":       ("ntap1", {"w": "30u",   "l": "1u"}),
+}
+
+# ---------------------------------------------------------------- cmfb
+CMFB = {
+    "cmfb_average":   ("rppd",  {"w": "0.5u",   "l": "48u"}),
+    "cmfb_degen":     ("rppd",  {"w": "0.5u",   "l": "38u"}),
+    "cmfb_tail":      ("pmos",  {"w": "10u",    "l": "2u",    "ng": "1"}),
+    "cmfb_pair":      ("pmos",  {"w": "10u",    "l": "1u",    "ng": "1"}),
+    "cmfb_diode":     ("nmos",  {"w": "1.25u",  "l": "4u",    "ng": "1"}),
+    "cmfb_tap_row":   ("ptap1", {"w": "30.78u", "l": "0.78u"}),
+    "cmfb_tap_left":  ("ptap1", {"w": "0.78u",  "l": "67.2u"}),
+    "cmfb_tap_right": ("ptap1", {"w": "0.78u",  "l": "57.2u"}),
+    "cmfb_well_pair": ("ntap1", {"w": "13.68u", "l": "1u"}),
+    "cmfb_well_tail": ("ntap1", {"w": "2.2u",   "l": "1u"}),
+}
+
+DEVICES = {**CORE, **FDA, **CMFB}
 
 
 def main(path):

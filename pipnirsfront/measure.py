@@ -322,10 +322,12 @@ NOISE_GROUPS = (
     ("noise_bias",      (".xbias.", ".xref.", ".xamp.", ".xctrl.")),
 )
 OTHER_GROUP = "noise_bench"
-CORE_PATH   = ".xcore."
 
-# An extracted core has its devices renumbered X0, X1 and so on, so they are
-# grouped by model and gate net instead of by path.
+# Extracted cells have their devices renumbered X0, X1 and so on, so they
+# are grouped by model, gate net and strip width instead of by path.
+EXTRACTED_CELLS  = ("core", "fda", "cmfb")
+GAIN_STRIP_WIDTH = "0.5u"
+
 CORE_GATES = (
     ("noise_rf",        {"rng_on"}),
     ("noise_inverters", {"in_lit", "in_dark", "pbias"}),
@@ -372,38 +374,55 @@ def read_raw_ascii(path):
     return dict(zip(names, values))
 
 
-def extracted_core_groups(netlist_text, cell="core"):
-    """{path key: group} for the numbered devices of an extracted core.
+def _extracted_group(cell, nets, model, width):
+    """Noise group of one numbered device of an extracted cell, or None."""
+    if cell == "core":
+        if model in CORE_RESISTORS:
+            return "noise_rf"
+        if "mos" in model and len(nets) == 5:
+            return next((name for name, gates in CORE_GATES if nets[1] in gates), None)
+        return None
+    if cell == "fda":
+        # the gain units are the only 0.5 um strips; the zero resistors are 1 um wide
+        if model == "rppd":
+            return "noise_gain_res" if width == GAIN_STRIP_WIDTH else "noise_fda"
+        if "mos" in model or model.startswith("cap_cmim"):
+            return "noise_fda"
+        return None
+    if "mos" in model or model == "rppd":
+        return "noise_cmfb"
+    return None
 
-    Returns an empty map when the cell holds no numbered device (a schematic
-    core). A numbered device that fits no group is refused.
+
+def extracted_groups(netlist_text):
+    """{path key: group} for the numbered devices of the extracted cells.
+
+    Covers the cells of EXTRACTED_CELLS that the netlist holds with numbered
+    devices; a schematic cell gives none. A numbered device that fits no group
+    is refused.
     """
-    groups, inside = {}, False
+    groups, cell = {}, None
     for line in netlist_text.splitlines():
         fields = line.split()
         if not fields:
             continue
         keyword = fields[0].lower()
         if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1] == cell
+            cell = fields[1] if len(fields) > 1 and fields[1] in EXTRACTED_CELLS else None
             continue
         if keyword == ".ends":
-            inside = False
+            cell = None
             continue
-        if not (inside and keyword[:1] == "x" and keyword[1:].isdigit()):
+        if not (cell and keyword[:1] == "x" and keyword[1:].isdigit()):
             continue
 
         nets = [field for field in fields[1:] if "=" not in field]
         model = nets[-1].lower() if nets else ""
-        if model in CORE_RESISTORS:
-            group = "noise_rf"
-        elif "mos" in model and len(nets) == 5:
-            group = next((name for name, gates in CORE_GATES if nets[1] in gates), None)
-        else:
-            group = None
+        width = next((field[2:].lower() for field in fields[1:] if field.lower().startswith("w=")), "")
+        group = _extracted_group(cell, nets, model, width)
         if group is None:
             raise MeasureError(f"extracted device {fields[0]} of {cell} fits no noise group")
-        groups[f"{CORE_PATH}{keyword}."] = group
+        groups[f".x{cell}.{keyword}."] = group
     return groups
 
 
@@ -420,8 +439,8 @@ def device_group(name, core_groups):
     group = next((group for key, group in core_groups.items() if key in name), None)
     if group is None:
         group = next((group for group, keys in NOISE_GROUPS if any(key in name for key in keys)), OTHER_GROUP)
-    if group == OTHER_GROUP and re.search(r"\.xcore\.x\d+\.", name):
-        raise MeasureError(f"core device {name} fits no noise group")
+    if group == OTHER_GROUP and re.search(r"\.x(core|fda|cmfb)\.x\d+\.", name):
+        raise MeasureError(f"extracted device {name} fits no noise group")
     return group
 
 
@@ -430,9 +449,9 @@ def noise_shares(values, core_groups=None):
 
     The total of each device is its onoise vector without a generator's
     suffix. Their squares must add up to onoise_spectrum, so that a file
-    that lost a device is refused. core_groups maps the devices of an
-    extracted core (extracted_core_groups), and a numbered core device that
-    lands in no group is refused. The sign-off tool's 1e15 Ohm ties on
+    that lost a device is refused. core_groups maps the devices of the
+    extracted cells (extracted_groups), and a numbered device of one of them
+    that lands in no group is refused. The sign-off tool's 1e15 Ohm ties on
     floating extracted nets fall to the bench group.
     """
     core_groups = core_groups or {}

@@ -681,7 +681,7 @@ def feedback_of(values):
 
 
 def nominal(bench):
-    core_groups = measure.extracted_core_groups(bench.netlist_text)
+    core_groups = measure.extracted_groups(bench.netlist_text)
     rest(bench)
     values, static = {}, {"rest_out": bench.rest["tia_lit"]}
     found, rf_curve, input_response = input_run(bench)

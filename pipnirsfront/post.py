@@ -165,7 +165,7 @@ def post_noise(folder, args):
     _check_operating_point(folder)
     netlist = folder / "cells.spice"
     try:
-        groups = measure.extracted_core_groups(netlist.read_text()) if netlist.exists() else {}
+        groups = measure.extracted_groups(netlist.read_text()) if netlist.exists() else {}
     except (OSError, UnicodeDecodeError) as error:
         raise measure.MeasureError(f"{netlist}: cannot be read ({error})") from None
     shares = measure.noise_shares(measure.read_raw_ascii(folder / "noise_parts.raw"), groups)

@@ -421,13 +421,39 @@ X9 a b c d sg13_lv_nmos w=1u l=1u
 
 
 def test_extracted_core_grouped_by_gate():
-    groups = measure.extracted_core_groups(EXTRACTED_CORE)
+    groups = measure.extracted_groups(EXTRACTED_CORE)
     assert groups == {".xcore.x0.": "noise_inverters", ".xcore.x1.": "noise_inverters",
                       ".xcore.x2.": "noise_rf", ".xcore.x3.": "noise_fda",
-                      ".xcore.x4.": "noise_inverters", ".xcore.x5.": "noise_rf"}
-    assert measure.extracted_core_groups(EXTRACTED_CORE.replace("core", "other")) == {}
+                      ".xcore.x4.": "noise_inverters", ".xcore.x5.": "noise_rf",
+                      ".xfda.x9.": "noise_fda"}
+    assert measure.extracted_groups(EXTRACTED_CORE.replace("core", "other")) == {".xfda.x9.": "noise_fda"}
     with pytest.raises(MeasureError):
-        measure.extracted_core_groups(EXTRACTED_CORE.replace("d_n sum_p", "d_n d_p"))
+        measure.extracted_groups(EXTRACTED_CORE.replace("d_n sum_p", "d_n d_p"))
+
+
+EXTRACTED_FDA_CMFB = """* extracted
+.subckt fda tia_lit tia_dark sum_p sum_n tail d_p d_n out_p out_n ctl pbias nbias pd_on vdd vss
+X0 tia_lit net_1 vss rppd l=48u w=0.5u b=0
+X1 zc_p d_p vss rppd l=46u w=1u b=0
+X2 out_p zc_p cap_cmim w=40u l=40u
+X3 d_p ctl vss vss sg13_lv_nmos w=1.25u l=4u
+.ends
+.subckt cmfb out_p out_n vref ctl pbias nbias vdd vss
+X0 out_p net_2 vss rppd l=48u w=0.5u b=0
+X1 ctl cm sa tcm sg13_lv_pmos w=10u l=1u
+.ends
+"""
+
+
+def test_extracted_fda_and_cmfb_grouped():
+    groups = measure.extracted_groups(EXTRACTED_FDA_CMFB)
+    assert groups == {".xfda.x0.": "noise_gain_res", ".xfda.x1.": "noise_fda",
+                      ".xfda.x2.": "noise_fda", ".xfda.x3.": "noise_fda",
+                      ".xcmfb.x0.": "noise_cmfb", ".xcmfb.x1.": "noise_cmfb"}
+    with pytest.raises(MeasureError):
+        measure.extracted_groups(EXTRACTED_FDA_CMFB.replace("rppd l=46u", "rhigh l=46u"))
+    with pytest.raises(MeasureError):
+        measure.extracted_groups(EXTRACTED_FDA_CMFB.replace("sa tcm sg13_lv_pmos", "sa tcm npn13G2"))
 
 
 def test_noise_shares_of_an_extracted_core():

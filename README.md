@@ -37,9 +37,10 @@ powers the chain down to a supply current under 1 uA.
 
 The tables below give the figures of the sign-off run of
 `signoff/pipnirsfront.toml` (`make signoff`). Every bench of that run
-simulates the whole chain with the drawn core extracted (capacitance only,
-Magic through `signoff`) and every other block as its schematic netlist, so
-the column View reads "core extracted" for each figure. The corners are tt
+simulates the whole chain with the core, the FDA and the CMFB extracted from
+their layouts (capacitance only, Magic through `signoff`) and the bias,
+reference, refamp and ctrl blocks as schematic netlists, so the column View
+reads "extracted" for each figure. The corners are tt
 (1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs) and fast (ff, 1.32 V, 85 C,
 bcs), and the project's own corner ss_cold_low_bcs (ss, 1.08 V, -20 C,
 bcs), a crossing of the ranges that is kept in sign-off because its
@@ -48,23 +49,23 @@ range 1 (rng low).
 
 | Row | Limit | tt | slow | fast | ss_cold_low_bcs | View |
 |---|---|---|---|---|---|---|
-| Transimpedance at 1 kHz (ac) | 1.3 to 2.7 Mohm | 1.928 | 2.501 | 1.409 | 1.652 | core extracted |
-| Step transimpedance, whole chain (func) | 1.3 to 2.7 Mohm | 1.933 | 2.508 | 1.418 | 1.655 | core extracted |
-| -3 dB bandwidth (ac) | >= 150 kHz | 234.7 | 190.4 | 284.5 | 286.2 | core extracted |
-| Peaking (ac) | <= 1 dB | 0.0 | 0.0 | 0.0 | 0.0 | core extracted |
-| Input noise at 10 kHz (noise) | <= 0.35 pA/rtHz | 0.217 | 0.170 | 0.288 | 0.220 | core extracted |
-| Input noise at 10 kHz, own bound (noise, stretch) | <= 0.25 pA/rtHz | 0.217 | 0.170 | 0.288, unmet | 0.220 | core extracted |
-| THD, 150 nA peak at 10 kHz (thd) | <= -40 dBc | -59.6 | -57.8 | -57.6 | -62.9 | core extracted |
-| Output common mode (op) | 0.42 to 0.48 V | 0.444 | 0.446 | 0.442 | 0.442 | core extracted |
-| Power (op) | <= 180 uW at tt | 119.8 | | | | core extracted |
-| Start-up after 10 us and 1 ms ramps (startup) | <= 20 us | 0.0 | 2.5 | 0.0 | 0.8 | core extracted |
-| Phase margin, TIA loop (stb) | >= 45 deg | 91.7 | 91.7 | 92.0 | 91.4 | core extracted |
-| Phase margin, FDA loop (stb) | >= 45 deg, own row >= 60 deg | 71.1 | 73.0 | 68.4 | 65.7 | core extracted |
-| Phase margin, CMFB loop (stb) | >= 45 deg | 70.0 | 71.6 | 66.7 | 65.1 | core extracted |
-| Phase margin, reference loop (stb) | >= 45 deg | 64.3 | 65.7 | 64.2 | 64.2 | core extracted |
-| Model against transistors, 1 to 150 kHz (model) | <= 0.5 dB | 0.013 | 0.023 | 0.008 | 0.008 | model over core extracted |
+| Transimpedance at 1 kHz (ac) | 1.3 to 2.7 Mohm | 1.928 | 2.501 | 1.409 | 1.652 | extracted |
+| Step transimpedance, whole chain (func) | 1.3 to 2.7 Mohm | 1.933 | 2.509 | 1.418 | 1.656 | extracted |
+| -3 dB bandwidth (ac) | >= 150 kHz | 234.5 | 190.3 | 284.3 | 286.2 | extracted |
+| Peaking (ac) | <= 1 dB | 0.0 | 0.0 | 0.0 | 0.0 | extracted |
+| Input noise at 10 kHz (noise) | <= 0.35 pA/rtHz | 0.217 | 0.170 | 0.288 | 0.220 | extracted |
+| Input noise at 10 kHz, own bound (noise, stretch) | <= 0.25 pA/rtHz | 0.217 | 0.170 | 0.288, unmet | 0.220 | extracted |
+| THD, 150 nA peak at 10 kHz (thd) | <= -40 dBc | -59.6 | -57.8 | -57.5 | -62.9 | extracted |
+| Output common mode (op) | 0.42 to 0.48 V | 0.445 | 0.446 | 0.443 | 0.442 | extracted |
+| Power (op) | <= 180 uW at tt | 119.8 | | | | extracted |
+| Start-up after 10 us and 1 ms ramps (startup) | <= 20 us | 0.0 | 2.6 | 0.0 | 0.8 | extracted |
+| Phase margin, TIA loop (stb) | >= 45 deg | 91.6 | 91.7 | 92.0 | 91.3 | extracted |
+| Phase margin, FDA loop (stb) | >= 45 deg, own row >= 60 deg | 74.7 | 76.2 | 72.2 | 68.7 | extracted |
+| Phase margin, CMFB loop (stb) | >= 45 deg | 69.1 | 70.7 | 65.8 | 63.9 | extracted |
+| Phase margin, reference loop (stb) | >= 45 deg | 64.3 | 65.7 | 64.2 | 64.2 | extracted |
+| Model against transistors, 1 to 150 kHz (model) | <= 0.5 dB | 0.015 | 0.026 | 0.010 | 0.009 | model over extracted |
 | Transimpedance at 1 kHz (model) | 1.3 to 2.7 Mohm | 1.927 | 2.501 | 1.409 | 1.652 | model |
-| -3 dB bandwidth (model) | >= 150 kHz | 233.1 | 189.0 | 282.7 | 284.3 | model |
+| -3 dB bandwidth (model) | >= 150 kHz | 232.6 | 188.6 | 281.8 | 283.8 | model |
 | Input noise at 10 kHz (model) | <= 0.35 pA/rtHz | 0.216 | 0.170 | 0.287 | 0.219 | model |
 
 Range 2 (rng high) adds a feedback branch of RF/7 in parallel with each RF,
@@ -76,15 +77,15 @@ v_od stays within 1 % of its new level.
 
 | Row | Limit | tt | slow | fast | ss_cold_low_bcs | View |
 |---|---|---|---|---|---|---|
-| Range-2 transimpedance at 1 kHz (ac) | 0.1625 to 0.3375 Mohm | 0.2379 | 0.3090 | 0.1738 | 0.2039 | core extracted |
-| Range-2 -3 dB bandwidth (ac) | >= 150 kHz | 1312 | 1037 | 1640 | 1582 | core extracted |
-| Range-2 peaking (ac) | <= 1 dB | 0.0 | 0.0 | 0.0 | 0.0 | core extracted |
-| Range-2 input noise at 10 kHz (noise) | <= 2.0 pA/rtHz | 1.10 | 0.82 | 1.55 | 1.15 | core extracted |
-| Range-2 THD, 0.6 uA (1 - cos) at 10 kHz (thd) | <= -40 dBc | -68.0 | -73.4 | -62.9 | -76.8 | core extracted |
-| Range-2 phase margin, TIA loop (stb) | >= 45 deg | 89.8 | 89.6 | 90.5 | 89.4 | core extracted |
-| Range-2 phase margin, FDA loop (stb) | >= 60 deg | 77.7 | 80.9 | 73.6 | 73.6 | core extracted |
-| Range change, worse edge (rangechange) | <= 10 us | 3.00 | 3.68 | 2.44 | 2.47 | core extracted |
-| Range-2 model against transistors, 1 to 150 kHz (model) | <= 0.5 dB | 0.0011 | 0.0015 | 0.0008 | 0.0013 | model over core extracted |
+| Range-2 transimpedance at 1 kHz (ac) | 0.1625 to 0.3375 Mohm | 0.2379 | 0.3091 | 0.1739 | 0.2039 | extracted |
+| Range-2 -3 dB bandwidth (ac) | >= 150 kHz | 1261 | 1000 | 1574 | 1525 | extracted |
+| Range-2 peaking (ac) | <= 1 dB | 0.0 | 0.0 | 0.0 | 0.0 | extracted |
+| Range-2 input noise at 10 kHz (noise) | <= 2.0 pA/rtHz | 1.10 | 0.82 | 1.55 | 1.15 | extracted |
+| Range-2 THD, 0.6 uA (1 - cos) at 10 kHz (thd) | <= -40 dBc | -67.9 | -73.1 | -62.7 | -76.5 | extracted |
+| Range-2 phase margin, TIA loop (stb) | >= 45 deg | 89.2 | 88.9 | 90.0 | 88.7 | extracted |
+| Range-2 phase margin, FDA loop (stb) | >= 60 deg | 80.8 | 83.6 | 77.0 | 76.1 | extracted |
+| Range change, worse edge (rangechange) | <= 10 us | 3.01 | 3.69 | 2.45 | 2.48 | extracted |
+| Range-2 model against transistors, 1 to 150 kHz (model) | <= 0.5 dB | 0.0012 | 0.0014 | 0.0007 | 0.0013 | model over extracted |
 
 A second logic-level pin, pd, powers the chain down. High, it pulls pbias to
 vdd, nbias to vss and the reference's pgate to vdd through switches of their
@@ -98,9 +99,9 @@ pd high. Every other row runs with pd low.
 
 | Row | Limit | tt | slow | fast | ss_cold_low_bcs | View |
 |---|---|---|---|---|---|---|
-| Supply current in power-down, nA (powerdown) | <= 1000 nA | 5.18 | 0.38 | 142.0 | 0.35 | core extracted |
-| Wake-up to 1 % of v_od, 75 nA (powerdown) | <= 20 us | 7.44 | 10.94 | 4.67 | 7.30 | core extracted |
-| Start-up after pd, 10 us and 1 ms ramps (startup_pd) | <= 20 us | 2.87 | 5.10 | 1.60 | 3.64 | core extracted |
+| Supply current in power-down, nA (powerdown) | <= 1000 nA | 5.15 | 0.39 | 141.7 | 0.35 | extracted |
+| Wake-up to 1 % of v_od, 75 nA (powerdown) | <= 20 us | 7.44 | 10.95 | 4.67 | 7.31 | extracted |
+| Start-up after pd, 10 us and 1 ms ramps (startup_pd) | <= 20 us | 2.87 | 5.10 | 1.60 | 3.64 | extracted |
 
 The planted fault `pgate_switch_missing` leaves the reference's pgate switch
 out and must fail the power-down current row, which it does at every corner
@@ -123,28 +124,29 @@ the RF input block, the inverter and the dark TIA's output impedance again
 with rng high, takes the RF2 branch as the difference of the two feedback
 admittances, and compares with a range-2 chain run. The model's own rows
 are held to the specification's limits of the transistor rows. The planted
-fault `fda_feedback_unit_missing` leaves one feedback unit out of each half
-of the FDA's gain network and must fail the model's transimpedance row, and
-`range_line_inverted` feeds the range switches from the inverted range line
-and must fail the range-2 transimpedance row.
+fault `fda_feedback_units_parallel` puts each half's two feedback units in
+parallel instead of in series, in the FDA's netlist and its layout alike, and
+must fail the model's transimpedance row, which it does at every corner
+(0.353 to 0.626 Mohm). `range_line_inverted` feeds the range switches from
+the inverted range line and must fail the range-2 transimpedance row.
 
 The rows below are judged on 20 fixed-seed mismatch samples at tt in the
 same run. The 1 MHz rejection, the spur, the offset and vref are stretch
-rows, printed and gating nothing. The power-down switches added devices to
-the bias, the reference and the range buffer, which moved the draws of
-those blocks' devices, so the spreads of vref and the output common mode
-are not comparable one for one with earlier runs.
+rows, printed and gating nothing. Drawing the FDA and the CMFB split their
+devices into single fingers and strips, and every new device moves the
+draws of the devices after it, so the spreads of vref, the offset and the
+output common mode are not comparable one for one with earlier runs.
 
 | Row | Limit | Mean | Sigma | Range | View |
 |---|---|---|---|---|---|
-| Supply rejection at 100 kHz (psrr) | >= 34 dB | 63.6 | 7.7 | 55.3 to 84.0 | core extracted |
-| Supply rejection at 1 MHz (psrr, stretch) | >= 40 dB | 61.5 | 4.1 | 56.1 to 72.5 | core extracted |
-| 20 MHz aggressor spur (aggressor, stretch) | none, dBV | -102.3 | 2.5 | -106.2 to -95.9 | core extracted |
-| Output common mode (op) | 0.42 to 0.48 V | 0.4433 | 0.0034 | 0.4379 to 0.4542 | core extracted |
-| Step transimpedance (func) | 1.3 to 2.7 Mohm | 1.943 | 0.008 | 1.926 to 1.956 | core extracted |
-| Differential offset at rest (op, stretch) | none, mV | 0.13 | 3.26 | -6.62 to 4.75 | core extracted |
-| vref at rest (op, stretch) | 0.42 to 0.48 V | 0.4491 | 0.0034 | 0.4439 to 0.4573 | core extracted |
-| vref after either ramp (refstart) | 0.40 to 0.50 V | 0.4515 | 0.0055 | 0.4429 to 0.4600 | schematic |
+| Supply rejection at 100 kHz (psrr) | >= 34 dB | 61.4 | 5.8 | 54.9 to 74.6 | extracted |
+| Supply rejection at 1 MHz (psrr, stretch) | >= 40 dB | 61.9 | 6.1 | 54.9 to 79.3 | extracted |
+| 20 MHz aggressor spur (aggressor, stretch) | none, dBV | -98.0 | 0.9 | -99.3 to -95.6 | extracted |
+| Output common mode (op) | 0.42 to 0.48 V | 0.4462 | 0.0067 | 0.4385 to 0.4610 | extracted |
+| Step transimpedance (func) | 1.3 to 2.7 Mohm | 1.944 | 0.009 | 1.925 to 1.957 | extracted |
+| Differential offset at rest (op, stretch) | none, mV | 0.02 | 2.37 | -3.46 to 3.89 | extracted |
+| vref at rest (op, stretch) | 0.42 to 0.48 V | 0.4503 | 0.0043 | 0.4419 to 0.4593 | extracted |
+| vref after either ramp (refstart) | 0.40 to 0.50 V | 0.4502 | 0.0056 | 0.4384 to 0.4634 | schematic |
 
 The refstart bench holds the bias, reference and refamp blocks alone, so
 its rows are schematic. With a 10 mV offset of either sign added in front of
@@ -152,27 +154,62 @@ the reference OTA, vref still lands between 0.420 and 0.478 V after both
 ramps at every corner (rows reference_start_offset and
 reference_start_offset_fast).
 
-The drawn core has a configuration of its own, `signoff/core.toml`, run by
-the same `make signoff`. It holds both TIAs with their RF and RF2 strips
-and range switches, and the FDA input pair. It passes the kit's KLayout DRC
-with no error and LVS with a match, and the lit TIA alone (rf_lit joined to
-tia_lit, one Rin unit as load, the real bias block, range 1) gives 0.973,
-1.261 and 0.713 Mohm at tt, slow and fast on the extracted core (limit 0.65
-to 1.35 Mohm). The core is 13,773 um2. LU.b, measured on every point of N+
-active by `pipnirsfront/latchup.py`, gives 11.63 um at worst (limit 20 um),
-at the dark range switch. The layout is shown in `doc/core_layout.png`.
+Three blocks are drawn: the core (both TIAs with their RF and RF2 strips
+and range switches, and the FDA input pair), the FDA and the CMFB. Each
+has a configuration of its own in `signoff/`, run by the same `make
+signoff`, with the three corners and one row on that block alone, and each
+passes the kit's KLayout DRC with no error and LVS with a match. The table
+below gives each block's row on its extracted netlist at tt, slow and fast,
+its area, its extracted wiring capacitance (`signoff`'s CELL.wiring_fF,
+beside the estimated wire loads that it replaced) and LU.b, measured on
+every point of N+ active by `pipnirsfront/latchup.py` (limit 20 um).
+
+| Block | Row (limit) | tt | slow | fast | Area | Wiring | Wire loads before | LU.b |
+|---|---|---|---|---|---|---|---|---|
+| core | lit TIA alone at 1 kHz, one Rin unit as load (0.65 to 1.35 Mohm) | 0.973 | 1.261 | 0.713 | 13,773 um2 | 454 fF | none | 11.63 um |
+| fda | gain at 1 kHz from its inputs, TIAs as 2.26 kOhm sources (1.96 to 2.01) | 1.9811 | 1.9828 | 1.9770 | 13,994 um2 | 387 fF | 30 fF | 3.29 um |
+| cmfb | output common mode less vref at rest (-10 to 10 mV) | -4.57 | -4.45 | -6.61 | 2,334 um2 | 126 fF | 15 fF | 2.29 um |
+
+The FDA's row runs `benches/fda_loop.sp`, which drives the FDA's inputs
+from one core inverter with its input on its output (the TIA's rest level
+at each corner) through 2.26 kOhm, the TIA's closed-loop output impedance
+at 1 kHz at tt, with the core's input pair, the CMFB and the bias block as
+schematics and 2 pF loads. The same deck gives the CMFB's row with the FDA
+as schematic and an ideal 0.45 V in place of vref. The FDA's gain error of
+0.9 to 1.2 % comes from its loop gain of 38 to 42 dB, and the
+transimpedance rows absorb it.
+
+In the FDA all 24 strips of the six gain units lie in one rppd row with a
+dummy at each end, both halves interleaved and every unit common centroid,
+each net of the array on a Metal2 track of its own above or below the row.
+The load pair (six fingers a side), the second-stage pair and the PMOS
+sources (tail, and both second-stage sources) are common-centroid rows with
+end dummies, and the Miller and lead capacitors are mirror-image pairs. In
+the CMFB the averaging strips lie A B B A A B B A between dummies, and the
+error pair and the diodes are interdigitated A B B A with end dummies. The
+gain unit and the averaging resistor went from three strips to four and the
+load and diode fingers were halved in width, so that every matched group has
+an even count. The planted layout faults `rppd_link_crossed` (core) and
+`fda_unit_crossed` (the n half's second feedback unit started on the p
+half's middle node) must be refused by LVS, and both are. The layouts are
+shown in `doc/core_layout.png`, `doc/fda_layout.png` and
+`doc/cmfb_layout.png`.
 
 Magic extracts the body of every rhigh and rppd strip (its resistor-body
 layers xres and pres, from PolyRes with the strip's implants) as a net of
 its own with its capacitance to the substrate, about 10.8 fF for an 83 um
-rppd strip, and nothing else connects to it. `signoff` ties each such net,
-34 in the core, to ground through 1e15 Ohm. The kit's resistor models
-already carry that capacitance (postsim=0, area and perimeter terms of
-90 aF/um2 and 25 aF/um, about 8 fF for the same strip, split between the
-two ends), so the chain counts it once, through the model, and only the
-aF-level coupling from wires to the strip bodies is lost. This was read
-from the core configuration's run of `make signoff` (its extracted
-netlist, flat.ext and ties) and the kit's resistors_mod.lib.
+rppd strip, and nothing else connects to it. `signoff` ties each such net
+(34 in the core, 28 in the FDA and 14 in the CMFB) to ground through
+1e15 Ohm. The kit's resistor models already carry that capacitance
+(postsim=0, area and perimeter terms of 90 aF/um2 and 25 aF/um, about 8 fF
+for the same strip, split between the two ends), so the chain counts it
+once, through the model, and only the aF-level coupling from wires to the
+strip bodies is lost. This was read from the core configuration's run of
+`make signoff` (its extracted netlist, flat.ext and ties) and the kit's
+resistors_mod.lib. These floating body nets cost simulation time. A thd
+run at tt took 14.9 s with the FDA and the CMFB extracted and 10.5 s with
+their body nets' capacitors taken out of the same netlist (ngspice alone on
+the run's deck).
 
 The datasheet, `doc/datasheet.rst`, gives the electrical characteristics in
 both ranges, the main curves and the error budget from the model. The
@@ -191,9 +228,10 @@ that failed is listed in `signoff/pending`.
 
 ```
 make test       # pytest, then the sign-off run
-make signoff    # the core's layout, signoff run on every configuration in
-                # signoff/, then the LU.b measurement of the core
-make layout     # build/gds/core.gds from the kit's PCells
+make signoff    # the layouts, signoff run on every configuration in
+                # signoff/, then the LU.b measurement of every drawn block
+make layout     # build/gds/core.gds, fda.gds and cmfb.gds from the kit's PCells
+make pictures   # doc/core_layout.png, fda_layout.png and cmfb_layout.png
 make crossings  # crossings and overload recovery, outside CI
 make records    # the model's records over corners and temperature, outside CI
 ```
@@ -207,8 +245,8 @@ other runs shared the 8 cores, and `make records` was not timed.
 
 Both commands set up their own Python environment in `build/venv` (numpy,
 scipy, matplotlib, pytest, gdstk from the package registry), sweep the
-gm/ID tables into `build/gmid` and draw the core before the sign-off run.
-The core's device cells are made by the kit's KLayout PCells through
+gm/ID tables into `build/gmid` and draw the blocks before the sign-off run.
+The device cells are made by the kit's KLayout PCells through
 `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which has the klayout
 module). No GDS is kept in the repository. `.ci/run` calls
 `make test` with an empty HOME and prints `signoff/pending`.
@@ -220,8 +258,8 @@ module). No GDS is kept in the repository. `.ci/run` calls
 | circuit/ | one block a file: core, fda, cmfb, bias, reference, refamp, ctrl (range and power-down pin buffers), and the top cell pipnirsfront |
 | benches/ | ngspice decks and the shared fixture |
 | pipnirsfront/ | gm/ID sweeper, THD, spur, settling, recovery and noise measurement, bench post scripts, LU.b measurement, error-and-noise model and its bench |
-| layout/ | gdstk script of the core, the PCell device maker, the supply-coupling report and the layout picture |
-| signoff/ | sign-off configurations of the front end and the core, the specification's limits, the pending list |
+| layout/ | gdstk scripts of the core, the FDA and the CMFB with their shared drawing helpers, the PCell device maker, the supply-coupling report and the layout pictures |
+| signoff/ | sign-off configurations of the front end, the core, the FDA and the CMFB, the specification's limits, the pending list |
 | records/ | configurations and writers of the records outside CI (crossings, overload, model over temperature) |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet with its curves and their scripts, design review table, design failure notes, crossings and model records, layout picture |
