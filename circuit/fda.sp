@@ -28,8 +28,10 @@ xld_p  d_p   ctl   vss  vss sg13_lv_nmos w=7.5u l=4u ng=6   $ gm/ID 11.5, gm/gds
 xld_n  d_n   ctl   vss  vss sg13_lv_nmos w=7.5u l=4u ng=6   $ as xld_p
 
 * second stage
-xcs_p  out_p d_p   vss  vss sg13_lv_nmos w=5u l=1u ng=2    $ gm/ID 14.5, Vgs 0.32 V lifts d_p for the loads
-xcs_n  out_n d_n   vss  vss sg13_lv_nmos w=5u l=1u ng=2    $ as xcs_p
+* Two 3 um fingers a side, for a common-centroid pair. With 2.5 um fingers
+* the 1 ms supply ramp stalled in ngspice at ff, 1.08 V and 85 C.
+xcs_p  out_p d_p   vss  vss sg13_lv_nmos w=6u l=1u ng=2    $ gm/ID 15.5, Vgs 0.29 V (tables, tt), lifts d_p for the loads
+xcs_n  out_n d_n   vss  vss sg13_lv_nmos w=6u l=1u ng=2    $ as xcs_p
 xsrc_p out_p pbias vdd  vdd sg13_lv_pmos w=20u l=2u ng=2   $ 2 pbias units, 10 uA
 xsrc_n out_n pbias vdd  vdd sg13_lv_pmos w=20u l=2u ng=2   $ as xsrc_p
 
@@ -52,7 +54,7 @@ xrf2_p fb_p     out_p vss rin_unit
 * inner nodes (about 13 fF a unit) adds a lag of its own. A small Cf across
 * each Rfb cancels both and leaves the crossover where it was. Bottom plate
 * on the output, away from the summing node.
-xcf_n  sum_n    out_n cap_cmim w=10u l=10u   $ 150 fF, pm_fda 68.7 deg at the worst corner, drawn FDA
+xcf_n  sum_n    out_n cap_cmim w=10u l=10u   $ 150 fF, pm_fda 70.5 deg at the worst corner, drawn FDA
 xcf_p  sum_p    out_p cap_cmim w=10u l=10u   $ as xcf_n
 
 * power-down: outputs held at vss, so that the ADC never sees them float

@@ -58,30 +58,32 @@ of the front end's sign-off configuration, and CI runs every row there.
 ----------
 
 Every figure below comes from one run of ``make crossings``, which
-simulates the whole chain with the drawn core extracted (capacitance only)
-and every other block as its schematic. The table is written by
+simulates the whole chain with the drawn core, FDA and CMFB extracted
+(capacitance only) and every other block as its schematic. The table is written by
 ``records/table.py`` from that run. Every row, range 2's and power-down's
 included, is met at all eight corners. The stretch row input_noise_margin
-is missed at fast (0.2881 pA/rtHz) and ff_hot_low (0.2884 pA/rtHz) against
+is missed at fast (0.2880 pA/rtHz) and ff_hot_low (0.2883 pA/rtHz) against
 0.25. The mismatch rows run at tt only and are left out of the table.
 
 The crossings move the figures inside the corners' span, with a few
 exceptions that stay within their limits. THD is worst at ff_hot_high_wcs
-(-53.7 dBc in range 1, -60.8 dBc in range 2), and the range-1 bandwidth is
-lowest there too (188.6 kHz, against the slow corner's 190.4 kHz). The
+(-53.8 dBc in range 1, -61.0 dBc in range 2), and the range-1 bandwidth is
+lowest there too (188.4 kHz, against the slow corner's 190.2 kHz). The
 reference loop has its least margin at ff_cold_high (58.4 deg), and the
-range-2 TIA loop there too (89.1 deg). The range-2 transimpedance is lowest
-at ff_hot_low (0.1735 Mohm, limit 0.1625). Start-up after the 10 us ramp
-takes 0.76 us at ss_cold_low_bcs, against 2.49 us at slow, and 0 us after
-the 1 ms ramp everywhere. The range change takes 3.68 us at worst (slow).
+range-2 TIA loop there too (88.4 deg). The range-2 transimpedance is lowest
+at ff_hot_low (0.1736 Mohm, limit 0.1625). Start-up after the 10 us ramp
+takes 0.77 us at ss_cold_low_bcs, against 2.51 us at slow, and 0 us after
+the 1 ms ramp everywhere. The range change takes 3.69 us at worst (slow).
 The supply current in power-down is set by leakage at 85 C with fast
-devices, 142 nA at fast and 141.5 nA at ff_hot_high_wcs, and stays under
+devices, 141.7 nA at fast and 141.2 nA at ff_hot_high_wcs, and stays under
 14 nA wherever the devices are slow or cold. The wake-up is slowest at slow
-(10.94 us) and the start-up after pd too (5.10 us).
+(10.95 us) and the start-up after pd too (5.10 us).
 
 Before the operating-point start of the small-signal benches was added, the
 ac and noise benches at ss_cold_low_bcs converged only by ngspice's
-transient fallback and gave no figure (design failure 14).
+transient fallback and gave no figure (design failure 14). With the FDA's
+second stage first drawn in 2.5 um fingers, the 1 ms ramp of the start-up
+bench did not finish at ff_hot_low (design failure 29).
 
 .. include:: crossings_table.rst
 
@@ -109,46 +111,46 @@ of the same run.
      - ff_hot_high_wcs
      - ff_cold_high
    * - 300 nA, range 1
-     - 3.05
-     - 3.88
-     - 2.37
+     - 3.06
+     - 3.89
+     - 2.38
      - 2.44
-     - 3.76
-     - 2.44
-     - 3.81
-     - 2.32
+     - 3.77
+     - 2.45
+     - 3.82
+     - 2.33
    * - 1.5 uA, range 1
-     - 7.08
-     - 11.34
+     - 7.09
+     - 11.35
      - 3.46
-     - 4.52
-     - 8.62
+     - 4.53
+     - 8.64
      - 7.36
-     - 6.46
-     - 4.70
+     - 6.47
+     - 4.71
    * - 2.4 uA, range 2
-     - 0.39
-     - 0.55
-     - 0.28
+     - 0.40
+     - 0.57
      - 0.29
-     - 0.51
-     - 0.32
-     - 0.47
-     - 0.28
-   * - 12 uA, range 2
-     - 1.04
-     - 2.22
-     - 0.44
-     - 0.50
-     - 1.51
-     - 0.95
-     - 1.05
+     - 0.31
+     - 0.53
+     - 0.34
      - 0.49
+     - 0.29
+   * - 12 uA, range 2
+     - 1.06
+     - 2.25
+     - 0.45
+     - 0.52
+     - 1.53
+     - 0.98
+     - 1.07
+     - 0.51
 
 The slowest recovery is 11.3 us at slow after 10 times range 1's full
 scale. An earlier run of the same bench, before the FDA gained its feedback
 capacitors (design failure 23), gave 15.4 us there. In a hand run at slow
 with the schematic core, in_lit fell to -0.67 V during that overload, so
-the photodiode junction was forward biased. Range 2 recovers within 2.2 us,
+the photodiode junction was forward biased. Range 2 recovers within 2.3 us,
 because its feedback holds the input far closer to its rest level at the
 same multiple of full scale.

@@ -16,7 +16,7 @@
      - Verdict
    * - function_typical
      - Mohm
-     - 1.933
+     - 1.934
      - -
      - -
      - -
@@ -27,43 +27,43 @@
      - pass
    * - function
      - Mohm
-     - 1.933
-     - 2.508
+     - 1.934
+     - 2.51
      - 1.418
-     - 1.655
+     - 1.656
      - 1.415
-     - 2.11
-     - 2.108
-     - 1.659
+     - 2.111
+     - 2.109
+     - 1.66
      - pass
    * - transimpedance
      - Mohm
-     - 1.928
-     - 2.501
+     - 1.929
+     - 2.502
      - 1.409
-     - 1.652
-     - 1.405
-     - 2.103
-     - 2.085
-     - 1.656
+     - 1.653
+     - 1.406
+     - 2.104
+     - 2.086
+     - 1.657
      - pass
    * - bandwidth
      - kHz
-     - 234.7
-     - 190.4
-     - 284.5
-     - 286.2
-     - 278.1
-     - 196
-     - 188.6
-     - 296
+     - 234.4
+     - 190.2
+     - 284.2
+     - 286
+     - 277.8
+     - 195.7
+     - 188.4
+     - 295.8
      - pass
    * - peaking
      - dB
      - 0.0001
      - 0.0001
      - 0.0001
-     - 0
+     - 0.0001
      - 0
      - 0.0001
      - 0.0001
@@ -71,36 +71,36 @@
      - pass
    * - input_noise
      - pA/rtHz
-     - 0.217
+     - 0.2169
      - 0.1704
-     - 0.2881
-     - 0.2199
-     - 0.2884
+     - 0.288
+     - 0.2198
+     - 0.2883
      - 0.2273
-     - 0.2254
-     - 0.2168
+     - 0.2253
+     - 0.2167
      - pass
    * - thd
      - dBc
-     - -59.6
-     - -57.79
-     - -57.61
-     - -62.92
-     - -57.34
-     - -57.65
-     - -53.73
-     - -61.94
+     - -59.61
+     - -57.78
+     - -57.68
+     - -62.93
+     - -57.41
+     - -57.66
+     - -53.78
+     - -61.96
      - pass
    * - output_cm
      - V
-     - 0.4443
-     - 0.4461
-     - 0.4423
-     - 0.4419
-     - 0.4397
-     - 0.4423
-     - 0.4469
-     - 0.4437
+     - 0.4438
+     - 0.4456
+     - 0.4415
+     - 0.4414
+     - 0.439
+     - 0.4416
+     - 0.4462
+     - 0.4434
      - pass
    * - power
      - uW
@@ -116,9 +116,9 @@
    * - startup
      - us
      - 0
-     - 2.486 / 0
+     - 2.51 / 0
      - 0
-     - 0.755 / 0
+     - 0.769 / 0
      - 0
      - 0
      - 0
@@ -126,36 +126,36 @@
      - pass
    * - stability_tia
      - deg
-     - 91.71 / 91.73
-     - 91.75 / 91.77
-     - 92.04 / 92.05
-     - 91.45 / 91.47
-     - 92.16 / 92.18
-     - 92.2 / 92.22
-     - 92.38 / 92.39
-     - 91.22 / 91.24
+     - 91.62 / 91.64
+     - 91.65 / 91.67
+     - 91.96 / 91.98
+     - 91.34 / 91.36
+     - 92.09 / 92.11
+     - 92.12 / 92.13
+     - 92.31 / 92.32
+     - 91.12 / 91.14
      - pass
    * - stability_fda
      - deg
-     - 71.14
-     - 73.02
-     - 68.43
-     - 65.66
-     - 67.51
-     - 74.01
-     - 76.59
-     - 67.68
+     - 76.53
+     - 78.05
+     - 74.12
+     - 70.55
+     - 72.91
+     - 79.35
+     - 82.48
+     - 73.17
      - pass
    * - stability_cmfb
      - deg
-     - 69.96
-     - 71.63
-     - 66.68
-     - 65.07
-     - 65.12
-     - 70.23
-     - 73.07
-     - 68.17
+     - 70.44
+     - 72.04
+     - 67.28
+     - 65.38
+     - 65.7
+     - 70.83
+     - 73.72
+     - 68.57
      - pass
    * - stability_reference
      - deg
@@ -170,14 +170,14 @@
      - pass
    * - model_agreement
      - dB
-     - 0.01294
-     - 0.02279
-     - 0.007738
-     - 0.007768
-     - 0.008383
-     - 0.01689
-     - 0.02164
-     - 0.008698
+     - 0.01534
+     - 0.02573
+     - 0.009986
+     - 0.008744
+     - 0.01048
+     - 0.02065
+     - 0.02786
+     - 0.01019
      - pass
    * - reference_start_offset (vos=-0.01)
      - V
@@ -225,31 +225,31 @@
      - pass
    * - range2_transimpedance (rng=1)
      - Mohm
-     - 0.2379
-     - 0.309
-     - 0.1738
-     - 0.2039
-     - 0.1735
-     - 0.2595
-     - 0.2583
-     - 0.2043
+     - 0.238
+     - 0.3092
+     - 0.1739
+     - 0.204
+     - 0.1736
+     - 0.2597
+     - 0.2584
+     - 0.2044
      - pass
    * - range2_bandwidth (rng=1)
      - kHz
-     - 1312
-     - 1037
-     - 1640
-     - 1582
-     - 1590
-     - 1064
-     - 1069
-     - 1695
+     - 1252
+     - 993.4
+     - 1560
+     - 1512
+     - 1515
+     - 1014
+     - 1020
+     - 1614
      - pass
    * - range2_peaking (rng=1)
      - dB
      - 0
      - 0
-     - 0.0001
+     - 0
      - 0
      - 0
      - 0
@@ -259,200 +259,200 @@
    * - range2_noise (rng=1)
      - pA/rtHz
      - 1.098
-     - 0.8195
+     - 0.819
+     - 1.55
+     - 1.149
      - 1.551
-     - 1.15
-     - 1.552
-     - 1.153
-     - 1.122
-     - 1.111
+     - 1.152
+     - 1.121
+     - 1.11
      - pass
    * - range2_thd (ipeak=1.2u rng=1)
      - dBc
-     - -67.98
-     - -73.36
-     - -62.86
-     - -76.78
-     - -63.12
-     - -66.4
-     - -60.84
-     - -69.61
+     - -68.04
+     - -73.31
+     - -63.01
+     - -76.87
+     - -63.27
+     - -66.46
+     - -61
+     - -69.7
      - pass
    * - range2_stability_tia (rng=1)
      - deg
-     - 89.82 / 89.88
-     - 89.61 / 89.67
-     - 90.47 / 90.52
-     - 89.35 / 89.42
-     - 90.66 / 90.71
-     - 90.48 / 90.54
-     - 90.96 / 91.01
-     - 89.12 / 89.18
+     - 89.16 / 89.19
+     - 88.84 / 88.88
+     - 89.95 / 89.99
+     - 88.61 / 88.65
+     - 90.13 / 90.16
+     - 89.83 / 89.86
+     - 90.45 / 90.48
+     - 88.44 / 88.48
      - pass
    * - stability_fda_margin
      - deg
-     - 71.14
-     - 73.02
-     - 68.43
-     - 65.66
-     - 67.51
-     - 74.01
-     - 76.59
-     - 67.68
+     - 76.53
+     - 78.05
+     - 74.12
+     - 70.55
+     - 72.91
+     - 79.35
+     - 82.48
+     - 73.17
      - pass
    * - range2_stability_fda_margin (rng=1)
      - deg
-     - 77.71
-     - 80.89
-     - 73.64
-     - 73.61
-     - 73.1
-     - 80.69
-     - 81.51
-     - 74.07
+     - 82.52
+     - 85.25
+     - 78.88
+     - 77.84
+     - 78.05
+     - 85.49
+     - 86.94
+     - 78.97
      - pass
    * - range_change
      - us
-     - 3.004
-     - 3.682
-     - 2.438
-     - 2.47
-     - 2.479
-     - 3.582
-     - 3.581
-     - 2.393
+     - 3.013
+     - 3.692
+     - 2.445
+     - 2.477
+     - 2.486
+     - 3.594
+     - 3.592
+     - 2.4
      - pass
    * - range2_model_agreement
      - dB
-     - 0.001133
-     - 0.001519
-     - 0.0007834
-     - 0.001258
-     - 0.00072
-     - 0.001043
-     - 0.001811
-     - 0.0009461
+     - 0.001185
+     - 0.001403
+     - 0.0007224
+     - 0.001308
+     - 0.00073
+     - 0.0009706
+     - 0.001732
+     - 0.0009637
      - pass
    * - pd_current
      - nA
-     - 5.179
-     - 0.383
-     - 142
-     - 0.3523
-     - 121.5
-     - 13.09
-     - 141.5
-     - 9.408
+     - 5.153
+     - 0.3855
+     - 141.7
+     - 0.3543
+     - 121.4
+     - 13.08
+     - 141.2
+     - 9.328
      - pass
    * - wake_up
      - us
-     - 7.435
-     - 10.94
-     - 4.666
-     - 7.304
-     - 5.094
-     - 8.988
-     - 6.51
-     - 5.795
+     - 7.445
+     - 10.95
+     - 4.673
+     - 7.311
+     - 5.101
+     - 9.001
+     - 6.521
+     - 5.802
      - pass
    * - startup_pd
      - us
-     - 2.869 / 2.866
-     - 5.097 / 5.059
-     - 1.601 / 1.598
-     - 3.64 / 3.632
-     - 1.952 / 1.949
-     - 3.672
-     - 1.959 / 1.95
-     - 2.187 / 2.185
+     - 2.867 / 2.864
+     - 5.096 / 5.058
+     - 1.599 / 1.595
+     - 3.639 / 3.632
+     - 1.949 / 1.946
+     - 3.667 / 3.666
+     - 1.956 / 1.947
+     - 2.186 / 2.184
      - pass
    * - input_noise_margin
      - pA/rtHz
-     - 0.217
+     - 0.2169
      - 0.1704
-     - 0.2881
-     - 0.2199
-     - 0.2884
+     - 0.288
+     - 0.2198
+     - 0.2883
      - 0.2273
-     - 0.2254
-     - 0.2168
+     - 0.2253
+     - 0.2167
      - not judged
    * - model_zt_1k
      - Mohm
-     - 1.927
-     - 2.501
+     - 1.929
+     - 2.502
      - 1.409
-     - 1.652
-     - 1.405
-     - 2.103
-     - 2.085
-     - 1.655
+     - 1.653
+     - 1.406
+     - 2.104
+     - 2.086
+     - 1.657
      - pass
    * - model_bw
      - kHz
-     - 233.1
-     - 189
-     - 282.6
-     - 284.3
-     - 276.3
-     - 194.8
-     - 187.3
-     - 293.6
+     - 232.5
+     - 188.6
+     - 281.7
+     - 283.7
+     - 275.5
+     - 194.2
+     - 186.6
+     - 292.9
      - pass
    * - model_in_10k
      - pA/rtHz
-     - 0.2165
-     - 0.1701
-     - 0.2873
-     - 0.2195
-     - 0.2875
-     - 0.2266
-     - 0.2246
-     - 0.2163
+     - 0.2164
+     - 0.17
+     - 0.2872
+     - 0.2194
+     - 0.2874
+     - 0.2265
+     - 0.2245
+     - 0.2162
      - pass
    * - overload_recovery (iover=300n)
      - us
-     - 3.053
-     - 3.882
-     - 2.371
-     - 2.444
-     - 2.438
-     - 3.761
-     - 3.809
-     - 2.316
+     - 3.063
+     - 3.892
+     - 2.377
+     - 2.446
+     - 2.443
+     - 3.771
+     - 3.816
+     - 2.325
      - not judged
    * - overload_recovery (iover=1.5u)
      - us
-     - 7.078
-     - 11.34
-     - 3.46
-     - 7.359
-     - 4.519
-     - 8.624
-     - 6.461
-     - 4.704
+     - 7.086
+     - 11.35
+     - 3.464
+     - 7.363
+     - 4.531
+     - 8.637
+     - 6.472
+     - 4.707
      - not judged
    * - range2_overload_recovery (ifull=1.2u iover=2.4u rng=1)
      - us
-     - 0.391
-     - 0.551
-     - 0.28
-     - 0.323
-     - 0.294
-     - 0.512
-     - 0.473
-     - 0.276
+     - 0.397
+     - 0.57
+     - 0.292
+     - 0.337
+     - 0.305
+     - 0.527
+     - 0.485
+     - 0.287
      - not judged
    * - range2_overload_recovery (ifull=1.2u iover=12u rng=1)
      - us
-     - 1.039
-     - 2.219
-     - 0.439
-     - 0.953
-     - 0.5
-     - 1.512
-     - 1.053
-     - 0.488
+     - 1.064
+     - 2.251
+     - 0.45
+     - 0.977
+     - 0.522
+     - 1.533
+     - 1.071
+     - 0.509
      - not judged
    * - supply_rejection
      - 

@@ -181,29 +181,29 @@ over 20 fixed-seed mismatch samples at tt.
    * - Transimpedance
      - 1 kHz
      - 1.409
-     - 1.928
-     - 2.501
+     - 1.929
+     - 2.502
      - Mohm
      - S ac, extracted
    * - Step transimpedance
      - 150 nA step
      - 1.418
-     - 1.933
-     - 2.509
+     - 1.934
+     - 2.510
      - Mohm
      - S func, extracted
    * - Step transimpedance, 20 samples
      - 150 nA step
-     - 1.925
-     - 1.944
-     - 1.957
+     - 1.926
+     - 1.945
+     - 1.958
      - Mohm
      - S func, extracted
    * - -3 dB bandwidth
      -
-     - 190.3
-     - 234.5
-     - 286.2
+     - 190.2
+     - 234.4
+     - 286.0
      - kHz
      - S ac, extracted
    * - Peaking
@@ -237,7 +237,7 @@ over 20 fixed-seed mismatch samples at tt.
    * - Input noise
      - 1 Hz to 150 kHz
      - 71.4
-     - 88.2
+     - 88.1
      - 114.1
      - pA rms
      - R, model
@@ -245,7 +245,7 @@ over 20 fixed-seed mismatch samples at tt.
      - 150 nA peak, 10 kHz
      - -62.9
      - -59.6
-     - -57.5
+     - -57.7
      - dBc
      - S thd, extracted
    * - Static linearity error
@@ -258,29 +258,29 @@ over 20 fixed-seed mismatch samples at tt.
    * - Static linearity error
      - 0 to 300 nA, % of full-scale output
      -
-     - 0.391
-     - 0.456
+     - 0.392
+     - 0.430
      - %
      - R, model
    * - Gain change after a calibration at 27 C
      - -20 to 85 C, worst of each corner
-     - -9.03
+     - -9.02
      -
-     - -8.07
+     - -8.06
      - %
      - R, model
    * - Output common mode
      -
-     - 0.442
-     - 0.445
+     - 0.441
+     - 0.444
      - 0.446
      - V
      - S op, extracted
    * - Output common mode, 20 samples
      -
      - 0.438
-     - 0.446
-     - 0.461
+     - 0.445
+     - 0.460
      - V
      - S op, extracted
    * - Differential output offset, 20 samples
@@ -294,7 +294,7 @@ over 20 fixed-seed mismatch samples at tt.
      - 100 kHz
      - 54.9
      - 61.4
-     - 74.6
+     - 74.5
      - dB
      - S psrr, extracted
    * - Supply rejection, 20 samples
@@ -306,9 +306,9 @@ over 20 fixed-seed mismatch samples at tt.
      - S psrr, extracted
    * - Output spur, 20 samples
      - 20 MHz square-wave aggressor on vdd
-     - -99.3
-     - -98.0
-     - -95.6
+     - -98.5
+     - -97.1
+     - -94.7
      - dBV
      - S aggressor, extracted
    * - Power
@@ -322,7 +322,7 @@ over 20 fixed-seed mismatch samples at tt.
      - 10 us and 1 ms ramps
      - 0.0
      - 0.0
-     - 2.6
+     - 2.5
      - us
      - S startup, extracted
    * - Phase margin, TIA loop
@@ -334,16 +334,16 @@ over 20 fixed-seed mismatch samples at tt.
      - S stb, extracted
    * - Phase margin, FDA loop
      -
-     - 68.7
-     - 74.7
-     - 76.2
+     - 70.5
+     - 76.5
+     - 78.0
      - deg
      - S stb, extracted
    * - Phase margin, CMFB loop
      -
-     - 63.9
-     - 69.1
-     - 70.7
+     - 65.4
+     - 70.4
+     - 72.0
      - deg
      - S stb, extracted
    * - Phase margin, reference loop
@@ -367,8 +367,8 @@ linearity error is the distance from the least-squares line over 0 to
 The records run gives every figure of the model at each corner and
 temperature in doc/model_records.rst. At the four crossings of
 records/crossings.toml (``make crossings``, extracted) the model agrees
-with the transistors within 0.022 dB in range 1 and 0.0018 dB in range 2,
-and its range-1 bandwidth is 187.3 kHz at worst (ff, 1.32 V, 85 C, wcs
+with the transistors within 0.028 dB in range 1 and 0.0018 dB in range 2,
+and its range-1 bandwidth is 186.6 kHz at worst (ff, 1.32 V, 85 C, wcs
 passives). Every range-2 row is met at those crossings too
 (doc/crossings.rst).
 
@@ -391,15 +391,15 @@ output impedance and leaves the FDA's paths as in range 1.
    * - Transimpedance
      - 1 kHz
      - 0.1739
-     - 0.2379
-     - 0.3091
+     - 0.2380
+     - 0.3092
      - Mohm
      - S ac, extracted
    * - -3 dB bandwidth
      -
-     - 1000
-     - 1261
-     - 1574
+     - 993
+     - 1252
+     - 1560
      - kHz
      - S ac, extracted
    * - Peaking
@@ -418,28 +418,28 @@ output impedance and leaves the FDA's paths as in range 1.
      - S noise, extracted
    * - THD
      - 0.6 uA (1 - cos), 10 kHz
-     - -76.5
-     - -67.9
-     - -62.7
+     - -76.9
+     - -68.0
+     - -63.0
      - dBc
      - S thd, extracted
    * - Phase margin, TIA loop
      -
-     - 88.7
+     - 88.6
      - 89.2
      - 90.0
      - deg
      - S stb, extracted
    * - Phase margin, FDA loop
      -
-     - 76.1
-     - 80.8
-     - 83.6
+     - 77.8
+     - 82.5
+     - 85.3
      - deg
      - S stb, extracted
    * - Range change time
      - rng either way, 75 nA, to 1 % of the new level
-     - 2.45
+     - 2.44
      - 3.01
      - 3.69
      - us
@@ -490,7 +490,7 @@ after pd is timed from the release of pd, 50 us after a supply ramp of
    * - Wake-up time
      - pd released, 75 nA, to 1 % of v_od
      - 4.67
-     - 7.44
+     - 7.45
      - 10.95
      - us
      - S powerdown, extracted
@@ -585,25 +585,25 @@ given below as its error from the ideal value.
      - -5.71
      - -4.74
    * - FDA ratio H/2 (%)
-     - -0.95
-     - -0.86
-     - -1.15
-     - -0.87
+     - -0.91
+     - -0.82
+     - -1.14
+     - -0.83
    * - Dark share 1 - delta (%)
      - -0.78
      - -0.84
      - -0.74
      - -0.84
    * - Z_t at 1 kHz (Mohm)
-     - 1.9278
-     - 2.5011
-     - 1.4090
-     - 1.6522
+     - 1.9286
+     - 2.5021
+     - 1.4092
+     - 1.6528
    * - Z_t against 2 Mohm (%)
-     - -3.61
-     - +25.06
-     - -29.55
-     - -17.39
+     - -3.57
+     - +25.10
+     - -29.54
+     - -17.36
 
 The spread over the corners is almost all the rhigh sheet resistance and its
 temperature coefficient, as the factors' changes against tt show below.
@@ -624,16 +624,16 @@ temperature coefficient, as the factors' changes against tt show below.
      - -0.74
      - +0.29
    * - FDA ratio
-     - +0.09
-     - -0.20
+     - +0.08
+     - -0.23
      - +0.07
    * - Dark share
      - -0.06
      - +0.04
      - -0.06
    * - Z_t
-     - +29.74
-     - -26.91
+     - +29.73
+     - -26.93
      - -14.30
 
 After a one-point gain calibration at 27 C, the gain still moves with
@@ -660,21 +660,21 @@ its working temperature or correct for it.
    * - slow
      - -8.51
      - -0.47
-     - -0.10
+     - -0.09
      - +0.01
-     - -9.03
+     - -9.02
    * - fast
      - -7.75
      - -0.76
-     - -0.17
+     - -0.20
      - +0.01
-     - -8.62
+     - -8.65
    * - ss_cold_low_bcs
      - -7.57
      - -0.44
      - -0.10
      - +0.01
-     - -8.07
+     - -8.06
 
 7.2 Range ratio
 ~~~~~~~~~~~~~~~
@@ -694,18 +694,18 @@ gain of range 2 is lower, and it moves by at most 0.13 % over the corners.
      - fast
      - ss_cold_low_bcs
    * - Z_t, range 1 (Mohm)
-     - 1.9278
-     - 2.5011
-     - 1.4090
-     - 1.6522
+     - 1.9286
+     - 2.5021
+     - 1.4092
+     - 1.6528
    * - Z_t, range 2 (Mohm)
-     - 0.2379
-     - 0.3090
+     - 0.2380
+     - 0.3091
      - 0.1739
-     - 0.2039
+     - 0.2040
    * - Range ratio
      - 8.1047
-     - 8.0941
+     - 8.0942
      - 8.1024
      - 8.1027
    * - Ratio against 8 (%)
@@ -717,7 +717,7 @@ gain of range 2 is lower, and it moves by at most 0.13 % over the corners.
      - +0.00
      - -0.13
      - -0.03
-     - -0.02
+     - -0.03
 
 A gain calibrated in one range at 27 C therefore holds in the other to
 about 0.1 % over -20 to 85 C. The change of the ratio from its 27 C value is
@@ -744,14 +744,14 @@ R (folders CORNER_temp_T, zt_1k over zt_1k_range2 of the model bench).
      - +0.06
    * - fast
      - -0.08
-     - -0.05
-     - +0.01
-     - -0.10
+     - -0.04
+     - +0.02
+     - -0.09
    * - ss_cold_low_bcs
      - -0.04
      - -0.02
-     - +0.01
      - +0.02
+     - +0.03
 
 7.3 Offset
 ~~~~~~~~~~
@@ -776,7 +776,7 @@ holds about three quarters of the offset power.
    * - FDA
      - +0.03
      - 2.17
-     - 1.13
+     - 1.12
    * - Total
      - +0.02
      - 2.37
@@ -812,7 +812,7 @@ loop, bias and reference add nothing that the differential output sees.
    * - FDA transistors
      - 0.092 (18 %)
      - 0.066 (15 %)
-     - 0.134 (22 %)
+     - 0.133 (22 %)
      - 0.100 (21 %)
    * - FDA gain resistors
      - 0.071 (11 %)
@@ -840,9 +840,9 @@ loop, bias and reference add nothing that the differential output sees.
      - 37.7 (11 %)
      - 30.1 (12 %)
    * - FDA transistors
-     - 32.4 (13 %)
+     - 32.3 (13 %)
      - 23.6 (11 %)
-     - 47.0 (17 %)
+     - 46.9 (17 %)
      - 35.1 (16 %)
    * - FDA gain resistors
      - 28.5 (10 %)
@@ -851,11 +851,11 @@ loop, bias and reference add nothing that the differential output sees.
      - 28.4 (11 %)
    * - CMFB, bias and reference
      - 0.1 (0 %)
-     - 0.1 (0 %)
+     - 0.0 (0 %)
      - 0.1 (0 %)
      - 0.1 (0 %)
    * - Total (pA rms, 1 Hz to 150 kHz)
-     - 88.2
+     - 88.1
      - 71.4
      - 114.1
      - 87.7
@@ -879,14 +879,14 @@ for the same seed.
      - Rejection of the rms (dB)
    * - TIA pair mismatch
      - 1.001
-     - 1.737
+     - 1.738
      - 60.0
    * - FDA
      - 0.267
-     - 0.579
+     - 0.580
      - 71.5
    * - Total
-     - 1.120
+     - 1.121
      - 1.795
      - 59.0
 
@@ -929,18 +929,18 @@ every point by pipnirsfront/latchup.py (limit 20 um).
    * - fda
      - gain at 1 kHz from its inputs, TIAs as 2.26 kOhm sources, 1.96 to
        2.01
-     - 1.9811
-     - 1.9828
-     - 1.9770
+     - 1.9819
+     - 1.9835
+     - 1.9773
      - 13,994
-     - 387
+     - 388
      - 30
-     - 3.29
+     - 3.54
    * - cmfb
      - output common mode less vref at rest, -10 to 10 mV
-     - -4.57
-     - -4.45
-     - -6.61
+     - -5.52
+     - -5.15
+     - -8.10
      - 2,334
      - 126
      - 15
@@ -952,8 +952,8 @@ corner, and each FDA input is driven from it through 2.26 kOhm, the TIA's
 closed-loop output impedance at 1 kHz at tt (2.0 to 2.7 kOhm over the
 corners). The core's input pair, the bias block and the other of the two
 blocks run as schematics, with 2 pF loads and an ideal 0.45 V in place of
-vref. The gain error of 0.9 to 1.2 % is the FDA's loop gain of 38 to
-42 dB.
+vref. The gain error of 0.8 to 1.1 % is the FDA's loop gain of about
+40 dB.
 
 Every matched group is drawn common centroid or interdigitated with end
 dummies, and a dummy's every terminal is on one net. In the FDA the 24
@@ -965,13 +965,13 @@ PMOS sources (the tail between the two second-stage sources) follow, and
 the Miller and lead capacitors are mirror-image pairs. In the CMFB the
 averaging strips lie A B B A A B B A, and the error pair and the ctl and
 rdio diodes A B B A. The gain unit and the averaging resistor have four
-strips and the loads and diodes fingers of 1.25 um, so that every group
-has an even count.
+strips, the loads and diodes fingers of 1.25 um and the second stage two
+fingers of 3 um a side, so that every group has an even count.
 
 The channel tracks put about 77 fF on the inner nodes of the gain units,
 which lagged the FDA's feedback factor near its crossover and took 2.4 to
 2.9 deg of its phase margin. The lead capacitor across each Rfb went from
-97 to 150 fF to take that lag up, and the FDA's margin is 68.7 deg at worst
+97 to 150 fF to take that lag up, and the FDA's margin is 70.5 deg at worst
 (section 5).
 
 The kit draws every device's mismatch on its own and models no gradient,

@@ -190,7 +190,7 @@ with the loops brought out (C5). The reviewer found no serious fault.
      - op.vocm at every corner (0.442 to 0.446 V) and the own row
        output_cm_mismatch on 20 samples at tt (0.437 to 0.454 V, extracted
        core). The CMFB's own row cmfb_static_error holds the loop's error
-       to 10 mV (-6.61 to -4.45 mV on the drawn CMFB, ``make signoff``).
+       to 10 mV (-8.10 to -5.15 mV on the drawn CMFB, ``make signoff``).
    * - D3
      - The FDA cannot reach 60 dB of open-loop gain, so its gain error is
        0.6 to 1 %.
@@ -198,8 +198,8 @@ with the loops brought out (C5). The reviewer found no serious fault.
      - RF was centred on whole-chain runs with the transistor FDA. The model
        will carry the FDA gain.
      - ac.zt_1k at slow and fast with the transistor FDA. The FDA's own row
-       fda_gain gives 1.9770 to 1.9828 on the drawn FDA (``make signoff``),
-       an error of 0.9 to 1.2 %.
+       fda_gain gives 1.9773 to 1.9835 on the drawn FDA (``make signoff``),
+       an error of 0.8 to 1.1 %.
    * - D4
      - The common-mode injection at the FDA probe pair has no crossover.
      - minor
@@ -239,10 +239,17 @@ gain units' strips put about 77 fF on the units' inner nodes. That
 capacitance lags the FDA's feedback factor near its 3 MHz crossover, and
 pm_fda fell by 2.4 to 2.9 deg (62.74 deg at ss_cold_low_bcs, stb bench, core,
 FDA and CMFB extracted). The lead capacitor across each Rfb went from 97 to
-150 fF, against the plan's "about 0.1 pF", and pm_fda is 68.68 deg at
-ss_cold_low_bcs and 72.17 to 76.22 deg at the other corners (``make
-signoff``). The range-2 bandwidth at slow moved from 1037 to 1000 kHz
+150 fF, against the plan's "about 0.1 pF". With the second stage's 3 um
+fingers (design failures, section 29), pm_fda is 70.55 deg at
+ss_cold_low_bcs and 74.12 to 78.05 deg at the other corners (``make
+signoff``). The range-2 bandwidth at slow moved from 1037 to 993 kHz
 (``make signoff`` before and after).
+
+R15. The common-centroid drawing split the FDA's second stage into two
+fingers a side. With 2.5 um fingers the start-up bench's 1 ms ramp stalled
+at the crossing ff_hot_low, and with 3 um fingers it runs there and at 24
+crossings of process, temperature, supply and passives (design failures,
+section 29). The 10 us ramp and the four sign-off corners ran with either.
 
 6. Review of the layout plan
 ----------------------------
@@ -377,7 +384,7 @@ tt, slow, fast and ss_cold_low_bcs, in that order.
        range2_stability_fda_margin (73.6 deg at worst), range2_peaking
        (0.0 dB at every corner) and range2_bandwidth (1037 kHz at worst).
        Since the FDA was drawn the cap is 150 fF (R14), and the rows give
-       68.7 and 76.1 deg, 0.0 dB and 1000 kHz with the core, the FDA and
+       70.5 and 77.8 deg, 0.0 dB and 993 kHz with the core, the FDA and
        the CMFB extracted.
    * - M4
      - In power-down the photodiode inputs drift toward vss and on wake-up

@@ -38,7 +38,7 @@ FDA = {
     "fda_miller":     ("cmim",  {"w": "40u",   "l": "40u"}),
     "fda_lead":       ("cmim",  {"w": "10u",   "l": "10u"}),
     "fda_load":       ("nmos",  {"w": "1.25u", "l": "4u",    "ng": "1"}),
-    "fda_stage":      ("nmos",  {"w": "2.5u",  "l": "1u",    "ng": "1"}),
+    "fda_stage":      ("nmos",  {"w": "3u",    "l": "1u",    "ng": "1"}),
     "fda_switch":     ("nmos",  {"w": "1u",    "l": "0.5u",  "ng": "1"}),
     "fda_source":     ("pmos",  {"w": "10u",   "l": "2u",    "ng": "1"}),
     "fda_tie_column": ("ptap1", {"w": "0.78u", "l": "49.8u"}),

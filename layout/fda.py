@@ -31,7 +31,7 @@ STAGE_Y     = -42.9      # second stage and power-down switches
 LOAD_Y      = -48.85
 ZERO_Y      = -97.48     # bottom of the zero resistors
 MILLER_Y    = -98.5
-TAP_Y       = (-39.6, -46.9)
+TAP_Y       = (-39.1, -46.9)
 PD_Y        = -45.6      # pd_on line
 RISER_X     = 2.0        # d_n and d_p columns, and the zero resistors under them
 SWITCH_X    = 30.41      # power-down gate centres
@@ -155,7 +155,7 @@ def transistors(cell, devices):
     # second stage: A xcs_n, B xcs_p
     y = STAGE_Y
     drains = {"A": y + 1.35, "B": y + 2.15}
-    fingers(cell, devices["fda_stage"], "DABBAD", y, 2.6, (2.5, 1.0),
+    fingers(cell, devices["fda_stage"], "DABBAD", y, 2.6, (3.0, 1.0),
             drains, {"A": y - 0.75, "B": y - 1.75}, TAP_Y[0] + 0.3)
     to_outputs(cell, drains)
 

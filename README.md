@@ -49,23 +49,23 @@ range 1 (rng low).
 
 | Row | Limit | tt | slow | fast | ss_cold_low_bcs | View |
 |---|---|---|---|---|---|---|
-| Transimpedance at 1 kHz (ac) | 1.3 to 2.7 Mohm | 1.928 | 2.501 | 1.409 | 1.652 | extracted |
-| Step transimpedance, whole chain (func) | 1.3 to 2.7 Mohm | 1.933 | 2.509 | 1.418 | 1.656 | extracted |
-| -3 dB bandwidth (ac) | >= 150 kHz | 234.5 | 190.3 | 284.3 | 286.2 | extracted |
+| Transimpedance at 1 kHz (ac) | 1.3 to 2.7 Mohm | 1.929 | 2.502 | 1.409 | 1.653 | extracted |
+| Step transimpedance, whole chain (func) | 1.3 to 2.7 Mohm | 1.934 | 2.510 | 1.418 | 1.656 | extracted |
+| -3 dB bandwidth (ac) | >= 150 kHz | 234.4 | 190.2 | 284.2 | 286.0 | extracted |
 | Peaking (ac) | <= 1 dB | 0.0 | 0.0 | 0.0 | 0.0 | extracted |
 | Input noise at 10 kHz (noise) | <= 0.35 pA/rtHz | 0.217 | 0.170 | 0.288 | 0.220 | extracted |
 | Input noise at 10 kHz, own bound (noise, stretch) | <= 0.25 pA/rtHz | 0.217 | 0.170 | 0.288, unmet | 0.220 | extracted |
-| THD, 150 nA peak at 10 kHz (thd) | <= -40 dBc | -59.6 | -57.8 | -57.5 | -62.9 | extracted |
-| Output common mode (op) | 0.42 to 0.48 V | 0.445 | 0.446 | 0.443 | 0.442 | extracted |
+| THD, 150 nA peak at 10 kHz (thd) | <= -40 dBc | -59.6 | -57.8 | -57.7 | -62.9 | extracted |
+| Output common mode (op) | 0.42 to 0.48 V | 0.444 | 0.446 | 0.441 | 0.441 | extracted |
 | Power (op) | <= 180 uW at tt | 119.8 | | | | extracted |
-| Start-up after 10 us and 1 ms ramps (startup) | <= 20 us | 0.0 | 2.6 | 0.0 | 0.8 | extracted |
-| Phase margin, TIA loop (stb) | >= 45 deg | 91.6 | 91.7 | 92.0 | 91.3 | extracted |
-| Phase margin, FDA loop (stb) | >= 45 deg, own row >= 60 deg | 74.7 | 76.2 | 72.2 | 68.7 | extracted |
-| Phase margin, CMFB loop (stb) | >= 45 deg | 69.1 | 70.7 | 65.8 | 63.9 | extracted |
+| Start-up after 10 us and 1 ms ramps (startup) | <= 20 us | 0.0 | 2.5 | 0.0 | 0.8 | extracted |
+| Phase margin, TIA loop (stb) | >= 45 deg | 91.6 | 91.6 | 92.0 | 91.3 | extracted |
+| Phase margin, FDA loop (stb) | >= 45 deg, own row >= 60 deg | 76.5 | 78.0 | 74.1 | 70.5 | extracted |
+| Phase margin, CMFB loop (stb) | >= 45 deg | 70.4 | 72.0 | 67.3 | 65.4 | extracted |
 | Phase margin, reference loop (stb) | >= 45 deg | 64.3 | 65.7 | 64.2 | 64.2 | extracted |
 | Model against transistors, 1 to 150 kHz (model) | <= 0.5 dB | 0.015 | 0.026 | 0.010 | 0.009 | model over extracted |
-| Transimpedance at 1 kHz (model) | 1.3 to 2.7 Mohm | 1.927 | 2.501 | 1.409 | 1.652 | model |
-| -3 dB bandwidth (model) | >= 150 kHz | 232.6 | 188.6 | 281.8 | 283.8 | model |
+| Transimpedance at 1 kHz (model) | 1.3 to 2.7 Mohm | 1.929 | 2.502 | 1.409 | 1.653 | model |
+| -3 dB bandwidth (model) | >= 150 kHz | 232.5 | 188.6 | 281.7 | 283.7 | model |
 | Input noise at 10 kHz (model) | <= 0.35 pA/rtHz | 0.216 | 0.170 | 0.287 | 0.219 | model |
 
 Range 2 (rng high) adds a feedback branch of RF/7 in parallel with each RF,
@@ -77,14 +77,14 @@ v_od stays within 1 % of its new level.
 
 | Row | Limit | tt | slow | fast | ss_cold_low_bcs | View |
 |---|---|---|---|---|---|---|
-| Range-2 transimpedance at 1 kHz (ac) | 0.1625 to 0.3375 Mohm | 0.2379 | 0.3091 | 0.1739 | 0.2039 | extracted |
-| Range-2 -3 dB bandwidth (ac) | >= 150 kHz | 1261 | 1000 | 1574 | 1525 | extracted |
+| Range-2 transimpedance at 1 kHz (ac) | 0.1625 to 0.3375 Mohm | 0.2380 | 0.3092 | 0.1739 | 0.2040 | extracted |
+| Range-2 -3 dB bandwidth (ac) | >= 150 kHz | 1252 | 993 | 1560 | 1512 | extracted |
 | Range-2 peaking (ac) | <= 1 dB | 0.0 | 0.0 | 0.0 | 0.0 | extracted |
 | Range-2 input noise at 10 kHz (noise) | <= 2.0 pA/rtHz | 1.10 | 0.82 | 1.55 | 1.15 | extracted |
-| Range-2 THD, 0.6 uA (1 - cos) at 10 kHz (thd) | <= -40 dBc | -67.9 | -73.1 | -62.7 | -76.5 | extracted |
-| Range-2 phase margin, TIA loop (stb) | >= 45 deg | 89.2 | 88.9 | 90.0 | 88.7 | extracted |
-| Range-2 phase margin, FDA loop (stb) | >= 60 deg | 80.8 | 83.6 | 77.0 | 76.1 | extracted |
-| Range change, worse edge (rangechange) | <= 10 us | 3.01 | 3.69 | 2.45 | 2.48 | extracted |
+| Range-2 THD, 0.6 uA (1 - cos) at 10 kHz (thd) | <= -40 dBc | -68.0 | -73.3 | -63.0 | -76.9 | extracted |
+| Range-2 phase margin, TIA loop (stb) | >= 45 deg | 89.2 | 88.8 | 90.0 | 88.6 | extracted |
+| Range-2 phase margin, FDA loop (stb) | >= 60 deg | 82.5 | 85.3 | 78.9 | 77.8 | extracted |
+| Range change, worse edge (rangechange) | <= 10 us | 3.01 | 3.69 | 2.44 | 2.48 | extracted |
 | Range-2 model against transistors, 1 to 150 kHz (model) | <= 0.5 dB | 0.0012 | 0.0014 | 0.0007 | 0.0013 | model over extracted |
 
 A second logic-level pin, pd, powers the chain down. High, it pulls pbias to
@@ -100,7 +100,7 @@ pd high. Every other row runs with pd low.
 | Row | Limit | tt | slow | fast | ss_cold_low_bcs | View |
 |---|---|---|---|---|---|---|
 | Supply current in power-down, nA (powerdown) | <= 1000 nA | 5.15 | 0.39 | 141.7 | 0.35 | extracted |
-| Wake-up to 1 % of v_od, 75 nA (powerdown) | <= 20 us | 7.44 | 10.95 | 4.67 | 7.31 | extracted |
+| Wake-up to 1 % of v_od, 75 nA (powerdown) | <= 20 us | 7.45 | 10.95 | 4.67 | 7.31 | extracted |
 | Start-up after pd, 10 us and 1 ms ramps (startup_pd) | <= 20 us | 2.87 | 5.10 | 1.60 | 3.64 | extracted |
 
 The planted fault `pgate_switch_missing` leaves the reference's pgate switch
@@ -139,11 +139,11 @@ output common mode are not comparable one for one with earlier runs.
 
 | Row | Limit | Mean | Sigma | Range | View |
 |---|---|---|---|---|---|
-| Supply rejection at 100 kHz (psrr) | >= 34 dB | 61.4 | 5.8 | 54.9 to 74.6 | extracted |
+| Supply rejection at 100 kHz (psrr) | >= 34 dB | 61.4 | 5.7 | 54.9 to 74.5 | extracted |
 | Supply rejection at 1 MHz (psrr, stretch) | >= 40 dB | 61.9 | 6.1 | 54.9 to 79.3 | extracted |
-| 20 MHz aggressor spur (aggressor, stretch) | none, dBV | -98.0 | 0.9 | -99.3 to -95.6 | extracted |
-| Output common mode (op) | 0.42 to 0.48 V | 0.4462 | 0.0067 | 0.4385 to 0.4610 | extracted |
-| Step transimpedance (func) | 1.3 to 2.7 Mohm | 1.944 | 0.009 | 1.925 to 1.957 | extracted |
+| 20 MHz aggressor spur (aggressor, stretch) | none, dBV | -97.1 | 1.0 | -98.5 to -94.7 | extracted |
+| Output common mode (op) | 0.42 to 0.48 V | 0.4453 | 0.0067 | 0.4375 to 0.4601 | extracted |
+| Step transimpedance (func) | 1.3 to 2.7 Mohm | 1.945 | 0.009 | 1.926 to 1.958 | extracted |
 | Differential offset at rest (op, stretch) | none, mV | 0.02 | 2.37 | -3.46 to 3.89 | extracted |
 | vref at rest (op, stretch) | 0.42 to 0.48 V | 0.4503 | 0.0043 | 0.4419 to 0.4593 | extracted |
 | vref after either ramp (refstart) | 0.40 to 0.50 V | 0.4502 | 0.0056 | 0.4384 to 0.4634 | schematic |
@@ -167,8 +167,8 @@ every point of N+ active by `pipnirsfront/latchup.py` (limit 20 um).
 | Block | Row (limit) | tt | slow | fast | Area | Wiring | Wire loads before | LU.b |
 |---|---|---|---|---|---|---|---|---|
 | core | lit TIA alone at 1 kHz, one Rin unit as load (0.65 to 1.35 Mohm) | 0.973 | 1.261 | 0.713 | 13,773 um2 | 454 fF | none | 11.63 um |
-| fda | gain at 1 kHz from its inputs, TIAs as 2.26 kOhm sources (1.96 to 2.01) | 1.9811 | 1.9828 | 1.9770 | 13,994 um2 | 387 fF | 30 fF | 3.29 um |
-| cmfb | output common mode less vref at rest (-10 to 10 mV) | -4.57 | -4.45 | -6.61 | 2,334 um2 | 126 fF | 15 fF | 2.29 um |
+| fda | gain at 1 kHz from its inputs, TIAs as 2.26 kOhm sources (1.96 to 2.01) | 1.9819 | 1.9835 | 1.9773 | 13,994 um2 | 388 fF | 30 fF | 3.54 um |
+| cmfb | output common mode less vref at rest (-10 to 10 mV) | -5.52 | -5.15 | -8.10 | 2,334 um2 | 126 fF | 15 fF | 2.29 um |
 
 The FDA's row runs `benches/fda_loop.sp`, which drives the FDA's inputs
 from one core inverter with its input on its output (the TIA's rest level
@@ -176,7 +176,7 @@ at each corner) through 2.26 kOhm, the TIA's closed-loop output impedance
 at 1 kHz at tt, with the core's input pair, the CMFB and the bias block as
 schematics and 2 pF loads. The same deck gives the CMFB's row with the FDA
 as schematic and an ideal 0.45 V in place of vref. The FDA's gain error of
-0.9 to 1.2 % comes from its loop gain of 38 to 42 dB, and the
+0.8 to 1.1 % comes from its loop gain of about 40 dB, and the
 transimpedance rows absorb it.
 
 In the FDA all 24 strips of the six gain units lie in one rppd row with a
@@ -187,9 +187,9 @@ sources (tail, and both second-stage sources) are common-centroid rows with
 end dummies, and the Miller and lead capacitors are mirror-image pairs. In
 the CMFB the averaging strips lie A B B A A B B A between dummies, and the
 error pair and the diodes are interdigitated A B B A with end dummies. The
-gain unit and the averaging resistor went from three strips to four and the
-load and diode fingers were halved in width, so that every matched group has
-an even count. The planted layout faults `rppd_link_crossed` (core) and
+gain unit and the averaging resistor went from three strips to four, the
+load and diode fingers were halved in width and the second stage has two
+3 um fingers a side, so that every matched group has an even count. The planted layout faults `rppd_link_crossed` (core) and
 `fda_unit_crossed` (the n half's second feedback unit started on the p
 half's middle node) must be refused by LVS, and both are. The layouts are
 shown in `doc/core_layout.png`, `doc/fda_layout.png` and
@@ -209,7 +209,8 @@ strip bodies is lost. This was read from the core configuration's run of
 resistors_mod.lib. These floating body nets cost simulation time. A thd
 run at tt took 14.9 s with the FDA and the CMFB extracted and 10.5 s with
 their body nets' capacitors taken out of the same netlist (ngspice alone on
-the run's deck).
+the deck of a `signoff sim` run, with the FDA's second stage still in
+2.5 um fingers).
 
 The datasheet, `doc/datasheet.rst`, gives the electrical characteristics in
 both ranges, the main curves and the error budget from the model. The
@@ -240,8 +241,8 @@ A whole `.ci/run` on a clean clone took 7 min 34 s of wall time on 8 cores
 (50 min 21 s of CPU time), most of it the sign-off run of the front end with
 its mismatch samples, its range-2 rows, the power-down benches and the model
 bench. On a 2-core machine the same CPU time gives about 25 minutes. With
-power-down in place, the spec check of `make crossings` took 678 s while
-other runs shared the 8 cores, and `make records` was not timed.
+the FDA and the CMFB drawn, `make crossings` took 37 min 17 s and `make
+records` 7 min 53 s of wall time while `make signoff` shared the 8 cores.
 
 Both commands set up their own Python environment in `build/venv` (numpy,
 scipy, matplotlib, pytest, gdstk from the package registry), sweep the
@@ -262,7 +263,7 @@ module). No GDS is kept in the repository. `.ci/run` calls
 | signoff/ | sign-off configurations of the front end, the core, the FDA and the CMFB, the specification's limits, the pending list |
 | records/ | configurations and writers of the records outside CI (crossings, overload, model over temperature) |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | datasheet with its curves and their scripts, design review table, design failure notes, crossings and model records, layout picture |
+| doc/ | datasheet with its curves and their scripts, design review table, design failure notes, crossings and model records, layout pictures |
 
 Devices are sized from the gm/ID tables (`python -m pipnirsfront.gmid size`
 and `at`), which are swept at 10 um fingers because the kit's sg13_lv model
