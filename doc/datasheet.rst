@@ -950,7 +950,8 @@ The FDA's and the CMFB's rows come from benches/fda_loop.sp. One core
 inverter with its input on its output sets the TIA's rest level at each
 corner, and each FDA input is driven from it through 2.26 kOhm, the TIA's
 closed-loop output impedance at 1 kHz at tt (2.0 to 2.7 kOhm over the
-corners). The core's input pair, the bias block and the other of the two
+corners, from a hand run of the ac deck with a test current into tia_lit,
+core extracted and the other blocks as schematics). The core's input pair, the bias block and the other of the two
 blocks run as schematics, with 2 pF loads and an ideal 0.45 V in place of
 vref. The gain error of 0.8 to 1.1 % is the FDA's loop gain of about
 40 dB.

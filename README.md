@@ -189,11 +189,11 @@ the CMFB the averaging strips lie A B B A A B B A between dummies, and the
 error pair and the diodes are interdigitated A B B A with end dummies. The
 gain unit and the averaging resistor went from three strips to four, the
 load and diode fingers were halved in width and the second stage has two
-3 um fingers a side, so that every matched group has an even count. The planted layout faults `rppd_link_crossed` (core) and
-`fda_unit_crossed` (the n half's second feedback unit started on the p
-half's middle node) must be refused by LVS, and both are. The layouts are
-shown in `doc/core_layout.png`, `doc/fda_layout.png` and
-`doc/cmfb_layout.png`.
+3 um fingers a side, so that every matched group has an even count. The
+planted layout faults `rppd_link_crossed` (core) and `fda_unit_crossed`
+(the n half's second feedback unit started on the p half's middle node)
+must be refused by LVS, and both are. The layouts are shown in
+`doc/core_layout.png`, `doc/fda_layout.png` and `doc/cmfb_layout.png`.
 
 Magic extracts the body of every rhigh and rppd strip (its resistor-body
 layers xres and pres, from PolyRes with the strip's implants) as a net of
