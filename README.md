@@ -237,10 +237,13 @@ make crossings  # crossings and overload recovery, outside CI
 make records    # the model's records over corners and temperature, outside CI
 ```
 
-A whole `.ci/run` on a clean clone took 7 min 34 s of wall time on 8 cores
-(50 min 21 s of CPU time), most of it the sign-off run of the front end with
-its mismatch samples, its range-2 rows, the power-down benches and the model
-bench. On a 2-core machine the same CPU time gives about 25 minutes. With
+A whole `.ci/run` on a clean clone took 17 min 31 s of wall time on 8 cores
+(124 min 17 s of CPU time), most of it the sign-off run of the front end
+with its mismatch samples, its range-2 rows, the power-down benches and the
+model bench. On a 2-core machine the same CPU time gives about an hour.
+Before the FDA and the CMFB were extracted in the chain it took 7 min 34 s
+(50 min 21 s of CPU time); their extracted netlists, and the floating
+resistor-body nets among them, about double each chain run. With
 the FDA and the CMFB drawn, `make crossings` took 37 min 17 s and `make
 records` 7 min 53 s of wall time while `make signoff` shared the 8 cores.
 
