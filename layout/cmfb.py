@@ -12,7 +12,8 @@ import sys
 
 import gdstk
 
-from draw import CONT, METAL1, METAL2, METAL3, NWELL, POLY, VIA1, hline, label, mos, place, rect, via, vline, wire, write
+from draw import (CONT, METAL1, METAL2, METAL3, NWELL, POLY, hline, label, mos, place, rect, strip_via, via, vline,
+                  wire, write)
 
 # ---------------------------------------------------------------- floorplan
 STRIP_PITCH = 2.0        # strip k of the resistor row is centred at x = 2k
@@ -125,11 +126,6 @@ def resistor_row(cell, devices):
 
 
 # ---------------------------------------------------------------- error pair
-def strip_via(cell, x, y):
-    rect(cell, METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    rect(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
 def error_pair(cell, devices):
     """D A B B A D single fingers (A = xsa, B = xsb) in one n-well on tcm, gates above."""
     order = "DABBAD"

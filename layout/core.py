@@ -12,7 +12,8 @@ import sys
 
 import gdstk
 
-from draw import CONT, METAL1, METAL2, METAL3, NWELL, POLY, VIA1, WIRE, hline, label, mos, place, rect, via, vline, wire, write
+from draw import (CONT, METAL1, METAL2, METAL3, NWELL, POLY, VIA1, WIRE, hline, label, mos, place, rect, strip_via, via,
+                  vline, wire, write)
 
 # ---------------------------------------------------------------- floorplan
 STRIP_PITCH = 2.0        # both resistor rows
@@ -220,9 +221,7 @@ def input_pair(cell, library):
             rect(cell, METAL1, source - 0.08, y + 0.2, drain + 0.08, y - 0.88)
             continue
 
-        drain_y = y + 6.5 if kind == "A" else y + 3.5
-        rect(cell, METAL1, drain - 0.105, drain_y - 0.145, drain + 0.105, drain_y + 0.145)
-        rect(cell, VIA1, drain - 0.095, drain_y - 0.095, drain + 0.095, drain_y + 0.095)
+        strip_via(cell, drain, y + 6.5 if kind == "A" else y + 3.5)
 
     # buses
     first_a, last_a = left[1] + 0.84, left[8] + 0.84

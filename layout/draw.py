@@ -66,6 +66,12 @@ def place(cell, device, x, y):
     cell.add(gdstk.Reference(device, (x, y)))
 
 
+def strip_via(cell, x, y):
+    """Metal1 pad and Via1 on a vertical contact strip, for a drain bus on Metal2."""
+    rect(cell, METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    rect(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 # ---------------------------------------------------------------- transistors
 def mos(cell, device, x, y, fingers, length, gate_up, drain_y, width=10.0):
     """Place a multi-finger MOS and wire it: sources to a bus, drains to an M2 bus, gates to a poly bar.
@@ -87,8 +93,7 @@ def mos(cell, device, x, y, fingers, length, gate_up, drain_y, width=10.0):
 
     # drains
     for strip in strips[1::2]:
-        rect(cell, METAL1, strip - 0.105, drain_y - 0.145, strip + 0.105, drain_y + 0.145)
-        rect(cell, VIA1, strip - 0.095, drain_y - 0.095, strip + 0.095, drain_y + 0.095)
+        strip_via(cell, strip, drain_y)
 
     # gates
     edge = y + width if gate_up else y

@@ -12,7 +12,8 @@ import sys
 
 import gdstk
 
-from draw import CONT, METAL1, METAL2, METAL3, METAL5, NWELL, POLY, VIA1, hline, label, place, rect, via, vline, write
+from draw import (CONT, METAL1, METAL2, METAL3, METAL5, NWELL, POLY, hline, label, place, rect, strip_via, via, vline,
+                  write)
 
 TOPVIA1     = (125, 0)
 TOPMETAL1   = (126, 0)
@@ -119,9 +120,7 @@ def fingers(cell, device, order, y, pitch, size, drains, bars, source_top):
             rect(cell, METAL1, source - 0.08, y + 0.2, drain + 0.08, y - 0.88)
             continue
 
-        level = drains[kind]
-        rect(cell, METAL1, drain - 0.105, level - 0.145, drain + 0.105, level + 0.145)
-        rect(cell, VIA1, drain - 0.095, level - 0.095, drain + 0.095, level + 0.095)
+        strip_via(cell, drain, drains[kind])
         drain_xs.setdefault(kind, []).append(drain)
         gate_xs.setdefault(kind, []).append(gate)
 

@@ -439,7 +439,7 @@ def device_group(name, core_groups):
     group = next((group for key, group in core_groups.items() if key in name), None)
     if group is None:
         group = next((group for group, keys in NOISE_GROUPS if any(key in name for key in keys)), OTHER_GROUP)
-    if group == OTHER_GROUP and re.search(r"\.x(core|fda|cmfb)\.x\d+\.", name):
+    if group == OTHER_GROUP and re.search(rf"\.x({'|'.join(EXTRACTED_CELLS)})\.x\d+\.", name):
         raise MeasureError(f"extracted device {name} fits no noise group")
     return group
 
