@@ -1,35 +1,5 @@
 * ----------------------------------------------------------------------------
-* fixture.sp  Shared bench parts: supply, photodiodes, loads
+* fixture.sp  Top cell and bench parts of the chain benches
 * ----------------------------------------------------------------------------
 .include ../circuit/pipnirsfront.sp
-
-* Bench photodiode: the kit's junction diode, so that an overload clamps as
-* a real photodiode does, made up to 10 pF, with dark current and shunt.
-.subckt photodiode anode cathode
-xjunction anode cathode dantenna l=20u w=20u
-cfill     cathode anode 9.6p
-idark     cathode anode 1n
-rshunt    cathode anode 1g
-.ends photodiode
-
-rsupply  vsrc    vdd     1
-
-* Range pin, driven as the chip's logic would: 1 kOhm, 1 ns edges. It holds
-* {rng*vdd} in an operating point and, in a transient, rises to it at trng
-* (after the supply ramp) and falls back to 0 at tfall.
-.param rng=0 trng=10u tfall=1
-vrng     rng_drive 0     dc {rng*vdd} pwl(0 0 {trng} 0 {trng+1n} {rng*vdd}
-+        {tfall} {rng*vdd} {tfall+1n} 0)
-rrng     rng_drive rng   1k
-
-* Power-down pin, driven the same way. It holds {pd*vdd} in an operating
-* point and, in a transient, steps to the other level at tpd and back
-* tpd_width later, every tpd_period.
-.param pd=0 tpd=1 tpd_width=1 tpd_period=2
-vpd      pd_drive  0     dc {pd*vdd} pulse({pd*vdd} {(1-pd)*vdd} {tpd} 1n 1n
-+        {tpd_width} {tpd_period})
-rpd      pd_drive  pd    1k
-xpd_lit  0       in_lit  photodiode
-xpd_dark 0       in_dark photodiode
-cload_p  out_p   0       2p
-cload_n  out_n   0       2p
+.include parts.sp

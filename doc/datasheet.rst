@@ -103,7 +103,7 @@ pins are listed below in the order of the subcircuit's ports.
 -----------------------
 
 Every figure of this datasheet holds under the conditions below. The
-photodiode is the bench model of benches/fixture.sp (the kit's junction
+photodiode is the bench model of benches/parts.sp (the kit's junction
 diode made up to 10 pF with a shunt of 1 Gohm).
 
 .. list-table::

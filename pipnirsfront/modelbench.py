@@ -21,9 +21,10 @@ the netlist as given, so that the blocks are this corner's and this layout's.
     chain       whole chain, photocurrent at in_lit       Z_t and input noise of the transistors
     step        whole chain, photocurrent step            step response of the transistors
 
-Every deck drives the range pin from a 1 kOhm source, as benches/fixture.sp
-does, low for range 1, and holds the power-down pin low the same way. Range
-2 (rng high) runs again, small-signal only, the blocks that the range switch
+Every deck includes the benches' own parts (benches/parts.sp): the supply
+resistance, the photodiodes, the output loads, and the range and power-down
+pins driven from 1 kOhm, range low for range 1 and power-down low. Range 2
+(rng high) runs again, small-signal only, the blocks that the range switch
 reaches:
 
     rest_range2       whole chain at rest                 levels, nodesets
@@ -62,7 +63,8 @@ import numpy as np
 from pipnirsfront import measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
-FIXTURE = ROOT / "benches" / "fixture.sp"
+TOP = ROOT / "circuit" / "pipnirsfront.sp"
+PARTS = ROOT / "benches" / "parts.sp"
 OPSTART = ROOT / "benches" / "opstart.sp"
 CELLS = ("core", "fda", "cmfb", "bias", "reference", "refamp", "ctrl")
 
@@ -127,7 +129,7 @@ def netlist_cells(text):
 def library(netlist_text):
     """The project's subcircuits that the netlist does not already define."""
     given = netlist_cells(netlist_text)
-    return "\n".join(text for name, text in subcircuits(FIXTURE) if name not in given)
+    return "\n".join(text for name, text in subcircuits(TOP) if name not in given)
 
 
 def nodesets(rename):
@@ -171,19 +173,8 @@ def range_net(net):
 
 
 # ---------------------------------------------------------------- decks
-FIXTURE_PARTS = """
-rsupply  vsrc      vdd     1
-vrng     rng_drive 0       dc {rng*vdd}
-rrng     rng_drive rng     1k
-vpd      pd_drive  0       dc 0
-rpd      pd_drive  pd      1k
-xpd_lit  0         in_lit  photodiode
-xpd_dark 0         in_dark photodiode
-"""
-LOADS = """
-cload_p  out_p   0       2p
-cload_n  out_n   0       2p
-"""
+# The parts' output loads need a DC path in the decks that leave the FDA out.
+OUTPUT_TIES = "rtie_p out_p 0 1g\nrtie_n out_n 0 1g\n"
 
 
 def chain(rf_lit="tia_lit"):
@@ -260,7 +251,7 @@ def deck_text(name, header, netlist, body, control, starts="", rng=0, supply_ac=
     ripple = " ac 1" if supply_ac else ""
     return (f"model bench: {name}\n"
             f'.include "{header}"\n.include "{netlist}"\n.include "library.spice"\n'
-            f".param rng={rng}\n{FIXTURE_PARTS}vsup vsrc 0 dc {{vdd}}{ripple}\n{body}\n"
+            f'.include "{PARTS}"\n.param rng={rng}\nvsup vsrc 0 dc {{vdd}}{ripple}\n{body}\n'
             ".options noopiter=0\n"      # Newton from the nodesets, as opstart.sp
             f"{starts}\n.control\nset num_threads=1\nset numdgt=12\n{control}\n.endc\n.end\n")
 
@@ -383,7 +374,7 @@ def rest(bench):
     nets = ("in_lit", "tia_lit", "in_dark", "tia_dark", "sum_p", "sum_n", "out_p", "out_n",
             "xdut.tail", "xdut.d_p", "xdut.d_n")
     name = bench.name("rest")
-    log = bench.run(name, chain() + LOADS, "op\n" + "\n".join(f"print v({net})" for net in nets)
+    log = bench.run(name, chain(), "op\n" + "\n".join(f"print v({net})" for net in nets)
                     + f"\nset filetype=ascii\nwrite {name}_op.raw\n", outputs=(f"{name}_op.raw",))
     levels = {net: value for net, value in zip(nets, printed(log, [f"v({net})" for net in nets], name).values())}
     common = (levels["out_p"] + levels["out_n"]) / 2
@@ -418,7 +409,7 @@ def input_run(bench, sweep=True):
     level, name = bench.rest, bench.name("input")
     body = (f"vforce in_lit 0 dc {level['in_lit']:.9g} ac 1\n"
             f"vtia tia_lit 0 dc {level['tia_lit']:.9g} ac 0\n"
-            f"vrf rf_lit 0 dc {level['tia_lit']:.9g} ac 0\n" + chain("rf_lit") + LOADS)
+            f"vrf rf_lit 0 dc {level['tia_lit']:.9g} ac 0\n" + chain("rf_lit"))
     control = f"op\nac dec 20 100 10meg\nwrdata {name}.txt -i(vforce) i(vtia) i(vrf)\n"
     outputs = [f"{name}.txt"]
     if sweep:
@@ -459,7 +450,7 @@ def rf_noise(bench, core_groups, y_f):
     body = (f"vforce in_lit 0 dc {level['in_lit']:.9g} ac 1\n"
             f"vtia tia_lit 0 dc {level['tia_lit']:.9g} ac 0\n"
             f"vhold hold 0 dc {level['tia_lit']:.9g}\n"
-            f"rsense rf_lit hold {SENSE:g}\n" + chain("rf_lit") + LOADS)
+            f"rsense rf_lit hold {SENSE:g}\n" + chain("rf_lit"))
     control = (f"noise v(rf_lit) vforce {NOISE_SWEEP}\nsetplot noise1\nset filetype=ascii\n"
                "write rf_noise.raw\n")
     bench.run("rf_noise", body, control, outputs=("rf_noise.raw",))
@@ -473,7 +464,7 @@ def rf_noise(bench, core_groups, y_f):
 def inverter_run(bench, core_groups, found, feedback, full=True):
     """A(s) and C_gd; with full, the inverter's noise and DC curve too."""
     level, name = bench.rest, bench.name("inverter")
-    body = f"vforce in_lit 0 dc {level['in_lit']:.9g} ac 1\n" + chain() + LOADS
+    body = f"vforce in_lit 0 dc {level['in_lit']:.9g} ac 1\n" + chain()
     control = f"op\nac dec 20 100 10meg\nlet yin = -i(vforce)\nwrdata {name}.txt v(tia_lit)/v(in_lit) yin\n"
     outputs = [f"{name}.txt"]
     if full:
@@ -519,7 +510,7 @@ def tia_out_run(bench):
             f"vsum_p sum_p 0 dc {level['sum_p']:.9g}\nvsum_n sum_n 0 dc {level['sum_n']:.9g}\n"
             f"vtail tail 0 dc {level['xdut.tail']:.9g}\n"
             f"vd_p d_p 0 dc {level['xdut.d_p']:.9g}\nvd_n d_n 0 dc {level['xdut.d_n']:.9g}\n"
-            "iinj 0 tia_dark dc 0 ac 1\n")
+            "iinj 0 tia_dark dc 0 ac 1\n" + OUTPUT_TIES)
     control = f"op\nprint v(tia_dark)\nac dec 20 100 10meg\nwrdata {name}.txt v(tia_dark)\n"
     log = bench.run(name, body, control, rename=core_net, outputs=(f"{name}.txt",))
     # The core alone must rest where it rests in the chain; another solution
@@ -535,7 +526,7 @@ def tia_out_run(bench):
 
 def fda_run(bench, core_groups):
     name = bench.name("fda")
-    body = "iinj 0 tia_lit dc 0 ac 1\n" + chain() + LOADS
+    body = "iinj 0 tia_lit dc 0 ac 1\n" + chain()
     control = ("op\nac dec 20 100 10meg\n"
                f"wrdata {name}.txt (v(out_p)-v(out_n))/(v(tia_lit)-v(tia_dark)) v(sum_p)/(v(tia_lit)+v(tia_dark))\n"
                f"noise v(out_p,out_n) iinj {NOISE_SWEEP}\nsetplot noise1\nset filetype=ascii\n"
@@ -560,7 +551,7 @@ def fda_run(bench, core_groups):
 
 def fda_dc_run(bench):
     level = bench.rest
-    body = f"vlit tia_lit 0 dc {level['tia_lit']:.9g}\n" + chain() + LOADS
+    body = f"vlit tia_lit 0 dc {level['tia_lit']:.9g}\n" + chain()
     control = two_way_sweep("vlit", level["tia_lit"], -0.05, 0.6, 0.005, "fda_dc", "v(out_p)-v(out_n)")
     bench.run("fda_dc", body, control, outputs=("fda_dc_down.txt", "fda_dc_up.txt"))
     volts, out = read_two_way(bench.folder, "fda_dc")
@@ -569,7 +560,8 @@ def fda_dc_run(bench):
 
 def gain_network_run(bench):
     level = bench.rest
-    body = (f"xunit a b 0 rin_unit\nva a 0 dc {level['tia_lit']:.9g} ac 1\nvb b 0 dc {level['sum_n']:.9g} ac 0\n")
+    body = (f"xunit a b 0 rin_unit\nva a 0 dc {level['tia_lit']:.9g} ac 1\nvb b 0 dc {level['sum_n']:.9g} ac 0\n"
+            + OUTPUT_TIES)
     control = "op\nac lin 3 1k 3k\nwrdata gain_net.txt i(vb)\n"
     bench.run("gain_net", body, control, rename=None, outputs=("gain_net.txt",))
     _, (current,) = read_complex(bench.folder / "gain_net.txt", 1, rows=3)
@@ -582,7 +574,7 @@ STEP_AT, STEP_END = 2e-6, 20e-6      # s
 
 def step_run(bench):
     """The chain's differential output after a small photocurrent step, from rest."""
-    body = f"iph in_lit 0 dc 0 pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 1e-9:g} {STEP:g})\n" + chain() + LOADS
+    body = f"iph in_lit 0 dc 0 pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 1e-9:g} {STEP:g})\n" + chain()
     control = (f"tran 5n {STEP_END:g}\nlet vod = v(out_p)-v(out_n)\nlinearize vod\n"
                "wrdata step.txt vod\n")
     bench.run("step", body, control, outputs=("step.txt",))
@@ -594,7 +586,7 @@ def step_run(bench):
 def chain_run(bench, noise=True):
     """Z_t of the transistors; with noise, their input noise too."""
     name = bench.name("chain")
-    body = "iph in_lit 0 dc 0 ac 1\n" + chain() + LOADS
+    body = "iph in_lit 0 dc 0 ac 1\n" + chain()
     control = f"op\nac {CHAIN_POINTS}\nwrdata {name}.txt v(out_p)-v(out_n)\n"
     outputs = [f"{name}.txt"]
     if noise:
@@ -794,7 +786,7 @@ def spot_run(bench, name, drive, supply_ac=False):
     control = ("op\nac lin 1 1k 1k\nwrdata spot_low.txt v(tia_lit) v(tia_dark) v(out_p)-v(out_n)\n"
                f"ac lin 1 {SUPPLY_SPOT:g} {SUPPLY_SPOT:g}\n"
                "wrdata spot_high.txt v(tia_lit) v(tia_dark) v(out_p)-v(out_n)\n")
-    bench.run(name, drive + chain() + LOADS, control, outputs=("spot_low.txt", "spot_high.txt"),
+    bench.run(name, drive + chain(), control, outputs=("spot_low.txt", "spot_high.txt"),
               supply_ac=supply_ac)
     found = []
     for stem in ("spot_low", "spot_high"):

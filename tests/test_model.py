@@ -281,15 +281,20 @@ def test_chain_takes_the_control_pins():
 
 
 @pytest.mark.parametrize("rng", [0, 1])
-def test_deck_drives_the_control_pins_through_1k(rng):
+def test_deck_takes_the_benches_parts_and_sets_the_range_after_them(rng):
     text = modelbench.deck_text("rest", "header.spice", "cells.spice", modelbench.chain(), "op", rng=rng)
     lines = [line.split() for line in text.splitlines()]
-    assert [".param", f"rng={rng}"] in lines
-    assert ["vrng", "rng_drive", "0", "dc", "{rng*vdd}"] in lines
-    assert ["rrng", "rng_drive", "rng", "1k"] in lines
-    assert ["vpd", "pd_drive", "0", "dc", "0"] in lines
-    assert ["rpd", "pd_drive", "pd", "1k"] in lines
+    parts = lines.index([".include", f'"{modelbench.PARTS}"'])
+    assert lines.index([".param", f"rng={rng}"]) > parts
     assert "set num_threads=1" in text
+
+
+def test_parts_drive_the_control_pins_through_1k():
+    lines = [line.split() for line in modelbench.PARTS.read_text().splitlines()]
+    assert ["rrng", "rng_drive", "rng", "1k"] in lines
+    assert ["rpd", "pd_drive", "pd", "1k"] in lines
+    assert [".param", "rng=0", "trng=10u", "tfall=1"] in lines
+    assert any(line[:2] == [".param", "pd=0"] for line in lines)
 
 
 def test_range_nets_are_released():

@@ -260,7 +260,7 @@ module). No GDS is kept in the repository. `.ci/run` calls
 | Folder | Contents |
 |---|---|
 | circuit/ | one block a file: core, fda, cmfb, bias, reference, refamp, ctrl (range and power-down pin buffers), and the top cell pipnirsfront |
-| benches/ | ngspice decks and the shared fixture |
+| benches/ | ngspice decks, their fixture, and the bench parts that the model decks include too |
 | pipnirsfront/ | gm/ID sweeper, THD, spur, settling, recovery and noise measurement, bench post scripts, LU.b measurement, error-and-noise model and its bench |
 | layout/ | gdstk scripts of the core, the FDA and the CMFB with their shared drawing helpers, the PCell device maker, the supply-coupling report and the layout pictures |
 | signoff/ | sign-off configurations of the front end, the core, the FDA and the CMFB, the specification's limits, the pending list |
