@@ -20,7 +20,7 @@ xdut     in_lit in_dark out_p out_n rng pd vdd 0 pipnirsfront
 .control
 set num_threads=1
 set numdgt=12
-tran 0.05n 3u 0 0.1n
+tran 0.05n 3u 0 0.25n
 set wr_singlescale
 set wr_vecnames
 wrdata aggressor.txt v(out_p) v(out_n)

@@ -12,7 +12,7 @@ xdut     in_lit in_dark out_p out_n rng pd vdd 0 pipnirsfront
 
 .control
 set num_threads=1
-tran 20n 400u
+tran 20n 400u 0 1u
 
 let before = -1e9
 let after = -1e9

@@ -13,7 +13,7 @@ xdut     in_lit in_dark out_p out_n rng pd vdd 0 pipnirsfront
 
 .control
 set num_threads=1
-tran 20n 200u
+tran 20n 200u 0 1u
 
 let out_cm = (v(out_p)+v(out_n))/2
 let out_dm = v(out_p)-v(out_n)

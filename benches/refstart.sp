@@ -40,7 +40,7 @@ cload  vref  0     50f
 set num_threads=1
 
 * 10 us ramp; figures only from a run that reached its end
-tran 20n 70u
+tran 20n 70u 0 0.2u
 let vref_avg = -1
 let isup_avg = 1
 meas tran vref_avg avg v(vref) from=65u to=70u
@@ -59,7 +59,7 @@ end
 * 1 ms ramp
 alterparam tramp=1m
 reset
-tran 100n 1.07m
+tran 100n 1.07m 0 1u
 let vref_avg = -1
 let isup_avg = 1
 meas tran vref_avg avg v(vref) from=1.065m to=1.07m
