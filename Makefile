@@ -29,7 +29,7 @@ build/gmid/.ready: pipnirsfront/gmid.py $(VENV)/.ready
 	touch $@
 
 # ---------------------------------------------------------------- layout
-BLOCKS := core fda cmfb
+BLOCKS := core fda cmfb bias reference refamp ctrl
 
 layout: $(BLOCKS:%=build/gds/%.gds)
 

@@ -9,6 +9,9 @@ vsup     vsrc   0 dc {vdd}
 iph      in_lit 0 dc 0 ac 1
 xdut     in_lit in_dark out_p out_n rng pd vdd 0 pipnirsfront
 
+* ngspice has no noise analysis with KLU, which the configuration selects
+.options sparse
+
 .control
 set num_threads=1
 

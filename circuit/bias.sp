@@ -27,10 +27,4 @@ xpd_s    sense pd_on  vss vss sg13_lv_nmos w=0.5u l=1u     $ leaks far below the
 * decoupling
 xcp      pbias vdd   cap_cmim w=36u l=36u   $ 1.9 pF to vdd
 xcn      nbias vss   cap_cmim w=36u l=36u   $ 1.9 pF to vss
-
-* wire loads
-xw1 src   vss cparasitic c=2f
-xw2 sense vss cparasitic c=2f
-xw3 pbias vss cparasitic c=5f
-xw4 nbias vss cparasitic c=5f
 .ends bias

@@ -21,7 +21,4 @@ xndi   pd_off pd     vss  vss sg13_lv_nmos w=0.5u l=0.13u
 * power-down: second inverter, drives the NMOS switches and the bias pull-up
 xpdo   pd_on  pd_off vdd  vdd sg13_lv_pmos w=1u l=0.13u
 xndo   pd_on  pd_off vss  vss sg13_lv_nmos w=0.5u l=0.13u
-
-* wire loads
-xw1 rng_b  vss cparasitic c=2f
 .ends ctrl

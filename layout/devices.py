@@ -61,7 +61,59 @@ CMFB = {
     "cmfb_well_tail": ("ntap1", {"w": "2.2u",   "l": "1u"}),
 }
 
-DEVICES = {**CORE, **FDA, **CMFB}
+# ---------------------------------------------------------------- bias
+BIAS = {
+    "bias_unit":      ("nmos",  {"w": "2u",     "l": "2u",    "ng": "1"}),
+    "bias_sense":     ("nmos",  {"w": "2u",     "l": "1u",    "ng": "1"}),
+    "bias_kick":      ("nmos",  {"w": "1u",     "l": "1u",    "ng": "1"}),
+    "bias_hold":      ("nmos",  {"w": "0.5u",   "l": "1u",    "ng": "1"}),
+    "bias_switch_n":  ("nmos",  {"w": "1u",     "l": "0.5u",  "ng": "1"}),
+    "bias_mirror":    ("pmos",  {"w": "10u",    "l": "2u",    "ng": "1"}),
+    "bias_switch_p":  ("pmos",  {"w": "2u",     "l": "0.5u",  "ng": "1"}),
+    "bias_pull":      ("pmos",  {"w": "0.15u",  "l": "30u",   "ng": "1"}),
+    "bias_resistor":  ("rppd",  {"w": "0.5u",   "l": "38.8u"}),
+    "bias_cap":       ("cmim",  {"w": "36u",    "l": "36u"}),
+    "bias_tap_row":   ("ptap1", {"w": "33u",    "l": "0.78u"}),
+    "bias_tap_low":   ("ptap1", {"w": "41.2u",  "l": "0.78u"}),
+    "bias_well":      ("ntap1", {"w": "31.8u",  "l": "1u"}),
+}
+
+# ---------------------------------------------------------------- reference
+REFERENCE = {
+    "ref_branch":  ("pmos",  {"w": "20u",   "l": "4u",   "ng": "2"}),
+    "ref_dummy":   ("pmos",  {"w": "10u",   "l": "4u",   "ng": "1"}),
+    "ref_release": ("pmos",  {"w": "1u",    "l": "2u",   "ng": "1"}),
+    "ref_pd_gate": ("pmos",  {"w": "2u",    "l": "0.5u", "ng": "1"}),
+    "ref_mirror":  ("nmos",  {"w": "2u",    "l": "2u",   "ng": "1"}),
+    "ref_kick":    ("nmos",  {"w": "0.5u",  "l": "4u",   "ng": "1"}),
+    "ref_pd_kick": ("nmos",  {"w": "0.5u",  "l": "1u",   "ng": "1"}),
+    "ref_strip":   ("rppd",  {"w": "0.5u",  "l": "46u"}),
+    "ref_cv":      ("cmim",  {"w": "36u",   "l": "36u"}),
+    "ref_cg":      ("cmim",  {"w": "60u",   "l": "60u"}),
+    "ref_tie":     ("ptap1", {"w": "0.78u", "l": "56u"}),
+    "ref_well":    ("ntap1", {"w": "20u",   "l": "1u"}),
+}
+
+# ---------------------------------------------------------------- refamp
+REFAMP = {
+    "amp_pair":       ("nmos",  {"w": "4u",     "l": "4u",    "ng": "1"}),
+    "amp_mirror":     ("pmos",  {"w": "10u",    "l": "4u",    "ng": "1"}),
+    "amp_tail":       ("nmos",  {"w": "0.8u",   "l": "2u",    "ng": "1"}),
+    "amp_tap":        ("ptap1", {"w": "52u",    "l": "0.78u"}),
+    "amp_well":       ("ntap1", {"w": "52u",    "l": "1u"}),
+}
+
+# ---------------------------------------------------------------- ctrl
+CTRL = {
+    "ctrl_nmos":      ("nmos",  {"w": "0.5u",   "l": "0.13u", "ng": "1"}),
+    "ctrl_nmos_wide": ("nmos",  {"w": "1u",     "l": "0.13u", "ng": "1"}),
+    "ctrl_pmos":      ("pmos",  {"w": "1u",     "l": "0.13u", "ng": "1"}),
+    "ctrl_pmos_wide": ("pmos",  {"w": "2u",     "l": "0.13u", "ng": "1"}),
+    "ctrl_tap":       ("ptap1", {"w": "8u",     "l": "0.78u"}),
+    "ctrl_well":      ("ntap1", {"w": "8u",     "l": "1u"}),
+}
+
+DEVICES = {**CORE, **FDA, **CMFB, **BIAS, **REFERENCE, **REFAMP, **CTRL}
 
 
 def main(path):

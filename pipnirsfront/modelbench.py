@@ -249,10 +249,13 @@ class Bench:
 
 def deck_text(name, header, netlist, body, control, starts="", rng=0, supply_ac=False):
     ripple = " ac 1" if supply_ac else ""
+    # ngspice has no noise analysis with KLU, which the configuration selects
+    solver = ".options sparse\n" if re.search(r"(?m)^noise ", control) else ""
     return (f"model bench: {name}\n"
             f'.include "{header}"\n.include "{netlist}"\n.include "library.spice"\n'
             f'.include "{PARTS}"\n.param rng={rng}\nvsup vsrc 0 dc {{vdd}}{ripple}\n{body}\n'
             ".options noopiter=0\n"      # Newton from the nodesets, as opstart.sp
+            f"{solver}"
             f"{starts}\n.control\nset num_threads=1\nset numdgt=12\n{control}\n.endc\n.end\n")
 
 
@@ -410,7 +413,7 @@ def input_run(bench, sweep=True):
     body = (f"vforce in_lit 0 dc {level['in_lit']:.9g} ac 1\n"
             f"vtia tia_lit 0 dc {level['tia_lit']:.9g} ac 0\n"
             f"vrf rf_lit 0 dc {level['tia_lit']:.9g} ac 0\n" + chain("rf_lit"))
-    control = f"op\nac dec 20 100 10meg\nwrdata {name}.txt -i(vforce) i(vtia) i(vrf)\n"
+    control = f"ac dec 20 100 10meg\nwrdata {name}.txt -i(vforce) i(vtia) i(vrf)\n"
     outputs = [f"{name}.txt"]
     if sweep:
         control += (f"dc vrf {level['tia_lit']:.9g} {level['tia_lit'] + 0.6:.9g} 0.01\n"
@@ -465,7 +468,7 @@ def inverter_run(bench, core_groups, found, feedback, full=True):
     """A(s) and C_gd; with full, the inverter's noise and DC curve too."""
     level, name = bench.rest, bench.name("inverter")
     body = f"vforce in_lit 0 dc {level['in_lit']:.9g} ac 1\n" + chain()
-    control = f"op\nac dec 20 100 10meg\nlet yin = -i(vforce)\nwrdata {name}.txt v(tia_lit)/v(in_lit) yin\n"
+    control = f"ac dec 20 100 10meg\nlet yin = -i(vforce)\nwrdata {name}.txt v(tia_lit)/v(in_lit) yin\n"
     outputs = [f"{name}.txt"]
     if full:
         # The noise run comes before the DC sweeps: after two sweeps ngspice
@@ -527,7 +530,7 @@ def tia_out_run(bench):
 def fda_run(bench, core_groups):
     name = bench.name("fda")
     body = "iinj 0 tia_lit dc 0 ac 1\n" + chain()
-    control = ("op\nac dec 20 100 10meg\n"
+    control = ("ac dec 20 100 10meg\n"
                f"wrdata {name}.txt (v(out_p)-v(out_n))/(v(tia_lit)-v(tia_dark)) v(sum_p)/(v(tia_lit)+v(tia_dark))\n"
                f"noise v(out_p,out_n) iinj {NOISE_SWEEP}\nsetplot noise1\nset filetype=ascii\n"
                f"write {name}_noise.raw\n")
@@ -562,7 +565,7 @@ def gain_network_run(bench):
     level = bench.rest
     body = (f"xunit a b 0 rin_unit\nva a 0 dc {level['tia_lit']:.9g} ac 1\nvb b 0 dc {level['sum_n']:.9g} ac 0\n"
             + OUTPUT_TIES)
-    control = "op\nac lin 3 1k 3k\nwrdata gain_net.txt i(vb)\n"
+    control = "ac lin 3 1k 3k\nwrdata gain_net.txt i(vb)\n"
     bench.run("gain_net", body, control, rename=None, outputs=("gain_net.txt",))
     _, (current,) = read_complex(bench.folder / "gain_net.txt", 1, rows=3)
     return {"r_in": float(1 / current[0].real)}
@@ -587,7 +590,7 @@ def chain_run(bench, noise=True):
     """Z_t of the transistors; with noise, their input noise too."""
     name = bench.name("chain")
     body = "iph in_lit 0 dc 0 ac 1\n" + chain()
-    control = f"op\nac {CHAIN_POINTS}\nwrdata {name}.txt v(out_p)-v(out_n)\n"
+    control = f"ac {CHAIN_POINTS}\nwrdata {name}.txt v(out_p)-v(out_n)\n"
     outputs = [f"{name}.txt"]
     if noise:
         control += (f"noise v(out_p,out_n) iph {NOISE_SWEEP.rsplit(' ', 1)[0]}\nsetplot noise1\n"
@@ -783,7 +786,7 @@ SUPPLY_SPOT = 100e3                  # Hz, the specification's supply rejection 
 def spot_run(bench, name, drive, supply_ac=False):
     """TIA outputs and the differential output at 1 kHz and at SUPPLY_SPOT,
     as complex numbers, for one AC drive."""
-    control = ("op\nac lin 1 1k 1k\nwrdata spot_low.txt v(tia_lit) v(tia_dark) v(out_p)-v(out_n)\n"
+    control = ("ac lin 1 1k 1k\nwrdata spot_low.txt v(tia_lit) v(tia_dark) v(out_p)-v(out_n)\n"
                f"ac lin 1 {SUPPLY_SPOT:g} {SUPPLY_SPOT:g}\n"
                "wrdata spot_high.txt v(tia_lit) v(tia_dark) v(out_p)-v(out_n)\n")
     bench.run(name, drive + chain(), control, outputs=("spot_low.txt", "spot_high.txt"),

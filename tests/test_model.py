@@ -289,6 +289,15 @@ def test_deck_takes_the_benches_parts_and_sets_the_range_after_them(rng):
     assert "set num_threads=1" in text
 
 
+def test_only_noise_decks_select_sparse():
+    noise = modelbench.deck_text("fda", "header.spice", "cells.spice", modelbench.chain(),
+                                 "op\nnoise v(out_p,out_n) iinj dec 10 1 1meg 1\nsetplot noise1\n")
+    plain = modelbench.deck_text("fda_dc", "header.spice", "cells.spice", modelbench.chain(),
+                                 "op\nsetplot noise1\n")
+    assert ".options sparse" in noise.splitlines()
+    assert ".options sparse" not in plain.splitlines()
+
+
 def test_parts_drive_the_control_pins_through_1k():
     lines = [line.split() for line in modelbench.PARTS.read_text().splitlines()]
     assert ["rrng", "rng_drive", "rng", "1k"] in lines
