@@ -14,8 +14,8 @@ import sys
 
 import gdstk
 
-from draw import (CONT, METAL1, METAL2, METAL3, METAL5, NWELL, POLY, hline, label, place, rect, strip_via, via, vline,
-                  write)
+from draw import (CONT, METAL1, METAL2, METAL3, METAL5, NWELL, POLY, hline, label, place, read_devices, rect,
+                  strip_via, via, vline, write)
 
 TOPVIA1     = (125, 0)
 TOPMETAL1   = (126, 0)
@@ -233,8 +233,7 @@ def capacitors(cell, devices):
 
 # ---------------------------------------------------------------- top
 def build(devices_path, out_path):
-    library = gdstk.read_gds(devices_path)
-    devices = {device.name: device for device in library.cells}
+    devices = read_devices(devices_path)
     bias = gdstk.Cell("bias")
     nmos_row(bias, devices)
     pmos_well(bias, devices)

@@ -12,8 +12,8 @@ import sys
 
 import gdstk
 
-from draw import (CONT, METAL1, METAL2, METAL3, NWELL, POLY, hline, label, mos, place, rect, strip_via, via, vline,
-                  wire, write)
+from draw import (CONT, METAL1, METAL2, METAL3, NWELL, POLY, hline, label, mos, place, read_devices, rect, strip_via,
+                  via, vline, wire, write)
 
 # ---------------------------------------------------------------- floorplan
 STRIP_PITCH = 2.0        # strip k of the resistor row is centred at x = 2k
@@ -247,8 +247,7 @@ def ties(cell, devices):
 
 # ---------------------------------------------------------------- top
 def build(devices_path, out_path):
-    library = gdstk.read_gds(devices_path)
-    devices = {device.name: device for device in library.cells}
+    devices = read_devices(devices_path)
     cmfb = gdstk.Cell("cmfb")
     resistor_row(cmfb, devices)
     error_pair(cmfb, devices)

@@ -12,7 +12,8 @@ import sys
 
 import gdstk
 
-from draw import CONT, METAL1, METAL2, NWELL, POLY, hline, label, place, rect, strip_via, via, vline, write
+from draw import (CONT, METAL1, METAL2, NWELL, POLY, hline, label, place, read_devices, rect, strip_via, via, vline,
+                  write)
 
 # ---------------------------------------------------------------- floorplan
 TAP_Y      = 0.0         # ptap row
@@ -66,8 +67,7 @@ def inverter(cell, devices, x, facing, nmos, pmos):
 
 # ---------------------------------------------------------------- top
 def build(devices_path, out_path):
-    library = gdstk.read_gds(devices_path)
-    devices = {device.name: device for device in library.cells}
+    devices = read_devices(devices_path)
     ctrl = gdstk.Cell("ctrl")
 
     # columns

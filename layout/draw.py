@@ -62,6 +62,11 @@ def label(cell, text, layer, x, y):
     cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=LABEL))
 
 
+def read_devices(path):
+    """The device cells of a GDS file, by name."""
+    return {device.name: device for device in gdstk.read_gds(path).cells}
+
+
 def place(cell, device, x, y):
     cell.add(gdstk.Reference(device, (x, y)))
 

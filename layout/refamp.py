@@ -12,7 +12,8 @@ import sys
 
 import gdstk
 
-from draw import CONT, METAL1, METAL2, METAL3, NWELL, POLY, hline, label, place, rect, strip_via, via, vline, write
+from draw import (CONT, METAL1, METAL2, METAL3, NWELL, POLY, hline, label, place, read_devices, rect, strip_via, via,
+                  vline, write)
 
 PSD         = (14, 0)
 
@@ -147,8 +148,7 @@ def mirror(cell, devices):
 
 # ---------------------------------------------------------------- top
 def build(devices_path, out_path):
-    library = gdstk.read_gds(devices_path)
-    devices = {device.name: device for device in library.cells}
+    devices = read_devices(devices_path)
     refamp = gdstk.Cell("refamp")
     pair(refamp, devices)
     tail(refamp, devices)

@@ -14,8 +14,8 @@ import sys
 
 import gdstk
 
-from draw import (CONT, METAL1, METAL2, METAL3, METAL5, NWELL, POLY, VIA1, VIA2, hline, label, place, rect,
-                  strip_via, via, vline, write)
+from draw import (CONT, METAL1, METAL2, METAL3, METAL5, NWELL, POLY, VIA1, VIA2, hline, label, place, read_devices,
+                  rect, strip_via, via, vline, write)
 
 TOPVIA1     = (125, 0)
 TOPMETAL1   = (126, 0)
@@ -377,8 +377,7 @@ def capacitors(cell, devices):
 
 # ---------------------------------------------------------------- top
 def build(devices_path, out_path):
-    library = gdstk.read_gds(devices_path)
-    devices = {device.name: device for device in library.cells}
+    devices = read_devices(devices_path)
 
     # The kit's npn13G2 PCell draws GDS that the DRC deck refuses, so the
     # fixed cell of sg13g2_pr.gds is used, renamed to keep it apart.
