@@ -155,14 +155,16 @@ diode made up to 10 pF with a shunt of 1 Gohm).
 
 The figures come from two runs. Run S is the sign-off run of
 signoff/pipnirsfront.toml (``make signoff``, folder build/signoff/pipnirsfront).
-It simulates the whole chain as transistors, with the core, the FDA and the
-CMFB extracted from their layouts and the bias, reference, refamp and ctrl
-blocks as schematic netlists, so its view reads "extracted". Run R is the
+It simulates the whole chain as transistors, with all seven blocks
+extracted from their layouts, so its view reads "extracted". Run R is the
 records run (``make records``, folder build/records). It fits the
 error-and-noise model of pipnirsfront/model.py to transistor-level block
-runs of the same netlists at each corner, and its view reads "model" where
-the figure comes from the model and "extracted" where the model bench
-simulated the whole chain itself, with the same blocks extracted. Min and
+runs at each corner, and its view reads "model" where the figure comes from
+the model and "extracted" where the model bench simulated the whole chain
+itself. Run R was made before the bias, the reference, the refamp and ctrl
+were drawn, with the core, the FDA and the CMFB extracted and those four
+blocks as schematics. In run S the model rows that run R also gives moved
+by at most one in their last printed digit. Min and
 max are over the corners tt (1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs
 passives), fast (ff, 1.32 V, 85 C, bcs passives) and ss_cold_low_bcs (ss,
 1.08 V, -20 C, bcs passives), and typ is tt. Rows marked "20 samples" are
@@ -194,9 +196,9 @@ over 20 fixed-seed mismatch samples at tt.
      - S func, extracted
    * - Step transimpedance, 20 samples
      - 150 nA step
-     - 1.926
+     - 1.924
      - 1.945
-     - 1.958
+     - 1.959
      - Mohm
      - S func, extracted
    * - -3 dB bandwidth
@@ -278,37 +280,37 @@ over 20 fixed-seed mismatch samples at tt.
      - S op, extracted
    * - Output common mode, 20 samples
      -
-     - 0.438
-     - 0.445
-     - 0.460
+     - 0.434
+     - 0.443
+     - 0.464
      - V
      - S op, extracted
    * - Differential output offset, 20 samples
      - sigma 2.37 mV
      - -3.46
      - 0.02
-     - 3.89
+     - 3.87
      - mV
      - S op, extracted
    * - Supply rejection, 20 samples
      - 100 kHz
      - 54.9
-     - 61.4
-     - 74.5
+     - 61.5
+     - 74.9
      - dB
      - S psrr, extracted
    * - Supply rejection, 20 samples
      - 1 MHz
-     - 54.9
-     - 61.9
+     - 55.0
+     - 61.7
      - 79.3
      - dB
      - S psrr, extracted
    * - Output spur, 20 samples
      - 20 MHz square-wave aggressor on vdd
-     - -98.5
-     - -97.1
-     - -94.7
+     - -97.8
+     - -96.5
+     - -94.3
      - dBV
      - S aggressor, extracted
    * - Power
@@ -348,9 +350,9 @@ over 20 fixed-seed mismatch samples at tt.
      - S stb, extracted
    * - Phase margin, reference loop
      -
-     - 64.2
-     - 64.3
-     - 65.7
+     - 62.3
+     - 62.3
+     - 63.9
      - deg
      - S stb, extracted
    * - Model against transistors
@@ -482,30 +484,30 @@ after pd is timed from the release of pd, 50 us after a supply ramp of
      - Run, view
    * - Supply current in power-down
      - pd high, 75 nA on in_lit
-     - 0.35
-     - 5.2
-     - 142
+     - 0.34
+     - 5.0
+     - 141
      - nA
      - S powerdown, extracted
    * - Wake-up time
      - pd released, 75 nA, to 1 % of v_od
-     - 4.67
+     - 4.68
      - 7.45
-     - 10.95
+     - 10.96
      - us
      - S powerdown, extracted
    * - vref after each wake-up
      - 50 us after the release of pd
-     - 0.4479
-     - 0.4493
-     - 0.4508
+     - 0.4482
+     - 0.4495
+     - 0.4512
      - V
      - S powerdown, extracted
    * - Start-up after pd
      - ramp with pd high, then pd released
-     - 1.60
-     - 2.87
-     - 5.10
+     - 1.62
+     - 2.90
+     - 5.08
      - us
      - S startup_pd, extracted
 
@@ -894,12 +896,12 @@ for the same seed.
 8. Layout
 ---------
 
-The core, the FDA and the CMFB are drawn from the kit's PCells by one
-gdstk script each (layout/core.py, layout/fda.py, layout/cmfb.py). Each
-block passes the kit's KLayout DRC with no error and LVS with a match, and
-has a sign-off configuration of its own in signoff/ with one row on the
-block alone at tt, slow and fast, on its extracted netlist (run S's
-``make signoff``). The table below gives each block's row, its area, the
+Every block is drawn from the kit's PCells, and the reference's diodes
+from the kit's fixed npn13G2 cell, by one gdstk script each in layout/.
+Each block passes the kit's KLayout DRC with no error and LVS with a match,
+and has a sign-off configuration in signoff/ with one row on the block
+alone at tt, slow and fast, on its extracted netlist (run S's ``make
+signoff``). The refamp shares the reference's configuration and row. The table below gives each block's row, its area, the
 wiring capacitance that the extraction adds (sign-off's CELL.wiring_fF)
 against the estimated wire loads that it replaced, and LU.b, the largest
 distance from N+ active outside an n-well to a substrate tie, measured on
@@ -924,7 +926,7 @@ every point by pipnirsfront/latchup.py (limit 20 um).
      - 0.713
      - 13,773
      - 454
-     - none
+     - 10
      - 11.63
    * - fda
      - gain at 1 kHz from its inputs, TIAs as 2.26 kOhm sources, 1.96 to
@@ -945,6 +947,45 @@ every point by pipnirsfront/latchup.py (limit 20 um).
      - 126
      - 15
      - 2.29
+   * - bias
+     - current of one pbias copy after a 10 us ramp, one copy on each
+       line, 3.2 to 8.0 uA
+     - 5.02
+     - 3.36
+     - 7.63
+     - 4,402
+     - 78
+     - 14
+     - 3.04
+   * - reference
+     - vref after a 10 us ramp, bias and ctrl as schematics, 0.438 to
+       0.462 V
+     - 0.4495
+     - 0.4512
+     - 0.4495
+     - 23,999
+     - 1,100
+     - 19
+     - 6.13
+   * - refamp
+     - none of its own, extracted in the reference's row
+     -
+     -
+     -
+     - 1,380
+     - 80
+     - 4
+     - 8.06
+   * - ctrl
+     - rng pin to rng_on at half the supply, both range switches as
+       load, worse edge, at most 1000 ps
+     - 274
+     - 439
+     - 187
+     - 85
+     - 6
+     - 2
+     - 1.76
 
 The FDA's and the CMFB's rows come from benches/fda_loop.sp. One core
 inverter with its input on its output sets the TIA's rest level at each
@@ -955,6 +996,13 @@ core extracted and the other blocks as schematics). The core's input pair, the b
 blocks run as schematics, with 2 pF loads and an ideal 0.45 V in place of
 vref. The gain error of 0.8 to 1.1 % is the FDA's loop gain of about
 40 dB.
+
+The bias row holds the beta multiplier's current, which follows rppd and
+the NMOS threshold over the corners, to a window about 5 % wider at each
+end than the corners give. The reference row holds vref to the 12 mV that
+the output common-mode budget gives the reference. The ctrl row shows that
+rng_on is driven, with the right sense, by the second inverter; a line
+taken from the wrong inverter reads about 30 ns.
 
 Every matched group is drawn common centroid or interdigitated with end
 dummies, and a dummy's every terminal is on one net. In the FDA the 24
@@ -968,6 +1016,23 @@ averaging strips lie A B B A A B B A, and the error pair and the ctl and
 rdio diodes A B B A. The gain unit and the averaging resistor have four
 strips, the loads and diodes fingers of 1.25 um and the second stage two
 fingers of 3 um a side, so that every group has an even count.
+
+In the bias the K = 4 device and its unit are one row of equal 2 um
+fingers, D F F L F F D, and the pbias diode and its copy a pair in one
+n-well. The reference's 200 npn13G2 cells form an array of 10 by 20 with
+the eight unit cells inside it, point-symmetric about its centre, and both
+capacitors over it. The array is written as eight devices of Nx=24, so that
+the extraction keeps the unit's eight cells as eight devices. Its four
+resistors are 60 rppd strips of one 46 um unit (R1 4, R2a 25, R2b 22, R3 9)
+in one row between two dummies, each resistor's centroid within 0.06 strip
+of the row's centre, and the three branch PMOS are two-finger cells
+A B C C B A A B C C B A with a dummy finger at each end. The refamp's input
+pair is D A B B A D in fingers of 4 um and its mirror D M O O M M O O M D.
+The ctrl buffers are four inverters in a row. The diode array has no ring
+of dummy cells. The extraction keeps a dummy npn13G2 as a device with
+self-heating on and every terminal on vss, and 64 such dummies kept
+ngspice's Newton from converging from the nodesets of the model's decks,
+so the array's outer cells surround the unit cells instead.
 
 The channel tracks put about 77 fF on the inner nodes of the gain units,
 which lagged the FDA's feedback factor near its crossover and took 2.4 to
@@ -1007,3 +1072,30 @@ errors.
    top, the error pair and the tail below them, the ptap row and the
    diodes along the bottom (build/gds/cmfb.gds, drawn by layout/cmfb.py,
    picture by layout/plot.py).
+
+.. figure:: bias_layout.png
+
+   Layout of the bias: the PMOS pair in its n-well, the NMOS row with the
+   start-up and power-down devices at its end, the rppd source resistor and
+   both decoupling capacitors (build/gds/bias.gds, drawn by layout/bias.py,
+   picture by layout/plot.py).
+
+.. figure:: reference_layout.png
+
+   Layout of the reference: the diode array of 200 npn13G2 cells at the
+   bottom with both capacitors over it, the row of 62 rppd strips, the
+   branch PMOS on top and the start-up devices at the right
+   (build/gds/reference.gds, drawn by layout/reference.py, picture by
+   layout/plot.py).
+
+.. figure:: refamp_layout.png
+
+   Layout of the refamp: the PMOS mirror row on top, the interdigitated
+   input pair below it and the tail at the bottom (build/gds/refamp.gds,
+   drawn by layout/refamp.py, picture by layout/plot.py).
+
+.. figure:: ctrl_layout.png
+
+   Layout of ctrl: the range and power-down buffers, one inverter a
+   column (build/gds/ctrl.gds, drawn by layout/ctrl.py, picture by
+   layout/plot.py).

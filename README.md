@@ -37,10 +37,10 @@ powers the chain down to a supply current under 1 uA.
 
 The tables below give the figures of the sign-off run of
 `signoff/pipnirsfront.toml` (`make signoff`). Every bench of that run
-simulates the whole chain with the core, the FDA and the CMFB extracted from
-their layouts (capacitance only, Magic through `signoff`) and the bias,
-reference, refamp and ctrl blocks as schematic netlists, so the column View
-reads "extracted" for each figure. The corners are tt
+simulates the whole chain with all seven blocks (core, FDA, CMFB, bias,
+reference, refamp and ctrl) extracted from their layouts (capacitance only,
+Magic through `signoff`), so the column View reads "extracted" for each
+figure. The corners are tt
 (1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs) and fast (ff, 1.32 V, 85 C,
 bcs), and the project's own corner ss_cold_low_bcs (ss, 1.08 V, -20 C,
 bcs), a crossing of the ranges that is kept in sign-off because its
@@ -62,7 +62,7 @@ range 1 (rng low).
 | Phase margin, TIA loop (stb) | >= 45 deg | 91.6 | 91.6 | 92.0 | 91.3 | extracted |
 | Phase margin, FDA loop (stb) | >= 45 deg, own row >= 60 deg | 76.5 | 78.0 | 74.1 | 70.5 | extracted |
 | Phase margin, CMFB loop (stb) | >= 45 deg | 70.4 | 72.0 | 67.3 | 65.4 | extracted |
-| Phase margin, reference loop (stb) | >= 45 deg | 64.3 | 65.7 | 64.2 | 64.2 | extracted |
+| Phase margin, reference loop (stb) | >= 45 deg | 62.3 | 63.9 | 62.3 | 62.4 | extracted |
 | Model against transistors, 1 to 150 kHz (model) | <= 0.5 dB | 0.015 | 0.026 | 0.010 | 0.009 | model over extracted |
 | Transimpedance at 1 kHz (model) | 1.3 to 2.7 Mohm | 1.929 | 2.502 | 1.409 | 1.653 | model |
 | -3 dB bandwidth (model) | >= 150 kHz | 232.5 | 188.6 | 281.7 | 283.7 | model |
@@ -99,13 +99,13 @@ pd high. Every other row runs with pd low.
 
 | Row | Limit | tt | slow | fast | ss_cold_low_bcs | View |
 |---|---|---|---|---|---|---|
-| Supply current in power-down, nA (powerdown) | <= 1000 nA | 5.15 | 0.39 | 141.7 | 0.35 | extracted |
-| Wake-up to 1 % of v_od, 75 nA (powerdown) | <= 20 us | 7.45 | 10.95 | 4.67 | 7.31 | extracted |
-| Start-up after pd, 10 us and 1 ms ramps (startup_pd) | <= 20 us | 2.87 | 5.10 | 1.60 | 3.64 | extracted |
+| Supply current in power-down, nA (powerdown) | <= 1000 nA | 5.03 | 0.37 | 140.6 | 0.34 | extracted |
+| Wake-up to 1 % of v_od, 75 nA (powerdown) | <= 20 us | 7.45 | 10.96 | 4.68 | 7.32 | extracted |
+| Start-up after pd, 10 us and 1 ms ramps (startup_pd) | <= 20 us | 2.90 | 5.08 | 1.62 | 3.66 | extracted |
 
 The planted fault `pgate_switch_missing` leaves the reference's pgate switch
 out and must fail the power-down current row, which it does at every corner
-by drawing 4.18 to 6.60 uA.
+by drawing 4.12 to 6.46 uA.
 
 The stretch row of input noise at 0.25 pA/rtHz is not met at fast. RF, the
 inverters and the bench parts alone give 0.2345 pA/rtHz there, and three
@@ -133,30 +133,33 @@ the inverted range line and must fail the range-2 transimpedance row.
 The rows below are judged on 20 fixed-seed mismatch samples at tt in the
 same run. The 1 MHz rejection, the spur, the offset and vref are stretch
 rows, printed and gating nothing. Drawing the FDA and the CMFB split their
-devices into single fingers and strips, and every new device moves the
+devices into single fingers and strips, the reference's resistors into
+equal strips and its diode array into unit cells, and every new device moves the
 draws of the devices after it, so the spreads of vref, the offset and the
 output common mode are not comparable one for one with earlier runs.
 
 | Row | Limit | Mean | Sigma | Range | View |
 |---|---|---|---|---|---|
-| Supply rejection at 100 kHz (psrr) | >= 34 dB | 61.4 | 5.7 | 54.9 to 74.5 | extracted |
-| Supply rejection at 1 MHz (psrr, stretch) | >= 40 dB | 61.9 | 6.1 | 54.9 to 79.3 | extracted |
-| 20 MHz aggressor spur (aggressor, stretch) | none, dBV | -97.1 | 1.0 | -98.5 to -94.7 | extracted |
-| Output common mode (op) | 0.42 to 0.48 V | 0.4453 | 0.0067 | 0.4375 to 0.4601 | extracted |
-| Step transimpedance (func) | 1.3 to 2.7 Mohm | 1.945 | 0.009 | 1.926 to 1.958 | extracted |
-| Differential offset at rest (op, stretch) | none, mV | 0.02 | 2.37 | -3.46 to 3.89 | extracted |
-| vref at rest (op, stretch) | 0.42 to 0.48 V | 0.4503 | 0.0043 | 0.4419 to 0.4593 | extracted |
-| vref after either ramp (refstart) | 0.40 to 0.50 V | 0.4502 | 0.0056 | 0.4384 to 0.4634 | schematic |
+| Supply rejection at 100 kHz (psrr) | >= 34 dB | 61.5 | 5.8 | 54.9 to 74.9 | extracted |
+| Supply rejection at 1 MHz (psrr, stretch) | >= 40 dB | 61.7 | 6.0 | 55.0 to 79.3 | extracted |
+| 20 MHz aggressor spur (aggressor, stretch) | none, dBV | -96.5 | 1.0 | -97.8 to -94.3 | extracted |
+| Output common mode (op) | 0.42 to 0.48 V | 0.4430 | 0.0071 | 0.4343 to 0.4636 | extracted |
+| Step transimpedance (func) | 1.3 to 2.7 Mohm | 1.945 | 0.009 | 1.924 to 1.959 | extracted |
+| Differential offset at rest (op, stretch) | none, mV | 0.02 | 2.37 | -3.46 to 3.87 | extracted |
+| vref at rest (op, stretch) | 0.42 to 0.48 V | 0.4481 | 0.0042 | 0.4415 to 0.4584 | extracted |
+| vref after either ramp (refstart) | 0.40 to 0.50 V | 0.4487 | 0.0040 | 0.4421 to 0.4564 | extracted |
 
-The refstart bench holds the bias, reference and refamp blocks alone, so
-its rows are schematic. With a 10 mV offset of either sign added in front of
-the reference OTA, vref still lands between 0.420 and 0.478 V after both
+The refstart bench holds the bias, reference, refamp and ctrl blocks alone,
+extracted as in the chain. With a 10 mV offset of either sign added in front
+of the reference OTA, vref still lands between 0.420 and 0.479 V after both
 ramps at every corner (rows reference_start_offset and
 reference_start_offset_fast).
 
-Three blocks are drawn: the core (both TIAs with their RF and RF2 strips
-and range switches, and the FDA input pair), the FDA and the CMFB. Each
-has a configuration of its own in `signoff/`, run by the same `make
+Every block is drawn: the core (both TIAs with their RF and RF2 strips
+and range switches, and the FDA input pair), the FDA, the CMFB, the bias,
+the reference, its amplifier (refamp) and the control buffers (ctrl). Each
+block but the refamp, which shares the reference's configuration, has a
+configuration of its own in `signoff/`, run by the same `make
 signoff`, with the three corners and one row on that block alone, and each
 passes the kit's KLayout DRC with no error and LVS with a match. The table
 below gives each block's row on its extracted netlist at tt, slow and fast,
@@ -166,9 +169,13 @@ every point of N+ active by `pipnirsfront/latchup.py` (limit 20 um).
 
 | Block | Row (limit) | tt | slow | fast | Area | Wiring | Wire loads before | LU.b |
 |---|---|---|---|---|---|---|---|---|
-| core | lit TIA alone at 1 kHz, one Rin unit as load (0.65 to 1.35 Mohm) | 0.973 | 1.261 | 0.713 | 13,773 um2 | 454 fF | none | 11.63 um |
+| core | lit TIA alone at 1 kHz, one Rin unit as load (0.65 to 1.35 Mohm) | 0.973 | 1.261 | 0.713 | 13,773 um2 | 454 fF | 10 fF | 11.63 um |
 | fda | gain at 1 kHz from its inputs, TIAs as 2.26 kOhm sources (1.96 to 2.01) | 1.9819 | 1.9835 | 1.9773 | 13,994 um2 | 388 fF | 30 fF | 3.54 um |
 | cmfb | output common mode less vref at rest (-10 to 10 mV) | -5.52 | -5.15 | -8.10 | 2,334 um2 | 126 fF | 15 fF | 2.29 um |
+| bias | current of one pbias copy after a 10 us ramp (3.2 to 8.0 uA) | 5.02 | 3.36 | 7.63 | 4,402 um2 | 78 fF | 14 fF | 3.04 um |
+| reference | vref after a 10 us ramp, bias and ctrl as schematics (0.438 to 0.462 V) | 0.4495 | 0.4512 | 0.4495 | 23,999 um2 | 1,100 fF | 19 fF | 6.13 um |
+| refamp | none of its own, extracted in the reference's row | | | | 1,380 um2 | 80 fF | 4 fF | 8.06 um |
+| ctrl | rng pin to rng_on, both range switches as load, worse edge (<= 1000 ps) | 274 | 439 | 187 | 85 um2 | 6 fF | 2 fF | 1.76 um |
 
 The FDA's row runs `benches/fda_loop.sp`, which drives the FDA's inputs
 from one core inverter with its input on its output (the TIA's rest level
@@ -189,17 +196,45 @@ the CMFB the averaging strips lie A B B A A B B A between dummies, and the
 error pair and the diodes are interdigitated A B B A with end dummies. The
 gain unit and the averaging resistor went from three strips to four, the
 load and diode fingers were halved in width and the second stage has two
-3 um fingers a side, so that every matched group has an even count. The
-planted layout faults `rppd_link_crossed` (core) and `fda_unit_crossed`
+3 um fingers a side, so that every matched group has an even count.
+
+In the bias the K = 4 device and its unit are one row of equal 2 um
+fingers (D F F L F F D), and the pbias diode and its copy a pair (D A B D)
+in one n-well. The reference's 200 npn13G2 cells, each the kit's fixed cell
+of one emitter, form an array of 10 by 20 with the eight unit cells inside
+it, point-symmetric about its centre, and both capacitors over it. Its
+resistors are 60 strips of one 46 um unit (R1 4, R2a 25, R2b 22 and R3 9,
+within 0.6 % of the ratios of the earlier single strips) in one row between
+two dummies, each resistor's centroid within 0.06 strip of the row's
+centre, and the three branch PMOS are two-finger cells in the order
+A B C C B A A B C C B A with a dummy finger at each end. The array is
+written as eight devices of Nx=24, so that the extraction keeps the eight
+unit cells as eight devices. The refamp's input pair is drawn D A B B A D
+in fingers of 4 um and its mirror D M O O M M O O M D, and the ctrl buffers
+are four inverters in one row. The reference was first drawn with a ring
+of 64 dummy npn13G2 cells around the array. The extraction keeps such
+dummies as devices, with self-heating on and every terminal on vss, and
+they kept Newton from converging from the nodesets (design failures,
+section 36), so the array's own outer cells now surround the unit cells.
+
+The planted layout faults `rppd_link_crossed` (core), `fda_unit_crossed`
 (the n half's second feedback unit started on the p half's middle node)
-must be refused by LVS, and both are. The layouts are shown in
-`doc/core_layout.png`, `doc/fda_layout.png` and `doc/cmfb_layout.png`.
+and `reference_unit_cell_added` (one array cell added to the unit's
+coordinate table, so that the unit has nine emitters) must be refused by
+LVS, and all three are. The faults `bias_resistor_shorted`,
+`range_line_inverted` and `pgate_switch_missing` make their slip in the
+block's netlist and its layout alike, because a netlist alone no longer
+reaches an extracted block. The layouts are shown in `doc/core_layout.png`,
+`doc/fda_layout.png`, `doc/cmfb_layout.png`, `doc/bias_layout.png`,
+`doc/reference_layout.png`, `doc/refamp_layout.png` and
+`doc/ctrl_layout.png`.
 
 Magic extracts the body of every rhigh and rppd strip (its resistor-body
 layers xres and pres, from PolyRes with the strip's implants) as a net of
 its own with its capacitance to the substrate, about 10.8 fF for an 83 um
 rppd strip, and nothing else connects to it. `signoff` ties each such net
-(34 in the core, 28 in the FDA and 14 in the CMFB) to ground through
+(34 in the core, 28 in the FDA, 14 in the CMFB, 1 in the bias and 62 in
+the reference) to ground through
 1e15 Ohm. The kit's resistor models already carry that capacitance
 (postsim=0, area and perimeter terms of 90 aF/um2 and 25 aF/um, about 8 fF
 for the same strip, split between the two ends), so the chain counts it
@@ -210,7 +245,10 @@ resistors_mod.lib. These floating body nets cost simulation time. A thd
 run at tt took 14.9 s with the FDA and the CMFB extracted and 10.5 s with
 their body nets' capacitors taken out of the same netlist (ngspice alone on
 the deck of a `signoff sim` run, with the FDA's second stage still in
-2.5 um fingers).
+2.5 um fingers). The reference's 62 body nets are coupled to the wires
+around them by about 16 aF each, and that coupling gave ngspice's default
+solver, Sparse, 2.5 times the fill-in, so every configuration selects KLU
+and the noise decks select Sparse again (design failures, section 37).
 
 The datasheet, `doc/datasheet.rst`, gives the electrical characteristics in
 both ranges, the main curves and the error budget from the model. The
@@ -231,8 +269,8 @@ that failed is listed in `signoff/pending`.
 make test       # pytest, then the sign-off run
 make signoff    # the layouts, signoff run on every configuration in
                 # signoff/, then the LU.b measurement of every drawn block
-make layout     # build/gds/core.gds, fda.gds and cmfb.gds from the kit's PCells
-make pictures   # doc/core_layout.png, fda_layout.png and cmfb_layout.png
+make layout     # build/gds/BLOCK.gds of all seven blocks from the kit's PCells
+make pictures   # doc/BLOCK_layout.png of all seven blocks
 make crossings  # crossings and overload recovery, outside CI
 make records    # the model's records over corners and temperature, outside CI
 ```
@@ -262,8 +300,8 @@ module). No GDS is kept in the repository. `.ci/run` calls
 | circuit/ | one block a file: core, fda, cmfb, bias, reference, refamp, ctrl (range and power-down pin buffers), and the top cell pipnirsfront |
 | benches/ | ngspice decks, their fixture, and the bench parts that the model decks include too |
 | pipnirsfront/ | gm/ID sweeper, THD, spur, settling, recovery and noise measurement, bench post scripts, LU.b measurement, error-and-noise model and its bench |
-| layout/ | gdstk scripts of the core, the FDA and the CMFB with their shared drawing helpers, the PCell device maker, the supply-coupling report and the layout pictures |
-| signoff/ | sign-off configurations of the front end, the core, the FDA and the CMFB, the specification's limits, the pending list |
+| layout/ | gdstk scripts of the seven blocks with their shared drawing helpers, the PCell device maker, the supply-coupling report and the layout pictures |
+| signoff/ | sign-off configurations of the front end and of each drawn block (the reference with its refamp), the specification's limits, the pending list |
 | records/ | configurations and writers of the records outside CI (crossings, overload, model over temperature) |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet with its curves and their scripts, design review table, design failure notes, crossings and model records, layout pictures |
