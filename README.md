@@ -216,6 +216,9 @@ of 64 dummy npn13G2 cells around the array. The extraction keeps such
 dummies as devices, with self-heating on and every terminal on vss, and
 they kept Newton from converging from the nodesets (design failures,
 section 36), so the array's own outer cells now surround the unit cells.
+The extracted npn13G2 devices carry only their emitter count (nx), so they
+are simulated with the model's self-heating, while the schematic sets
+selft=0. No stall was seen at any corner of the sign-off run.
 
 The planted layout faults `rppd_link_crossed` (core), `fda_unit_crossed`
 (the n half's second feedback unit started on the p half's middle node)
@@ -275,15 +278,15 @@ make crossings  # crossings and overload recovery, outside CI
 make records    # the model's records over corners and temperature, outside CI
 ```
 
-A whole `.ci/run` on a clean clone took 17 min 31 s of wall time on 8 cores
-(124 min 17 s of CPU time), most of it the sign-off run of the front end
-with its mismatch samples, its range-2 rows, the power-down benches and the
-model bench. On a 2-core machine the same CPU time gives about an hour.
-Before the FDA and the CMFB were extracted in the chain it took 7 min 34 s
-(50 min 21 s of CPU time); their extracted netlists, and the floating
-resistor-body nets among them, about double each chain run. With
-the FDA and the CMFB drawn, `make crossings` took 37 min 17 s and `make
-records` 7 min 53 s of wall time while `make signoff` shared the 8 cores.
+A whole `.ci/run` on a clean clone took 14 min 3 s of wall time on 8 cores
+(69 min 39 s of CPU time), most of it the sign-off run of the front end
+with its mismatch samples, its range-2 rows, the power-down benches, the
+model bench and the faults. On a 2-core machine the same CPU time gives
+about 35 minutes. The model bench at fast is the longest single run (about
+4 minutes), because there Newton needs gmin stepping from the nodesets in
+most of its decks. With the FDA and the CMFB drawn, `make crossings` took
+37 min 17 s and `make records` 7 min 53 s of wall time while `make signoff`
+shared the 8 cores. Neither was run again with all seven blocks drawn.
 
 Both commands set up their own Python environment in `build/venv` (numpy,
 scipy, matplotlib, pytest, gdstk from the package registry), sweep the
