@@ -14,11 +14,9 @@ import sys
 
 import gdstk
 
-from draw import (CONT, METAL1, METAL2, METAL3, METAL5, NWELL, POLY, hline, label, place, read_devices, rect,
-                  strip_via, via, vline, write)
+from draw import (CONT, METAL1, METAL2, METAL3, METAL5, NWELL, POLY, hline, label, place, plate_tab, read_devices,
+                  rect, strip_via, via, vline, write)
 
-TOPVIA1     = (125, 0)
-TOPMETAL1   = (126, 0)
 
 # ---------------------------------------------------------------- floorplan
 N_PITCH     = 3.2        # single fingers of the NMOS row
@@ -206,21 +204,13 @@ def resistor(cell, devices):
 
 
 # ---------------------------------------------------------------- capacitors
-def plate_tab(cell, x, plate, direction):
-    """MIM top plate out on a TopMetal1 tab to a Metal5 pad 2.6 um away, then down to Metal3."""
-    drop = plate + direction * 2.6
-    rect(cell, TOPMETAL1, x - 0.82, plate - direction * 0.5, x + 0.82, drop + direction * 0.7)
-    rect(cell, TOPVIA1, x - 0.21, drop - 0.21, x + 0.21, drop + 0.21)
-    rect(cell, METAL5, x - 0.31, drop - 0.31, x + 0.31, drop + 0.31)
-    via(cell, x, drop, 2, 4)
-    return drop
-
-
 def capacitors(cell, devices):
     place(cell, devices["bias_cap"], 0.0, CAP_TOP_Y)
     place(cell, devices["bias_cap"], 0.0, CAP_LOW_Y)
     top = plate_tab(cell, PBIAS_X, CAP_TOP_Y + 0.47, -1)
-    low = plate_tab(cell, NBIAS_X, CAP_LOW_Y + 35.53, 1)
+    low = plate_tab(cell, NBIAS_X, CAP_LOW_Y + 35.53)
+    via(cell, PBIAS_X, top, 2, 4)
+    via(cell, NBIAS_X, low, 2, 4)
 
     # bottom plates, xcp to the ntap row and xcn to the lower ptap row
     for x in PLATE_X:

@@ -8,24 +8,26 @@ from pathlib import Path
 import gdstk
 
 # ---------------------------------------------------------------- layers
-ACTIV   = (1, 0)
-POLY    = (5, 0)
-CONT    = (6, 0)
-METAL1  = (8, 0)
-METAL2  = (10, 0)
-METAL3  = (30, 0)
-METAL4  = (50, 0)
-METAL5  = (67, 0)
-VIA1    = (19, 0)
-VIA2    = (29, 0)
-VIA3    = (49, 0)
-VIA4    = (66, 0)
-NWELL   = (31, 0)
-METALS  = [METAL1, METAL2, METAL3, METAL4, METAL5]
-VIAS    = [VIA1, VIA2, VIA3, VIA4]
-LABEL   = 25
+ACTIV     = (1, 0)
+POLY      = (5, 0)
+CONT      = (6, 0)
+METAL1    = (8, 0)
+METAL2    = (10, 0)
+METAL3    = (30, 0)
+METAL4    = (50, 0)
+METAL5    = (67, 0)
+VIA1      = (19, 0)
+VIA2      = (29, 0)
+VIA3      = (49, 0)
+VIA4      = (66, 0)
+NWELL     = (31, 0)
+TOPVIA1   = (125, 0)
+TOPMETAL1 = (126, 0)
+METALS    = [METAL1, METAL2, METAL3, METAL4, METAL5]
+VIAS      = [VIA1, VIA2, VIA3, VIA4]
+LABEL     = 25
 
-WIRE    = 0.3
+WIRE      = 0.3
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -65,6 +67,15 @@ def label(cell, text, layer, x, y):
 def read_devices(path):
     """The device cells of a GDS file, by name."""
     return {device.name: device for device in gdstk.read_gds(path).cells}
+
+
+def plate_tab(cell, x, plate, direction=1):
+    """TopMetal1 tab from a MIM top plate's edge to a Metal5 pad 2.6 um beyond it; returns the pad's y."""
+    drop = plate + direction * 2.6
+    rect(cell, TOPMETAL1, x - 0.82, plate - direction * 0.5, x + 0.82, drop + direction * 0.7)
+    rect(cell, TOPVIA1, x - 0.21, drop - 0.21, x + 0.21, drop + 0.21)
+    rect(cell, METAL5, x - 0.31, drop - 0.31, x + 0.31, drop + 0.31)
+    return drop
 
 
 def place(cell, device, x, y):

@@ -12,11 +12,9 @@ import sys
 
 import gdstk
 
-from draw import (CONT, METAL1, METAL2, METAL3, METAL5, NWELL, POLY, hline, label, place, read_devices, rect,
-                  strip_via, via, vline, write)
+from draw import (CONT, METAL1, METAL2, METAL3, METAL5, NWELL, POLY, hline, label, place, plate_tab, read_devices,
+                  rect, strip_via, via, vline, write)
 
-TOPVIA1     = (125, 0)
-TOPMETAL1   = (126, 0)
 
 # ---------------------------------------------------------------- floorplan
 STRIP_PITCH = 2.0
@@ -200,9 +198,7 @@ def switches(cell, devices):
 # ---------------------------------------------------------------- capacitors
 def top_plate(cell, x, plate, y, low):
     """MIM top plate out on a TopMetal1 tab to a via stack at (x, y), from Metal index low."""
-    drop = plate + 2.6
-    rect(cell, TOPMETAL1, x - 0.82, plate - 0.5, x + 0.82, drop + 0.7)
-    rect(cell, TOPVIA1, x - 0.21, drop - 0.21, x + 0.21, drop + 0.21)
+    drop = plate_tab(cell, x, plate)
     rect(cell, METAL5, x - 0.31, drop - 0.31, x + 0.31, y)
     via(cell, x, y, low, 4)
 

@@ -14,11 +14,9 @@ import sys
 
 import gdstk
 
-from draw import (CONT, METAL1, METAL2, METAL3, METAL5, NWELL, POLY, VIA1, VIA2, hline, label, place, read_devices,
-                  rect, strip_via, via, vline, write)
+from draw import (CONT, METAL1, METAL2, METAL3, METAL5, NWELL, POLY, VIA1, VIA2, hline, label, place, plate_tab,
+                  read_devices, rect, strip_via, via, vline, write)
 
-TOPVIA1     = (125, 0)
-TOPMETAL1   = (126, 0)
 KIT_CELLS   = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds",
                            "sg13g2_pr.gds")
 
@@ -346,19 +344,10 @@ def startup(cell, devices):
 
 
 # ---------------------------------------------------------------- capacitors
-def top_plate(cell, x, plate):
-    """MIM top plate out on a TopMetal1 tab to Metal5 beyond the bottom plate; returns the Metal5 point."""
-    drop = plate + 2.6
-    rect(cell, TOPMETAL1, x - 0.82, plate - 0.5, x + 0.82, drop + 0.7)
-    rect(cell, TOPVIA1, x - 0.21, drop - 0.21, x + 0.21, drop + 0.21)
-    rect(cell, METAL5, x - 0.31, drop - 0.31, x + 0.31, drop + 0.31)
-    return drop
-
-
 def capacitors(cell, devices):
     # xcv over the left of the array: vref to the left line, bottom plate on the vss rows
     place(cell, devices["ref_cv"], 10.0, 24.0)
-    drop = top_plate(cell, 12.0, 60.04)
+    drop = plate_tab(cell, 12.0, 60.04)
     hline(cell, METAL5, VREF_X, 12.0, drop, 0.62)
     via(cell, VREF_X, drop, 2, 4)
     vline(cell, METAL3, VREF_X, drop, PMOS_Y + BUS["vref"])
@@ -368,7 +357,7 @@ def capacitors(cell, devices):
 
     # xcg over the right of the array: pgate up to the gate bar, vdd up to the bus
     place(cell, devices["ref_cg"], 80.0, 12.0)
-    drop = top_plate(cell, 90.0, 72.04)
+    drop = plate_tab(cell, 90.0, 72.04)
     vline(cell, METAL5, 90.0, drop, PMOS_Y - 0.75, 0.62)
     via(cell, 90.0, PMOS_Y - 0.75, 0, 4)
     vline(cell, METAL5, 138.0, 72.0, PMOS_Y + 10.8, 0.62)
