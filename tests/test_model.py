@@ -10,9 +10,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pipnirsfront import model, modelbench
+from pipnirsfront import model, modelbench, modeldecks, modelread
 from pipnirsfront.model import ModelError
-from pipnirsfront.modelbench import BenchError
+from pipnirsfront.modelread import BenchError
 
 CASES = Path(__file__).parent / "cases"
 RUN   = json.loads((CASES / "model_tt.json").read_text())
@@ -229,7 +229,7 @@ def test_noise_outside_its_tables_fails():
 
 def test_missing_wrdata_file_fails(tmp_path):
     with pytest.raises(BenchError):
-        modelbench.read_complex(tmp_path / "chain.txt", 1)
+        modelread.read_complex(tmp_path / "chain.txt", 1)
 
 
 @pytest.mark.parametrize("text", [
@@ -244,7 +244,7 @@ def test_garbled_wrdata_file_fails(tmp_path, text):
     path = tmp_path / "chain.txt"
     path.write_text(text)
     with pytest.raises(BenchError):
-        modelbench.read_complex(path, 1)
+        modelread.read_complex(path, 1)
 
 
 def test_truncated_raw_file_fails(tmp_path):
@@ -253,16 +253,16 @@ def test_truncated_raw_file_fails(tmp_path):
                     "\t0\tfrequency\tfrequency\n\t1\tonoise_spectrum\tvoltage\nValues:\n"
                     " 0\t1.0\n\t2e-9\n 1\t10.0\n\t1e-9\n")
     with pytest.raises(BenchError):
-        modelbench.read_raw_table(path)
+        modelread.read_raw_table(path)
 
 
 def test_figure_not_printed_fails():
     log = "v(tia_lit) = 0.2368\nv(tia_dark) = nan-ish\n"
-    assert modelbench.printed(log, ["v(tia_lit)"], "rest") == {"v(tia_lit)": 0.2368}
+    assert modelread.printed(log, ["v(tia_lit)"], "rest") == {"v(tia_lit)": 0.2368}
     with pytest.raises(BenchError):
-        modelbench.printed(log, ["v(out_p)"], "rest")
+        modelread.printed(log, ["v(out_p)"], "rest")
     with pytest.raises(BenchError):
-        modelbench.printed(log, ["v(tia_dark)"], "rest")
+        modelread.printed(log, ["v(tia_dark)"], "rest")
 
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):
@@ -275,31 +275,31 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 # ---------------------------------------------------------------- range pin and branch fit
 
 def test_chain_takes_the_control_pins():
-    ports = modelbench.chain().split()
+    ports = modeldecks.chain().split()
     assert ports[1:10] == ["in_lit", "in_dark", "out_p", "out_n", "rng", "pd", "vdd", "0", "tia_lit"]
     assert ports[-1] == "pipnirsfront_loops"
 
 
 @pytest.mark.parametrize("rng", [0, 1])
 def test_deck_takes_the_benches_parts_and_sets_the_range_after_them(rng):
-    text = modelbench.deck_text("rest", "header.spice", "cells.spice", modelbench.chain(), "op", rng=rng)
+    text = modeldecks.deck_text("rest", "header.spice", "cells.spice", modeldecks.chain(), "op", rng=rng)
     lines = [line.split() for line in text.splitlines()]
-    parts = lines.index([".include", f'"{modelbench.PARTS}"'])
+    parts = lines.index([".include", f'"{modeldecks.PARTS}"'])
     assert lines.index([".param", f"rng={rng}"]) > parts
     assert "set num_threads=1" in text
 
 
 def test_only_noise_decks_select_sparse():
-    noise = modelbench.deck_text("fda", "header.spice", "cells.spice", modelbench.chain(),
+    noise = modeldecks.deck_text("fda", "header.spice", "cells.spice", modeldecks.chain(),
                                  "op\nnoise v(out_p,out_n) iinj dec 10 1 1meg 1\nsetplot noise1\n")
-    plain = modelbench.deck_text("fda_dc", "header.spice", "cells.spice", modelbench.chain(),
+    plain = modeldecks.deck_text("fda_dc", "header.spice", "cells.spice", modeldecks.chain(),
                                  "op\nsetplot noise1\n")
     assert ".options sparse" in noise.splitlines()
     assert ".options sparse" not in plain.splitlines()
 
 
 def test_parts_drive_the_control_pins_through_1k():
-    lines = [line.split() for line in modelbench.PARTS.read_text().splitlines()]
+    lines = [line.split() for line in modeldecks.PARTS.read_text().splitlines()]
     assert ["rrng", "rng_drive", "rng", "1k"] in lines
     assert ["rpd", "pd_drive", "pd", "1k"] in lines
     assert [".param", "rng=0", "trng=10u", "tfall=1"] in lines
@@ -307,11 +307,11 @@ def test_parts_drive_the_control_pins_through_1k():
 
 
 def test_range_nets_are_released():
-    assert all(modelbench.range_net(net) for net in ("rng", "rng_drive", "xdut.rng_on", "xdut.xctrl.rng_b"))
-    assert not any(modelbench.range_net(net) for net in ("tia_lit", "xdut.xcore.sw_lit", "xdut.pbias"))
-    assert modelbench.core_net("xdut.rng_on") == "rng_on"
-    assert modelbench.core_net("xdut.xctrl.rng_b") == "xctrl.rng_b"
-    assert modelbench.core_net("xdut.xfda.tail") is None
+    assert all(modeldecks.range_net(net) for net in ("rng", "rng_drive", "xdut.rng_on", "xdut.xctrl.rng_b"))
+    assert not any(modeldecks.range_net(net) for net in ("tia_lit", "xdut.xcore.sw_lit", "xdut.pbias"))
+    assert modeldecks.core_net("xdut.rng_on") == "rng_on"
+    assert modeldecks.core_net("xdut.xctrl.rng_b") == "xctrl.rng_b"
+    assert modeldecks.core_net("xdut.xfda.tail") is None
 
 
 def admittance(frequency, resistance, tau):
@@ -322,8 +322,8 @@ def test_branch_fit_recovers_the_branch():
     frequency = np.geomspace(100, 10e6, 101)
     alone = admittance(frequency, 1e6, 12e-9)
     both = alone + admittance(frequency, 1e6 / 7, 2e-10)
-    assert modelbench.resistor_fit(frequency, alone) == pytest.approx((1e6, 12e-9), rel=1e-6)
-    found = modelbench.branch_fit((frequency, alone), (frequency, both))
+    assert modelread.resistor_fit(frequency, alone) == pytest.approx((1e6, 12e-9), rel=1e-6)
+    found = modelread.branch_fit((frequency, alone), (frequency, both))
     assert (found["r_f2"], found["tau_f2"]) == pytest.approx((1e6 / 7, 2e-10), rel=1e-6)
 
 
@@ -342,7 +342,7 @@ def test_unusable_branch_fails(case):
     else:
         frequency = again = frequency + 2e3
     with pytest.raises(BenchError):
-        modelbench.branch_fit((frequency, alone), (again, both))
+        modelread.branch_fit((frequency, alone), (again, both))
 
 
 # ---------------------------------------------------------------- cells
