@@ -31,7 +31,7 @@ Transimpedance. The lit TIA closes A(s) around Y_F and C_gd:
 Range 2 has its own parameter set, Y_F2 in place of Y_F, and the A(s),
 C_in, C_gd and Z_o(s) of its own block runs. RF2 loads the inverter and
 closes the dark TIA's loop too. The FDA's k(s), H(s) and R_in are those of
-range 1. The range-2 set holds no noise tables.
+range 1.
 
 The summing nodes move with the TIA outputs, and the dark TIA's output
 impedance turns that into a share of the lit output:
@@ -57,6 +57,16 @@ the TIA:
 The two sides are drawn as a matched pair, so each side's resistor and
 inverter are counted twice.
 
+In range 2 each side's feedback noise also holds the thermal noise of its
+branch at the circuit's temperature T,
+
+    i_F2^2 = i_F^2 + 4 k T Re{1 / (R_F2 (1 + s tau_F2))}
+
+and e_inv, e_fda, e_gain and e_cm are range 1's. The branch loads the
+inverters but leaves their input-referred noise as it is, and it does not
+reach the FDA. The same sum then refers them to the input through range 2's
+C_in, Y_F2, C_gd and Z_lit (1 - delta).
+
 Step response. A photocurrent step I at t = 0 gives
 
     v_od(t) = L^-1{ Z_t(s) I / s }
@@ -77,7 +87,7 @@ above the dark rest,
 """
 
 import math
-from dataclasses import asdict, dataclass, field, fields
+from dataclasses import asdict, dataclass, field, fields, replace
 
 import numpy as np
 
@@ -284,6 +294,21 @@ def noise_groups(p, frequency):
         "gain_res":   spectrum("e_gain") / through_tia,
         "cm_bias":    spectrum("e_cm") / through_tia,
     }
+
+
+def branch_noise(p, frequency, kelvin):
+    """Thermal current noise of range 2's branch, A/rtHz; none without one."""
+    f = np.asarray(frequency, dtype=float)
+    if not p.r_f2:
+        return np.zeros_like(f)
+    conductance = (1 / (p.r_f2 * (1 + _s(f) * p.tau_f2))).real
+    return np.sqrt(4 * BOLTZMANN * kelvin * conductance)
+
+
+def with_branch_noise(p, kelvin):
+    """The set with its branch's thermal noise added to the i_F table."""
+    i_rf = np.hypot(np.asarray(p.i_rf, dtype=float), branch_noise(p, p.noise_f, kelvin))
+    return replace(p, i_rf=[float(value) for value in i_rf])
 
 
 def input_noise(p, frequency):

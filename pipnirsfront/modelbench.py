@@ -39,7 +39,8 @@ R_in, k(s) and H(s) are those of range 1. Run again in range 2 at the four
 corners, H_0 moved by under 0.002 %, k_0 by under 0.2 % and the pole of k
 (2 to 4 MHz) by up to 17 %, which moved the model's Z_t by under 0.001 dB
 from 1 to 150 kHz. Range 1's A(s) or Z_o(s) would put it up to 0.18 or
-0.47 dB off.
+0.47 dB off. Range 2's noise tables are range 1's, with the RF2 branch's
+thermal noise at the header's temperature added to i_F.
 
 A mismatch sample ($SIGNOFF_SEED set) runs in range 1 only: the rest deck
 and two spot decks (current into tia_lit, and the supply). It prints the
@@ -76,13 +77,13 @@ def main():
         print(f"modelbench: {error.args[0]} is not set; the bench runs under signoff", file=sys.stderr)
         return 1
     try:
-        check_header(Path(header))
+        celsius = check_header(Path(header))
         bench = Bench(folder, header, netlist)
         check_cells(bench.netlist_text)
         if os.environ.get("SIGNOFF_SEED"):
             figures = mismatch(bench)
         else:
-            figures = nominal(bench)
+            figures = nominal(bench, celsius + 273.15)
     except (BenchError, model.ModelError, measure.MeasureError) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 1
@@ -92,7 +93,8 @@ def main():
 
 
 def check_header(path):
-    """The header must load this corner's models at this corner's temperature."""
+    """The header must load this corner's models at this corner's
+    temperature, which it returns in degrees Celsius."""
     text = path.read_text()
     process, temp = os.environ.get("SIGNOFF_PROCESS", ""), os.environ.get("SIGNOFF_TEMP", "")
     if process and f"mos_{process}" not in text:
@@ -100,6 +102,7 @@ def check_header(path):
     found = re.search(r"(?m)^\.temp\s+(\S+)", text)
     if not found or (temp and abs(float(found[1]) - float(temp)) > 0.01):
         raise BenchError("the header sets no temperature, or not the corner's")
+    return float(found[1])
 
 
 def check_cells(text):
@@ -137,7 +140,7 @@ def feedback_of(values):
     return lambda frequency: model.feedback_resistors(resistors, frequency)
 
 
-def nominal(bench):
+def nominal(bench, kelvin):
     core_groups = measure.extracted_groups(bench.netlist_text)
     rest(bench)
     values, static = {}, {"rest_out": bench.rest["tia_lit"]}
@@ -174,7 +177,7 @@ def nominal(bench):
     inside = (noise_f >= 10 * 0.999) & (noise_f <= model.BAND[1] * 1.001)
     noise_error, _, _ = model.zt_error(model.input_noise(parameters, noise_f[inside]), chain_noise[inside])
 
-    second, second_f, second_zt = range_two(bench, values, input_response)
+    second, second_f, second_zt = range_two(bench, values, input_response, kelvin)
     second_error, second_signed, _ = model.zt_error(model.transimpedance(second, second_f), second_zt)
 
     (bench.folder / "model.json").write_text(json.dumps({
@@ -218,16 +221,17 @@ def nominal(bench):
         ("zt_1k_range2", abs(model.transimpedance(second, 1e3)) / 1e6),
         ("bw_range2", model.bandwidth(second) / 1e3),
         ("peaking_range2", model.peaking(second)),
+        ("in_10k_range2", float(model.input_noise(second, model.NOISE_SPOT)) * 1e12),
         ("r_f2", second.r_f2 / 1e6),
     ]
 
 
-def range_two(bench, values, input_response):
+def range_two(bench, values, input_response, kelvin):
     """Range 2's parameters and the chain's Z_t in range 2.
 
     Range 1's set, with the branch from a second input run, and C_in, C_gd,
-    A(s) and Z_o(s) from runs with rng high. The range-2 set holds no noise
-    tables.
+    A(s) and Z_o(s) from runs with rng high. Its noise tables are range 1's,
+    with the branch's thermal noise at kelvin added to i_F.
     """
     bench.rng = 1
     # Range 1's rest would start the range buffer on its other side.
@@ -235,11 +239,10 @@ def range_two(bench, values, input_response):
     rest(bench)
     found, _, response = input_run(bench, sweep=False)
     second = values | {name: found[name] for name in ("c_in", "c_gd", "g_m")} | branch_fit(input_response, response)
-    second |= {name: [] for name in model.NOISE_TABLES}
     second |= inverter_run(bench, None, second, feedback_of(second), full=False)[0]
     second |= tia_out_run(bench)[0]
     frequency, transistors, _, _ = chain_run(bench, noise=False)
-    return model.Parameters.from_dict(second), frequency, transistors
+    return model.with_branch_noise(model.Parameters.from_dict(second), kelvin), frequency, transistors
 
 
 def mismatch(bench):

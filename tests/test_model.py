@@ -85,6 +85,26 @@ def test_resistor_noise_alone():
     assert model.resistor_noise(760e3, 300.15) == pytest.approx(0.1477e-12, rel=1e-3)
 
 
+def test_range2_noise_closed_form():
+    """RF parallel RF/7 is RF/8 of thermal noise on each side, and a flat FDA
+    noise is divided by range 2's own transimpedance."""
+    r, a_0, kelvin, e_fda = 1e6, 100.0, 300.15, 20e-9
+    thermal = model.resistor_noise(r, kelvin)
+    p = replace(first_order_tia(r_f=r, a_0=a_0, r_o=1.0), r_f2=r / 7, noise_f=[1.0, 1e6],
+                i_rf=[thermal, thermal], e_inv=[0.0, 0.0], e_fda=[e_fda, e_fda], e_gain=[0.0, 0.0],
+                e_cm=[0.0, 0.0])
+    second = model.with_branch_noise(p, kelvin)
+    assert second.i_rf == pytest.approx([model.resistor_noise(r / 8, kelvin)] * 2, rel=1e-9)
+    assert model.branch_noise(first_order_tia(), [1e3, 1e6], kelvin) == pytest.approx([0.0, 0.0])
+
+    z = p.r_o / (p.r_o + p.r_in)
+    delta = z * p.k_0 / (1 - z * p.k_0)
+    tau = (r / 8) * p.c_in / (1 + a_0)
+    lit = (r / 8) * a_0 / (1 + a_0) / abs(1 + 2j * math.pi * 10e3 * tau)
+    expected = math.sqrt(2 * 4 * model.BOLTZMANN * kelvin * 8 / r + (e_fda / (lit * (1 - delta))) ** 2)
+    assert model.input_noise(second, 10e3) == pytest.approx(expected, rel=1e-9)
+
+
 def test_step_settles_to_transimpedance():
     p = first_order_tia()
     tau = p.r_f * p.c_in / (1 + p.a_0)
@@ -130,9 +150,15 @@ def test_wrong_range2_parameter_is_caught(name, factor):
     assert worst > 0.1
 
 
-def test_range2_set_holds_no_noise():
-    with pytest.raises(ModelError):
-        model.input_noise(range2_parameters(), 10e3)
+def test_range2_noise_of_the_run():
+    """Range 1's tables with the branch's thermal noise, through range 2's loop."""
+    kelvin = float(RUN["temp"]) + 273.15
+    tables = {name: getattr(run_parameters(), name) for name in model.NOISE_TABLES}
+    second = model.with_branch_noise(replace(range2_parameters(), **tables), kelvin)
+    parallel = second.r_f * second.r_f2 / (second.r_f + second.r_f2)
+    groups = model.noise_groups(second, model.NOISE_SPOT)
+    assert groups["rf"] == pytest.approx(math.sqrt(2) * model.resistor_noise(parallel, kelvin), rel=0.01)
+    assert 4 * model.input_noise(run_parameters(), model.NOISE_SPOT) < model.input_noise(second, model.NOISE_SPOT) < 2e-12
 
 
 @pytest.mark.parametrize("name, factor", [("r_f", 2.0), ("r_f", 0.5), ("c_in", 2.0), ("h_0", 0.5),
