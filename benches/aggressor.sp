@@ -13,7 +13,7 @@ pipnirsfront aggressor bench
 vsup     vdc    0    dc {vdd}
 vagg     vsq    vdc  pwl(0 0 0.5n 50m 24.5n 50m 25.5n -50m 49.5n -50m 50n 0) r=0
 ragg     vsq    vsrc 10
-xdut     in_lit in_dark out_p out_n rng pd vdd 0 pipnirsfront
+xdut     in_lit in_dark out_p out_n rng pd amb0 amb1 amb2 amb3 amb4 vdd 0 pipnirsfront
 .options method=gear reltol=1e-4
 .save v(out_p) v(out_n)
 

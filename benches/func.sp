@@ -6,7 +6,7 @@ pipnirsfront func bench
 
 vsup     vsrc   0 dc 0 pwl(0 0 10u {vdd})
 iph      in_lit 0 dc 0 pwl(0 0 200u 0 201u 150n)
-xdut     in_lit in_dark out_p out_n rng pd vdd 0 pipnirsfront
+xdut     in_lit in_dark out_p out_n rng pd amb0 amb1 amb2 amb3 amb4 vdd 0 pipnirsfront
 .options method=gear reltol=1e-4
 .save v(out_p) v(out_n) v(vdd) i(vsup)
 

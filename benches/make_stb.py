@@ -44,7 +44,7 @@ pipnirsfront stb bench
 * but its branch equation kept the operating point at slow from converging.
 * The FDA loop is opened at both summing nodes by a matched pair.
 vsup     vsrc   0 dc {vdd}
-xdut     in_lit in_dark out_p out_n rng pd vdd 0
+xdut     in_lit in_dark out_p out_n rng pd amb0 amb1 amb2 amb3 amb4 vdd 0
 +        tia_lit rf_lit tia_dark rf_dark sum_p gate_p sum_n gate_n ctl ctl_load
 +        pgate pgate_ref pipnirsfront_loops
 """

@@ -7,7 +7,7 @@ pipnirsfront noise bench
 
 vsup     vsrc   0 dc {vdd}
 iph      in_lit 0 dc 0 ac 1
-xdut     in_lit in_dark out_p out_n rng pd vdd 0 pipnirsfront
+xdut     in_lit in_dark out_p out_n rng pd amb0 amb1 amb2 amb3 amb4 vdd 0 pipnirsfront
 
 * ngspice has no noise analysis with KLU, which the configuration selects
 .options sparse

@@ -5,7 +5,7 @@ pipnirsfront op bench
 .include fixture.sp
 
 vsup     vsrc 0 dc 0 pwl(0 0 10u {vdd})
-xdut     in_lit in_dark out_p out_n rng pd vdd 0 pipnirsfront
+xdut     in_lit in_dark out_p out_n rng pd amb0 amb1 amb2 amb3 amb4 vdd 0 pipnirsfront
 .options method=gear reltol=1e-4
 .save v(vdd) v(out_p) v(out_n) i(vsup) v(in_lit) v(xdut.tia_lit) v(xdut.tia_dark)
 + v(xdut.xchain.xcore.xinv_lit_head) v(xdut.xchain.tail) v(xdut.xchain.vref)

@@ -10,7 +10,7 @@ pipnirsfront overload bench
 vsup     vsrc   0 dc 0 pwl(0 0 10u {vdd})
 iph      in_lit 0 dc 0 pwl(0 0 150u 0 151u {ifull} 250u {ifull} 251u 0
 +        400u 0 401u {iover} 460u {iover} 461u 0)
-xdut     in_lit in_dark out_p out_n rng pd vdd 0 pipnirsfront
+xdut     in_lit in_dark out_p out_n rng pd amb0 amb1 amb2 amb3 amb4 vdd 0 pipnirsfront
 .options method=gear reltol=1e-4
 .save v(out_p) v(out_n) v(in_lit)
 

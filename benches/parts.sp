@@ -30,6 +30,25 @@ rrng     rng_drive rng   1k
 vpd      pd_drive  0     dc {pd*vdd} pulse({pd*vdd} {(1-pd)*vdd} {tpd} 1n 1n
 +        {tpd_width} {tpd_period})
 rpd      pd_drive  pd    1k
+* Code pins of the ambient DAC, driven the same way from one code. Each pin
+* holds its bit of {code} and steps to its bit of {code_next} at tcode.
+.param code=0 code_next={code} tcode=1
+.func ambbit(c, k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
+vamb0    amb0_drive 0    dc {ambbit(code,0)*vdd} pwl(0 {ambbit(code,0)*vdd} {tcode} {ambbit(code,0)*vdd}
++        {tcode+1n} {ambbit(code_next,0)*vdd})
+vamb1    amb1_drive 0    dc {ambbit(code,1)*vdd} pwl(0 {ambbit(code,1)*vdd} {tcode} {ambbit(code,1)*vdd}
++        {tcode+1n} {ambbit(code_next,1)*vdd})
+vamb2    amb2_drive 0    dc {ambbit(code,2)*vdd} pwl(0 {ambbit(code,2)*vdd} {tcode} {ambbit(code,2)*vdd}
++        {tcode+1n} {ambbit(code_next,2)*vdd})
+vamb3    amb3_drive 0    dc {ambbit(code,3)*vdd} pwl(0 {ambbit(code,3)*vdd} {tcode} {ambbit(code,3)*vdd}
++        {tcode+1n} {ambbit(code_next,3)*vdd})
+vamb4    amb4_drive 0    dc {ambbit(code,4)*vdd} pwl(0 {ambbit(code,4)*vdd} {tcode} {ambbit(code,4)*vdd}
++        {tcode+1n} {ambbit(code_next,4)*vdd})
+ramb0    amb0_drive amb0 1k
+ramb1    amb1_drive amb1 1k
+ramb2    amb2_drive amb2 1k
+ramb3    amb3_drive amb3 1k
+ramb4    amb4_drive amb4 1k
 xpd_lit  0       in_lit  photodiode
 xpd_dark 0       in_dark photodiode
 cload_p  out_p   0       2p

@@ -10,7 +10,7 @@ pipnirsfront power-down bench
 .param tpd=150u tpd_width=50u tpd_period=100u iphoto=75n
 vsup     vsrc   0 dc 0 pwl(0 0 10u {vdd})
 iph      in_lit 0 dc 0 pwl(0 0 20u 0 21u {iphoto})
-xdut     in_lit in_dark out_p out_n rng pd vdd 0 pipnirsfront
+xdut     in_lit in_dark out_p out_n rng pd amb0 amb1 amb2 amb3 amb4 vdd 0 pipnirsfront
 .options method=gear reltol=1e-4
 .save v(out_p) v(out_n) v(pd) i(vsup) v(xdut.xchain.vref)
 

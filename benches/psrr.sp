@@ -6,7 +6,7 @@ pipnirsfront psrr bench
 .include opstart.sp
 
 vsup     vsrc   0 dc {vdd} ac 1
-xdut     in_lit in_dark out_p out_n rng pd vdd 0 pipnirsfront
+xdut     in_lit in_dark out_p out_n rng pd amb0 amb1 amb2 amb3 amb4 vdd 0 pipnirsfront
 .options method=gear reltol=1e-4
 
 .control

@@ -9,7 +9,7 @@ pipnirsfront range change bench
 .param rng=1 trng=300u tfall=500u
 vsup     vsrc   0 dc 0 pwl(0 0 10u {vdd})
 iph      in_lit 0 dc 0 pwl(0 0 100u 0 101u 75n)
-xdut     in_lit in_dark out_p out_n rng pd vdd 0 pipnirsfront
+xdut     in_lit in_dark out_p out_n rng pd amb0 amb1 amb2 amb3 amb4 vdd 0 pipnirsfront
 .options method=gear reltol=1e-4
 .save v(out_p) v(out_n) v(rng)
 

@@ -9,7 +9,7 @@ pipnirsfront power-down start-up bench
 * rail, and the buffer reads it as high either way.
 .param pd=1 tramp=10u tpd=60u
 vsup     vsrc   0 dc 0 pwl(0 0 {tramp} {vdd})
-xdut     in_lit in_dark out_p out_n rng pd vdd 0 pipnirsfront
+xdut     in_lit in_dark out_p out_n rng pd amb0 amb1 amb2 amb3 amb4 vdd 0 pipnirsfront
 .options method=gear reltol=1e-4
 .save v(vdd) i(vsup) v(xdut.xchain.vref) v(pd)
 

@@ -8,12 +8,14 @@
 .include reference.sp
 .include refamp.sp
 .include ctrl.sp
+.include ambdac.sp
 
 * ---------------------------------------------------------------- chain
 * The whole chain with every loop brought out as a pair of nets: the
 * driving side and the receiving side. The top cell joins each pair, and
 * the stability bench puts its probe between them.
-.subckt pipnirsfront_loops in_lit in_dark out_p out_n rng pd vdd vss
+.subckt pipnirsfront_loops in_lit in_dark out_p out_n rng pd amb0 amb1 amb2 amb3
++ amb4 vdd vss
 + tia_lit rf_lit tia_dark rf_dark sum_p gate_p sum_n gate_n ctl ctl_load
 + pgate pgate_ref
 xcore in_lit in_dark tia_lit tia_dark rf_lit rf_dark pbias gate_p gate_n
@@ -25,6 +27,8 @@ xbias pbias nbias pd_on pd_off vdd vss bias
 xref  vref pgate_ref sense_a sense_b pbias pd_on pd_off vdd vss reference
 xamp  sense_a sense_b pgate nbias vdd vss refamp
 xctrl rng pd rng_on pd_on pd_off vdd vss ctrl
+xamb  amb0 amb1 amb2 amb3 amb4 in_lit in_dark pgate_ref pbias nbias pd_on pd_off
++ vdd vss ambdac
 xw1 tia_lit  vss cparasitic c=10f
 xw2 tia_dark vss cparasitic c=10f
 xw3 pbias    vss cparasitic c=20f
@@ -36,7 +40,8 @@ xw8 pd_off   vss cparasitic c=20f
 .ends pipnirsfront_loops
 
 * ---------------------------------------------------------------- top
-.subckt pipnirsfront in_lit in_dark out_p out_n rng pd vdd vss
-xchain in_lit in_dark out_p out_n rng pd vdd vss tia_lit tia_lit tia_dark tia_dark
-+ sum_p sum_p sum_n sum_n ctl ctl pgate pgate pipnirsfront_loops
+.subckt pipnirsfront in_lit in_dark out_p out_n rng pd amb0 amb1 amb2 amb3 amb4
++ vdd vss
+xchain in_lit in_dark out_p out_n rng pd amb0 amb1 amb2 amb3 amb4 vdd vss
++ tia_lit tia_lit tia_dark tia_dark sum_p sum_p sum_n sum_n ctl ctl pgate pgate pipnirsfront_loops
 .ends pipnirsfront

@@ -472,3 +472,55 @@ def noise_shares(values, core_groups=None):
         raise MeasureError(f"the device parts add up to {math.sqrt(whole):.4g} A/rtHz, "
                            f"not the {referred:.4g} A/rtHz of inoise_spectrum")
     return {group: math.sqrt(value) for group, value in power.items()}
+
+
+# ---------------------------------------------------------------- current DAC
+
+def pin_codes(pins, vdd):
+    """Code of each sample from the pin voltages, least significant bit first."""
+    vdd = np.asarray(vdd, dtype=float)
+    code = np.zeros(vdd.shape, dtype=int)
+    for bit, pin in enumerate(pins):
+        pin = np.asarray(pin, dtype=float)
+        if pin.shape != vdd.shape:
+            raise MeasureError("every pin must have one sample for each supply sample")
+        code += (pin > 0.5 * vdd).astype(int) << bit
+    return code
+
+
+def code_levels(time, code, current, codes, min_span=1e-6):
+    """Mean current over the second half of the last stretch of each code.
+
+    Every code from 0 to codes - 1 must hold for at least min_span.
+    """
+    time, current = _waveform(time, current)
+    code = np.asarray(code)
+    if code.shape != time.shape:
+        raise MeasureError("code and time must be vectors of one length")
+    starts = np.concatenate(([0], np.flatnonzero(np.diff(code)) + 1))
+    ends = np.concatenate((starts[1:], [time.size]))
+    last = {}
+    for start, end in zip(starts, ends):
+        last[int(code[start])] = (time[start], time[end - 1])
+    levels = []
+    for value in range(codes):
+        if value not in last:
+            raise MeasureError(f"code {value} never appears on the pins")
+        begin, finish = last[value]
+        if finish - begin < min_span:
+            raise MeasureError(f"code {value} holds for {finish - begin:.3g} s only")
+        levels.append(mean_between(time, current, 0.5 * (begin + finish), finish))
+    return np.array(levels)
+
+
+def dac_linearity(levels):
+    """Largest step, worst |DNL| in LSB and the steps of levels in code order."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 3:
+        raise MeasureError("a DAC needs at least three levels")
+    steps = np.diff(levels)
+    lsb = (levels[-1] - levels[0]) / (levels.size - 1)
+    if lsb <= 0:
+        raise MeasureError("the levels do not rise from the first code to the last")
+    dnl = steps / lsb - 1
+    return float(steps.max()), float(np.abs(dnl).max()), steps

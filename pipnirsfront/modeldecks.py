@@ -124,7 +124,7 @@ OUTPUT_TIES = "rtie_p out_p 0 1g\nrtie_n out_n 0 1g\n"
 
 
 def chain(rf_lit="tia_lit"):
-    return (f"xdut in_lit in_dark out_p out_n rng pd vdd 0 tia_lit {rf_lit} tia_dark tia_dark "
+    return (f"xdut in_lit in_dark out_p out_n rng pd amb0 amb1 amb2 amb3 amb4 vdd 0 tia_lit {rf_lit} tia_dark tia_dark "
             "sum_p sum_p sum_n sum_n ctl ctl pgate pgate pipnirsfront_loops\n")
 
 

@@ -74,6 +74,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from pipnirsfront import measure
 
 THD_FREQUENCY     = 10e3     # Hz
@@ -107,6 +109,14 @@ WAKE_BAND         = 0.01               # of the settled output
 MIN_SETTLED       = 0.05               # V, 75 nA gives 0.1 V or more when live
 HELD_CURRENT      = 2e-6               # A, most that pd may leave on before release
 STARTUP_PD_FILES  = ("startup_pd_fast.txt", "startup_pd_slow.txt")
+
+# ambient DAC record
+DAC_PINS          = tuple(f"v(amb{bit})" for bit in range(5))
+DAC_CODES         = 32
+RIPPLE_END        = 100e-6             # s, end of the supply ripple, code 31 throughout
+RIPPLE_FREQUENCY  = 100e3              # Hz
+RIPPLE_PERIODS    = 4                  # judged, after two that let the filter settle
+MIN_RIPPLE        = 1e-3               # V peak, the deck applies 10 mV
 
 
 def _note(text):
@@ -322,6 +332,36 @@ def post_startup(folder, args):
         _print_startup(name, time, vdd, current, vref, args)
 
 
+def post_ambdac(folder, args):
+    columns = ("time", "v(vdd)") + DAC_PINS + ("ilit", "idark")
+    time, vdd, *pins, lit, dark = measure.read_wrdata(folder / "ambdac.txt", columns)
+    code = measure.pin_codes(pins, vdd)
+    levels = measure.code_levels(time, code, lit, DAC_CODES)
+    largest, dnl, steps = measure.dac_linearity(levels)
+    for value, level in enumerate(levels):
+        _figure(f"i_code_{value:02d}", level * 1e9, 2)
+    for value, step in enumerate(steps, 1):
+        _figure(f"step_{value:02d}", step * 1e9, 2)
+    _figure("full_scale", levels[-1] * 1e6, 4)
+    _figure("lsb", largest * 1e9, 2)
+    _figure("dnl", dnl, 4)
+    _figure("i_dark_max", np.max(np.abs(dark)) * 1e9, 3)
+
+    # supply sensitivity at code 31, over whole periods of the ripple
+    begin = RIPPLE_END - (RIPPLE_PERIODS + 0.5) / RIPPLE_FREQUENCY
+    inside = (time >= begin) & (time <= RIPPLE_END)
+    if np.any(code[inside] != DAC_CODES - 1):
+        raise measure.MeasureError("the code is not 31 throughout the ripple span")
+    ripple = measure.fundamental_peak(time[inside], vdd[inside], RIPPLE_FREQUENCY, RIPPLE_PERIODS)
+    if ripple < MIN_RIPPLE:
+        raise measure.MeasureError(f"the supply ripple is {ripple:.3g} V peak, "
+                                   f"below {MIN_RIPPLE:g} V")
+    swing = measure.fundamental_peak(time[inside], lit[inside], RIPPLE_FREQUENCY, RIPPLE_PERIODS)
+    held = measure.mean_between(time, lit, RIPPLE_END - RIPPLE_PERIODS / RIPPLE_FREQUENCY,
+                                RIPPLE_END)
+    _figure("supply_sensitivity", 100 * swing / ripple / held, 4)
+
+
 # ---------------------------------------------------------------- command line
 
 def _parser():
@@ -343,7 +383,8 @@ def _parser():
             ("noise", post_noise, "input-referred noise of each device group, pA/rtHz"),
             ("aggressor", post_aggressor, "spur in dBV from aggressor.txt"),
             ("overload", post_overload, "recovery in us from overload.txt"),
-            ("range", post_range, "range change settling in us from rangechange.txt")):
+            ("range", post_range, "range change settling in us from rangechange.txt"),
+            ("ambdac", post_ambdac, "DAC levels, LSB, DNL and supply sensitivity from ambdac.txt")):
         benches.add_parser(name, parents=[common], help=text).set_defaults(run=run)
 
     reference = argparse.ArgumentParser(add_help=False)
