@@ -9,11 +9,12 @@ pipnirsfront ambient DAC bench
 .include ../circuit/ctrl.sp
 .include ../circuit/ambdac.sp
 
-* supply ramp through the rail resistance, and a 10 mV, 100 kHz ripple of
-* six whole periods from 40 us: the second sine cancels the first from 100 us
+* Supply ramp through the rail resistance, and a 10 mV, 100 kHz ripple of
+* ten whole periods from 150 us, once the line filters (17 and 11 us) have
+* settled. The second sine cancels the first from 250 us.
 vsup     vsrc     0      dc 0 pwl(0 0 10u {vdd})
-vrip1    vsrc1    vsrc   dc 0 sin(0 10m 100k 40u)
-vrip2    vsrc2    vsrc1  dc 0 sin(0 -10m 100k 100u)
+vrip1    vsrc1    vsrc   dc 0 sin(0 10m 100k 150u)
+vrip2    vsrc2    vsrc1  dc 0 sin(0 -10m 100k 250u)
 rsup     vsrc2    vdd    1
 
 * pd held low from 1 kOhm through its buffer
@@ -34,13 +35,13 @@ vlit     in_lit   rest   dc 0
 vdark    in_dark  rest   dc 0
 xrest    rest     rest   pbias vdd 0 inverter
 
-* Code pins from 1 kOhm with 1 ns edges. Code 31 until 110 us, then 0 to 31
-* in steps of 4 us: bit k falls at 110 us and toggles every 2^k steps.
-vb0      d0 0 pulse({vdd} 0 110u 1n 1n {4u-1n}  8u)
-vb1      d1 0 pulse({vdd} 0 110u 1n 1n {8u-1n}  16u)
-vb2      d2 0 pulse({vdd} 0 110u 1n 1n {16u-1n} 32u)
-vb3      d3 0 pulse({vdd} 0 110u 1n 1n {32u-1n} 64u)
-vb4      d4 0 pulse({vdd} 0 110u 1n 1n {64u-1n} 128u)
+* Code pins from 1 kOhm with 1 ns edges. Code 31 until 260 us, then 0 to 31
+* in steps of 4 us: bit k falls at 260 us and toggles every 2^k steps.
+vb0      d0 0 pulse({vdd} 0 260u 1n 1n {4u-1n}  8u)
+vb1      d1 0 pulse({vdd} 0 260u 1n 1n {8u-1n}  16u)
+vb2      d2 0 pulse({vdd} 0 260u 1n 1n {16u-1n} 32u)
+vb3      d3 0 pulse({vdd} 0 260u 1n 1n {32u-1n} 64u)
+vb4      d4 0 pulse({vdd} 0 260u 1n 1n {64u-1n} 128u)
 rb0      d0 amb0 1k
 rb1      d1 amb1 1k
 rb2      d2 amb2 1k
@@ -53,7 +54,7 @@ rb4      d4 amb4 1k
 .control
 set num_threads=1
 set numdgt=12
-tran 20n 238u 0 0.1u
+tran 20n 388u 0 0.1u
 
 set wr_singlescale
 set wr_vecnames

@@ -19,39 +19,64 @@ xsink1 cas   mir    vss  vss  sg13_lv_nmos w=2.4u l=4u        $ two units of xdi
 xsink2 cas   mir    vss  vss  sg13_lv_nmos w=2.4u l=4u
 xcas   line  vcas   cas  vss  sg13_lv_nmos w=8u   l=4u        $ gm ro about 40, holds the sink's drain while the line follows vdd
 
-* cascode bias, a fifth of a pbias unit
-xcb_p  vcas  pbias  vdd  vdd  sg13_lv_pmos w=2u   l=2u
-xcb_n  vcas  vcas   vss  vss  sg13_lv_nmos w=0.3u l=4u        $ leaves the sink 0.16 V at slow
+* cascode bias from a quarter of the copy, because pbias moves with the
+* supply at 100 kHz and took the cascode gate 1.1 mV with 20 mV of ripple
+xcb_p  vcas  pgate  vdd  vdd  sg13_lv_pmos w=10u  l=4u        $ 0.26 uA at tt
+xcb_n  vcas  vcas   vss  vss  sg13_lv_nmos w=0.15u l=6u       $ leaves the sink about 0.2 V
 
 * line, 40 unit widths in unit fingers, so that the ratio holds over corners
 xline  line  line   vdd  vdd  sg13_lv_pmos w=12u  l=36u ng=40
 
-* Steering gate low level, a unit at four times its current below vdd. The
+* Steering gate low level, about 1.5 Vdsat of the units below vdd. The
 * units' sources are on vdd, so their drains must follow vdd too: with the
 * steering gates on vss the units' Vds took the whole supply ripple (2.5 %/V
-* of DAC current at 100 kHz). This holds them at about 1.5 Vdsat.
-xcl_n  vcasp mir    vss  vss  sg13_lv_nmos w=0.6u l=8u        $ long, so vcasp hardly moves its current
-xcl_p  vcasp vcasp  vdd  vdd  sg13_lv_pmos w=0.3u l=36u       $ a unit at four times its density
-xcl_c  vcasp vdd    cap_cmim w=40u l=40u                      $ 2.4 pF, holds vcasp to vdd at 100 kHz
+* of DAC current at 100 kHz). The long sink still moves its diode by 7 %
+* of the ripple, so the level is filtered as the line is, because the units'
+* drain-gate capacitance carries what is left onto lgate.
+xcl_n  vcd   mir    vss  vss  sg13_lv_nmos w=4.8u l=4u        $ 2.1 uA, so vcd slews and settles within the wake-up
+xcl_p  vcd   vcd    vdd  vdd  sg13_lv_pmos w=4.8u l=36u ng=16 $ 16 units at 2.6 times their density
+xrv1   vcd   rv1    vdd   rhigh w=0.5u l=90u                   $ 2 MOhm in all
+xrv2   rv1   rv2    vdd   rhigh w=0.5u l=90u
+xrv3   rv2   rv3    vdd   rhigh w=0.5u l=90u
+xrv4   rv3   rv4    vdd   rhigh w=0.5u l=90u
+xrv5   rv4   rv5    vdd   rhigh w=0.5u l=90u
+xrv6   rv5   rv6    vdd   rhigh w=0.5u l=90u
+xrv7   rv6   rv7    vdd   rhigh w=0.5u l=90u
+xrv8   rv7   vcasp  vdd   rhigh w=0.5u l=90u
+xcl_c  vcasp vdd    cap_cmim w=56u l=56u                      $ 4.6 pF, a pole near 17 kHz
 
-* filter: about 1 MOhm against the units' own gate capacitance (about 9 pF
-* to vdd), a pole near 18 kHz. pgate does not follow vdd exactly at 100 kHz,
-* where the copy moves by 2.9 %/V, and the pole divides that by about 5.
-xrf1   line  rf1    vss  rhigh w=0.5u l=90u
-xrf2   rf1   rf2    vss  rhigh w=0.5u l=90u
-xrf3   rf2   rf3    vss  rhigh w=0.5u l=90u
-xrf4   rf3   lgate  vss  rhigh w=0.5u l=90u
+* Filter against the supply. pgate does not follow vdd exactly at 100 kHz,
+* where the copy and the line move by 2.9 %/V, and the units' own gate
+* capacitance was too small to filter it through 1 MOhm (2.7 %/V at lgate).
+* 2.3 MOhm and 7.2 pF put the pole near 9 kHz. The plate sits over the units.
+* The strips lie in an n-well on vdd: with their body capacitance to the
+* substrate the ladder itself pulled lgate off vdd (1.9 %/V against 0.36).
+xrf1   line  rf1    vdd   rhigh w=0.5u l=90u                   $ eight strips of 245 kOhm at tt
+xrf2   rf1   rf2    vdd   rhigh w=0.5u l=90u
+xrf3   rf2   rf3    vdd   rhigh w=0.5u l=90u
+xrf4   rf3   rf4    vdd   rhigh w=0.5u l=90u
+xrf5   rf4   rf5    vdd   rhigh w=0.5u l=90u
+xrf6   rf5   rf6    vdd   rhigh w=0.5u l=90u
+xrf7   rf6   rf7    vdd   rhigh w=0.5u l=90u
+xrf8   rf7   lgate  vdd   rhigh w=0.5u l=90u
+xcf    lgate vdd    cap_cmim w=70u l=70u                      $ 7.2 pF, no gate leakage
 
-* fast settle: hold is carried up with vdd by its capacitor at a supply ramp
-* and pulled up in power-down, and the bypass shorts the filter until the
-* nbias copy has discharged hold, about 10 us after the bias is up
-xbyp_n line  hold   lgate vss sg13_lv_nmos w=4u   l=0.13u     $ 20 kOhm or less at slow
-xbyp_p line  hold_b lgate vdd sg13_lv_pmos w=4u   l=0.13u
-xhi_p  hold_b hold  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
-xhi_n  hold_b hold  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+* Fast settle. hold is carried up with vdd by its capacitor at a supply ramp
+* and pulled up in power-down, and the nbias copy discharges it once the bias
+* is up. Until hold passes the inverter's threshold, about 10 us later, win
+* shorts both filters, so the line and the steering level settle at their
+* own speed. win is a full logic level because a gate on the slow ramp of
+* hold left the switches too weak at slow; the switches are small, so the
+* charge that they leave on the filters moves the DAC current by 0.02 %.
 xhp    hold  pd_off vdd  vdd  sg13_lv_pmos w=0.5u l=0.5u
-xhn    hold  nbias  vss  vss  sg13_lv_nmos w=0.15u l=30u      $ about 25 nA
+xhn    hold  nbias  vss  vss  sg13_lv_nmos w=0.3u l=30u       $ about 50 nA
 xhc    hold  vdd    cap_cmim w=26u l=26u                      $ 1 pF
+xwi1p  hold_b hold  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
+xwi1n  hold_b hold  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+xwi2p  win   hold_b vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
+xwi2n  win   hold_b vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+xbyp   line  win    lgate vss sg13_lv_nmos w=1u   l=0.13u
+xbyv   vcd   win    vcasp vss sg13_lv_nmos w=1u   l=0.13u
 
 * power-down: units off at once, whatever the code
 xpdl   lgate pd_off vdd  vdd  sg13_lv_pmos w=1u   l=0.5u

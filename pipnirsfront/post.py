@@ -113,9 +113,9 @@ STARTUP_PD_FILES  = ("startup_pd_fast.txt", "startup_pd_slow.txt")
 # ambient DAC record
 DAC_PINS          = tuple(f"v(amb{bit})" for bit in range(5))
 DAC_CODES         = 32
-RIPPLE_END        = 100e-6             # s, end of the supply ripple, code 31 throughout
+RIPPLE_END        = 250e-6             # s, end of the supply ripple, code 31 throughout
 RIPPLE_FREQUENCY  = 100e3              # Hz
-RIPPLE_PERIODS    = 4                  # judged, after two that let the filter settle
+RIPPLE_PERIODS    = 4                  # judged, after six that let the filters settle
 MIN_RIPPLE        = 1e-3               # V peak, the deck applies 10 mV
 
 
