@@ -88,13 +88,13 @@ xdump  dump  dump   vss  vss  sg13_lv_nmos w=8u   l=2u
 xbp0a   selb0   amb0    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u   $ selb low steers to in_lit
 xbp0b   selb0   pd_off  vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
 xbn0a   selb0   amb0    bm0    vss  sg13_lv_nmos w=1u   l=0.13u
-xbn0b   bm0     pd_off  vcasp    vss  sg13_lv_nmos w=1u   l=0.13u
+xbn0b   bm0     pd_off  vcasp  vss  sg13_lv_nmos w=1u   l=0.13u
 xip0    sel0    selb0   vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
-xin0    sel0    selb0   vcasp    vss  sg13_lv_nmos w=0.5u l=0.13u
+xin0    sel0    selb0   vcasp  vss  sg13_lv_nmos w=0.5u l=0.13u
 xsl0    in_lit  selb0   g0     vdd  sg13_lv_pmos w=1u   l=0.5u    $ gate at vcasp when on, so it cascodes the units
 xsd0    dump    sel0    g0     vdd  sg13_lv_pmos w=1u   l=0.5u
 xtl0    in_dark vdd     t0     vdd  sg13_lv_pmos w=1u   l=0.5u    $ twin, never on
-xtd0    dump    vcasp     t0     vdd  sg13_lv_pmos w=1u   l=0.5u
+xtd0    dump    vcasp   t0     vdd  sg13_lv_pmos w=1u   l=0.5u
 xu0_00  g0      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u   $ gm/ID 5, 1.2 % sigma, about 50 nA at tt
 xt0_00  t0      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u
 
@@ -102,13 +102,13 @@ xt0_00  t0      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u
 xbp1a   selb1   amb1    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u   $ selb low steers to in_lit
 xbp1b   selb1   pd_off  vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
 xbn1a   selb1   amb1    bm1    vss  sg13_lv_nmos w=1u   l=0.13u
-xbn1b   bm1     pd_off  vcasp    vss  sg13_lv_nmos w=1u   l=0.13u
+xbn1b   bm1     pd_off  vcasp  vss  sg13_lv_nmos w=1u   l=0.13u
 xip1    sel1    selb1   vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
-xin1    sel1    selb1   vcasp    vss  sg13_lv_nmos w=0.5u l=0.13u
+xin1    sel1    selb1   vcasp  vss  sg13_lv_nmos w=0.5u l=0.13u
 xsl1    in_lit  selb1   g1     vdd  sg13_lv_pmos w=1u   l=0.5u    $ gate at vcasp when on, so it cascodes the units
 xsd1    dump    sel1    g1     vdd  sg13_lv_pmos w=1u   l=0.5u
 xtl1    in_dark vdd     t1     vdd  sg13_lv_pmos w=1u   l=0.5u    $ twin, never on
-xtd1    dump    vcasp     t1     vdd  sg13_lv_pmos w=1u   l=0.5u
+xtd1    dump    vcasp   t1     vdd  sg13_lv_pmos w=1u   l=0.5u
 xu1_00  g1      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u
 xu1_01  g1      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u
 xt1_00  t1      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u
@@ -118,13 +118,13 @@ xt1_01  t1      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u
 xbp2a   selb2   amb2    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u   $ selb low steers to in_lit
 xbp2b   selb2   pd_off  vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
 xbn2a   selb2   amb2    bm2    vss  sg13_lv_nmos w=1u   l=0.13u
-xbn2b   bm2     pd_off  vcasp    vss  sg13_lv_nmos w=1u   l=0.13u
+xbn2b   bm2     pd_off  vcasp  vss  sg13_lv_nmos w=1u   l=0.13u
 xip2    sel2    selb2   vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
-xin2    sel2    selb2   vcasp    vss  sg13_lv_nmos w=0.5u l=0.13u
+xin2    sel2    selb2   vcasp  vss  sg13_lv_nmos w=0.5u l=0.13u
 xsl2    in_lit  selb2   g2     vdd  sg13_lv_pmos w=1u   l=0.5u    $ gate at vcasp when on, so it cascodes the units
 xsd2    dump    sel2    g2     vdd  sg13_lv_pmos w=1u   l=0.5u
 xtl2    in_dark vdd     t2     vdd  sg13_lv_pmos w=1u   l=0.5u    $ twin, never on
-xtd2    dump    vcasp     t2     vdd  sg13_lv_pmos w=1u   l=0.5u
+xtd2    dump    vcasp   t2     vdd  sg13_lv_pmos w=1u   l=0.5u
 xu2_00  g2      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u
 xu2_01  g2      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u
 xu2_02  g2      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u
@@ -138,13 +138,13 @@ xt2_03  t2      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u
 xbp3a   selb3   amb3    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u   $ selb low steers to in_lit
 xbp3b   selb3   pd_off  vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
 xbn3a   selb3   amb3    bm3    vss  sg13_lv_nmos w=1u   l=0.13u
-xbn3b   bm3     pd_off  vcasp    vss  sg13_lv_nmos w=1u   l=0.13u
+xbn3b   bm3     pd_off  vcasp  vss  sg13_lv_nmos w=1u   l=0.13u
 xip3    sel3    selb3   vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
-xin3    sel3    selb3   vcasp    vss  sg13_lv_nmos w=0.5u l=0.13u
+xin3    sel3    selb3   vcasp  vss  sg13_lv_nmos w=0.5u l=0.13u
 xsl3    in_lit  selb3   g3     vdd  sg13_lv_pmos w=1u   l=0.5u    $ gate at vcasp when on, so it cascodes the units
 xsd3    dump    sel3    g3     vdd  sg13_lv_pmos w=1u   l=0.5u
 xtl3    in_dark vdd     t3     vdd  sg13_lv_pmos w=1u   l=0.5u    $ twin, never on
-xtd3    dump    vcasp     t3     vdd  sg13_lv_pmos w=1u   l=0.5u
+xtd3    dump    vcasp   t3     vdd  sg13_lv_pmos w=1u   l=0.5u
 xu3_00  g3      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u
 xu3_01  g3      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u
 xu3_02  g3      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u
@@ -166,13 +166,13 @@ xt3_07  t3      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u
 xbp4a   selb4   amb4    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u   $ selb low steers to in_lit
 xbp4b   selb4   pd_off  vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
 xbn4a   selb4   amb4    bm4    vss  sg13_lv_nmos w=1u   l=0.13u
-xbn4b   bm4     pd_off  vcasp    vss  sg13_lv_nmos w=1u   l=0.13u
+xbn4b   bm4     pd_off  vcasp  vss  sg13_lv_nmos w=1u   l=0.13u
 xip4    sel4    selb4   vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
-xin4    sel4    selb4   vcasp    vss  sg13_lv_nmos w=0.5u l=0.13u
+xin4    sel4    selb4   vcasp  vss  sg13_lv_nmos w=0.5u l=0.13u
 xsl4    in_lit  selb4   g4     vdd  sg13_lv_pmos w=1u   l=0.5u    $ gate at vcasp when on, so it cascodes the units
 xsd4    dump    sel4    g4     vdd  sg13_lv_pmos w=1u   l=0.5u
 xtl4    in_dark vdd     t4     vdd  sg13_lv_pmos w=1u   l=0.5u    $ twin, never on
-xtd4    dump    vcasp     t4     vdd  sg13_lv_pmos w=1u   l=0.5u
+xtd4    dump    vcasp   t4     vdd  sg13_lv_pmos w=1u   l=0.5u
 xu4_00  g4      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u
 xu4_01  g4      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u
 xu4_02  g4      lgate   vdd    vdd  sg13_lv_pmos w=0.3u l=36u

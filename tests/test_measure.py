@@ -619,3 +619,115 @@ def test_post_startup_pd_refuses(tmp_path, capsys, kind):
             write_wrdata(tmp_path / name, STARTUP_PD_COLUMNS, startup_pd_record(1e-6, 1e-6, release=5e-6))
     assert post.main(["startup_pd", "--dir", str(tmp_path)]) == 1
     assert "t_start" not in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------- current DAC
+
+DAC_COLUMNS       = ("time", "v(vdd)", "v(amb0)", "v(amb1)", "v(amb2)", "v(amb3)", "v(amb4)",
+                     "ilit", "idark")
+DAC_LSB           = 50e-9
+
+
+def dac_record(levels, ripple_percent=0.0, order=None, vdd=1.2):
+    """Code 31 with a supply ripple until 260 us, then every code for 4 us."""
+    time = uneven_time(390e-6, 0.1e-6)
+    order = list(range(32)) if order is None else order
+    code = np.full(time.shape, 31)
+    for step, value in enumerate(order):
+        code[time >= 260e-6 + 4e-6 * step] = value
+    supply = np.full_like(time, vdd)
+    current = np.asarray(levels, dtype=float)[code]
+    rippled = (time >= 150e-6) & (time < 250e-6)
+    tone = 0.01 * np.sin(2 * np.pi * 100e3 * (time[rippled] - 150e-6))
+    supply[rippled] += tone
+    current[rippled] *= 1 + ripple_percent / 100 * tone
+    pins = [np.where((code >> bit) & 1, supply, 0.0) for bit in range(5)]
+    return (time, supply, *pins, current, np.zeros_like(time))
+
+
+def dac_figures(tmp_path, capsys, record):
+    write_wrdata(tmp_path / "ambdac.txt", DAC_COLUMNS, record)
+    status = post.main(["ambdac", "--dir", str(tmp_path)])
+    output = capsys.readouterr()
+    return status, dict(line.split(" = ") for line in output.out.splitlines()), output.err
+
+
+def test_dac_linearity_of_an_ideal_dac():
+    largest, dnl, steps = measure.dac_linearity(DAC_LSB * np.arange(32))
+    assert largest == pytest.approx(DAC_LSB)
+    assert dnl == pytest.approx(0, abs=1e-9)
+    assert steps.size == 31
+
+
+@pytest.mark.parametrize("wide", [1, 15, 30])
+def test_dac_linearity_refers_dnl_to_the_mean_step(wide):
+    # one step of 1.9 mean steps, the rest shrunk to keep the end points
+    steps = np.full(31, (31 - 1.9) / 30)
+    steps[wide - 1] = 1.9
+    levels = DAC_LSB * np.concatenate(([0.0], np.cumsum(steps)))
+    largest, dnl, _ = measure.dac_linearity(levels)
+    assert largest == pytest.approx(1.9 * DAC_LSB)
+    assert dnl == pytest.approx(0.9)
+
+
+def test_dac_linearity_finds_a_missing_code_either_way():
+    up = DAC_LSB * np.arange(32.0)
+    up[16:] -= 0.6 * DAC_LSB
+    down = DAC_LSB * np.arange(32.0)
+    down[16:] += 0.6 * DAC_LSB
+    assert measure.dac_linearity(up)[1] > 0.5
+    assert measure.dac_linearity(down)[1] > 0.5
+
+
+def test_dac_linearity_refuses_a_falling_or_short_dac():
+    with pytest.raises(MeasureError):
+        measure.dac_linearity(DAC_LSB * np.arange(32.0)[::-1])
+    with pytest.raises(MeasureError):
+        measure.dac_linearity([0.0, DAC_LSB])
+
+
+def test_pin_codes_weighs_bit_zero_least():
+    vdd = np.full(3, 1.2)
+    pins = [np.array([1.2, 0, 0]), np.array([0, 0, 0]), np.array([0, 1.2, 0]),
+            np.array([0, 0, 0]), np.array([0, 0, 1.2])]
+    assert list(measure.pin_codes(pins, vdd)) == [1, 4, 16]
+
+
+def test_code_levels_needs_every_code():
+    time = np.linspace(0, 10e-6, 101)
+    code = np.where(time < 5e-6, 0, 1)
+    current = code * DAC_LSB
+    assert measure.code_levels(time, code, current, 2) == pytest.approx([0, DAC_LSB])
+    with pytest.raises(MeasureError):
+        measure.code_levels(time, code, current, 3)
+
+
+@pytest.mark.parametrize("order", [None, list(range(31, -1, -1))])
+def test_post_ambdac_reads_levels_lsb_and_sensitivity(tmp_path, capsys, order):
+    levels = DAC_LSB * np.arange(32.0)
+    levels[16:] += 0.2 * DAC_LSB
+    status, lines, _ = dac_figures(tmp_path, capsys, dac_record(levels, 0.4, order))
+    assert status == 0
+    assert float(lines["i_code_16"]) == pytest.approx(16.2 * DAC_LSB * 1e9, abs=0.05)
+    assert float(lines["lsb"]) == pytest.approx(1.2 * DAC_LSB * 1e9, abs=0.05)
+    assert float(lines["full_scale"]) == pytest.approx(31.2 * DAC_LSB * 1e6, abs=1e-3)
+    assert float(lines["dnl"]) == pytest.approx(1.2 / (31.2 / 31) - 1, abs=1e-3)
+    assert float(lines["supply_sensitivity"]) == pytest.approx(0.4, rel=0.02)
+
+
+def test_post_ambdac_refuses_a_missing_code(tmp_path, capsys):
+    order = [value for value in range(32) if value != 9] + [10]
+    status, _, error = dac_figures(tmp_path, capsys, dac_record(DAC_LSB * np.arange(32.0), 0, order))
+    assert status == 1 and "code 9" in error
+
+
+def test_post_ambdac_refuses_a_missing_ripple(tmp_path, capsys):
+    record = list(dac_record(DAC_LSB * np.arange(32.0), 0.4))
+    record[1] = np.full_like(record[0], 1.2)
+    status, _, error = dac_figures(tmp_path, capsys, tuple(record))
+    assert status == 1 and "ripple" in error
+
+
+def test_post_ambdac_refuses_a_garbled_file(tmp_path, capsys):
+    (tmp_path / "ambdac.txt").write_text("time v(vdd)\n0 1.2\n1e-6 oops\n")
+    assert post.main(["ambdac", "--dir", str(tmp_path)]) == 1
