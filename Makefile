@@ -29,11 +29,11 @@ build/gmid/.ready: pipnirsfront/gmid.py $(VENV)/.ready
 	touch $@
 
 # ---------------------------------------------------------------- layout
-BLOCKS := core fda cmfb bias reference refamp ctrl
+BLOCKS := core fda cmfb bias reference refamp ctrl ambdac
 
 layout: $(BLOCKS:%=build/gds/%.gds)
 
-build/gds/devices.gds: layout/devices.py
+build/gds/devices.gds: layout/devices.py layout/ambdac.py
 	$(PYTHON_EXE) layout/devices.py $@
 
 build/gds/%.gds: layout/%.py layout/draw.py build/gds/devices.gds $(VENV)/.ready

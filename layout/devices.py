@@ -2,6 +2,7 @@
 # devices.py  Kit device cells for the drawn core
 # ----------------------------------------------------------------------------
 """Run with the kit's Python ($PYTHON_EXE): python layout/devices.py OUT.gds"""
+import ast
 import os
 import sys
 
@@ -113,7 +114,29 @@ CTRL = {
     "ctrl_well":      ("ntap1", {"w": "8u",     "l": "1u"}),
 }
 
-DEVICES = {**CORE, **FDA, **CMFB, **BIAS, **REFERENCE, **REFAMP, **CTRL}
+# ---------------------------------------------------------------- ambdac
+def ambdac_devices():
+    """The DAC's cells, from the size table at the head of layout/ambdac.py.
+
+    The table is read as text, because the kit's Python has no gdstk, so that
+    a size change there is the only edit.
+    """
+    with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "ambdac.py")) as script:
+        tree = ast.parse(script.read())
+    table = next(node.value for node in tree.body
+                 if isinstance(node, ast.Assign) and getattr(node.targets[0], "id", "") == "SIZES")
+    cells = {}
+    for name, (kit, width, length, fingers) in ast.literal_eval(table).items():
+        parameters = {"w": f"{width * fingers:.4g}u", "l": f"{length:.4g}u"}
+        if kit in ("pmos", "nmos"):
+            parameters["ng"] = str(fingers)
+        cells[name] = (kit, parameters)
+    return cells
+
+
+AMBDAC = ambdac_devices()
+
+DEVICES = {**CORE, **FDA, **CMFB, **BIAS, **REFERENCE, **REFAMP, **CTRL, **AMBDAC}
 
 
 def main(path):
