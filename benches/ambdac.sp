@@ -26,8 +26,8 @@ xctrl    0        pd     rng_on pd_on pd_off vdd 0 ctrl
 xbias    pbias    nbias  pd_on  pd_off vdd 0 bias
 xref     vref     pgate  sense_a sense_b pbias pd_on pd_off vdd 0 reference
 xamp     sense_a  sense_b pgate nbias vdd 0 refamp
-xdac     amb0 amb1 amb2 amb3 amb4 in_lit in_dark pgate pbias nbias pd_on pd_off
-+        vdd 0 ambdac
+xdac     amb0 amb1 amb2 amb3 amb4 in_lit in_dark pgate nbias pd_off vdd 0
++        ambdac
 
 * Both outputs run into one core inverter with its input on its output, so
 * they sit at the TIA input's rest level of this corner.

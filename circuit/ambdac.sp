@@ -6,8 +6,7 @@
 * at its drains to in_lit or to the dump, so the line never moves with the
 * code. A twin array of the same devices serves in_dark and is always
 * steered to the dump, so both inputs carry the same junctions and leakage.
-.subckt ambdac amb0 amb1 amb2 amb3 amb4 in_lit in_dark pgate pbias nbias pd_on
-+ pd_off vdd vss
+.subckt ambdac amb0 amb1 amb2 amb3 amb4 in_lit in_dark pgate nbias pd_off vdd vss
 
 * copy of half a reference branch
 * Not cascoded: its drain sits at a fixed level below the branches' own, so

@@ -27,8 +27,8 @@ xbias pbias nbias pd_on pd_off vdd vss bias
 xref  vref pgate_ref sense_a sense_b pbias pd_on pd_off vdd vss reference
 xamp  sense_a sense_b pgate nbias vdd vss refamp
 xctrl rng pd rng_on pd_on pd_off vdd vss ctrl
-xamb  amb0 amb1 amb2 amb3 amb4 in_lit in_dark pgate_ref pbias nbias pd_on pd_off
-+ vdd vss ambdac
+xamb  amb0 amb1 amb2 amb3 amb4 in_lit in_dark pgate_ref nbias pd_off vdd vss
++ ambdac
 xw1 tia_lit  vss cparasitic c=10f
 xw2 tia_dark vss cparasitic c=10f
 xw3 pbias    vss cparasitic c=20f
