@@ -50,7 +50,7 @@ xcl_c  vcasp vdd    cap_cmim w=56u l=56u                      $ 4.6 pF, a pole n
 * 2.3 MOhm and 7.2 pF put the pole near 9 kHz. The plate sits over the units.
 * The strips lie in an n-well on vdd: with their body capacitance to the
 * substrate the ladder itself pulled lgate off vdd (1.9 %/V against 0.36).
-xrf1   line  rf1    vdd   rhigh w=0.5u l=90u                   $ eight strips of 245 kOhm at tt
+xrf1   line  rf1    vdd   rhigh w=0.5u l=90u                   $ eight strips of 292 kOhm at tt
 xrf2   rf1   rf2    vdd   rhigh w=0.5u l=90u
 xrf3   rf2   rf3    vdd   rhigh w=0.5u l=90u
 xrf4   rf3   rf4    vdd   rhigh w=0.5u l=90u
