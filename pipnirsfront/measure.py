@@ -319,13 +319,15 @@ NOISE_GROUPS = (
     ("noise_inverters", (".xcore.xinv_",)),
     ("noise_fda",       (".xcore.xpair.", ".xfda.")),
     ("noise_cmfb",      (".xcmfb.",)),
+    ("noise_ambdac",    (".xamb.",)),
     ("noise_bias",      (".xbias.", ".xref.", ".xamp.", ".xctrl.")),
 )
 OTHER_GROUP = "noise_bench"
 
 # Extracted cells have their devices renumbered X0, X1 and so on, so they
-# are grouped by model, gate net and strip width instead of by path.
-EXTRACTED_CELLS  = ("core", "fda", "cmfb")
+# are grouped by model, gate net and strip width instead of by path. The
+# chain holds each cell as the instance given here.
+EXTRACTED_CELLS  = {"core": "xcore", "fda": "xfda", "cmfb": "xcmfb", "ambdac": "xamb"}
 GAIN_STRIP_WIDTH = "0.5u"
 
 CORE_GATES = (
@@ -389,6 +391,10 @@ def _extracted_group(cell, nets, model, width):
         if "mos" in model or model.startswith("cap_cmim"):
             return "noise_fda"
         return None
+    if cell == "ambdac":
+        if "mos" in model or model == "rhigh" or model.startswith("cap_cmim"):
+            return "noise_ambdac"
+        return None
     if "mos" in model or model == "rppd":
         return "noise_cmfb"
     return None
@@ -422,7 +428,7 @@ def extracted_groups(netlist_text):
         group = _extracted_group(cell, nets, model, width)
         if group is None:
             raise MeasureError(f"extracted device {fields[0]} of {cell} fits no noise group")
-        groups[f".x{cell}.{keyword}."] = group
+        groups[f".{EXTRACTED_CELLS[cell]}.{keyword}."] = group
     return groups
 
 
@@ -439,7 +445,7 @@ def device_group(name, core_groups):
     group = next((group for key, group in core_groups.items() if key in name), None)
     if group is None:
         group = next((group for group, keys in NOISE_GROUPS if any(key in name for key in keys)), OTHER_GROUP)
-    if group == OTHER_GROUP and re.search(rf"\.x({'|'.join(EXTRACTED_CELLS)})\.x\d+\.", name):
+    if group == OTHER_GROUP and re.search(rf"\.({'|'.join(EXTRACTED_CELLS.values())})\.x\d+\.", name):
         raise MeasureError(f"extracted device {name} fits no noise group")
     return group
 
