@@ -5,15 +5,16 @@
 
 Places the kit device cells of build/gds/devices.gds (made by
 layout/devices.py) and wires them. The unit array is one column of fingers
-in the middle, the lit steering and code buffers on its right, the twin
-steering and the filter strips on its left, both capacitors over it and the
-bias devices below it on one routing channel. Dimensions are in um.
+in the middle with xcl_p on top, the lit steering and code buffers on its
+right, the twin steering and both filter ladders on its left in one n-well
+on vdd, the three capacitors over everything and the bias devices below on
+one routing channel. Dimensions are in um.
 """
 import sys
 
 import gdstk
 
-from draw import (CONT, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, POLY, VIA1, hline, label, place, plate_tab,
+from draw import (CONT, METAL1, METAL2, METAL3, METAL4, NWELL, POLY, VIA1, hline, label, place, plate_tab,
                   read_devices, rect, via, vline, write)
 
 # ---------------------------------------------------------------- sizes
@@ -22,35 +23,35 @@ from draw import (CONT, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, POLY, VIA
 SIZES = {
     #  cell              kit      w      l      fingers
     "amb_copy":       ("pmos",  10.0,  4.0,   1),    # xcopy, COPY_FINGERS of them
-    "amb_mirror":     ("nmos",  2.4,   4.0,   1),    # xdio, xsink1, xsink2 and two dummies
+    "amb_mirror":     ("nmos",  2.4,   4.0,   1),    # xdio, xsink1, xsink2, xcl_n twice and two dummies
     "amb_cascode":    ("nmos",  8.0,   4.0,   1),    # xcas
-    "amb_cb_p":       ("pmos",  2.0,   2.0,   1),    # xcb_p
-    "amb_cb_n":       ("nmos",  0.3,   4.0,   1),    # xcb_n
-    "amb_cl_n":       ("nmos",  0.6,   8.0,   1),    # xcl_n
-    "amb_cl_p":       ("pmos",  0.3,   36.0,  1),    # xcl_p
-    "amb_bypass_n":   ("nmos",  4.0,   0.13,  1),    # xbyp_n
-    "amb_bypass_p":   ("pmos",  4.0,   0.13,  1),    # xbyp_p
+    "amb_cb_p":       ("pmos",  10.0,  4.0,   1),    # xcb_p
+    "amb_cb_n":       ("nmos",  0.15,  6.0,   1),    # xcb_n
+    "amb_bypass":     ("nmos",  1.0,   0.13,  1),    # xbyp, xbyv
     "amb_hold_cap":   ("cmim",  26.0,  26.0,  1),    # xhc
-    "amb_vcasp_cap":  ("cmim",  40.0,  40.0,  1),    # xcl_c
-    "amb_unit":       ("pmos",  0.3,   36.0,  1),    # units, twins, line and dummies
+    "amb_vcasp_cap":  ("cmim",  56.0,  56.0,  1),    # xcl_c
+    "amb_line_cap":   ("cmim",  70.0,  70.0,  1),    # xcf
+    "amb_unit":       ("pmos",  0.3,   36.0,  1),    # units, twins, line, xcl_p and dummies
     "amb_steer":      ("pmos",  1.0,   0.5,   2),    # one steering pair
     "amb_logic_p":    ("pmos",  1.0,   0.13,  1),    # code buffers
     "amb_logic_n":    ("nmos",  1.0,   0.13,  1),
     "amb_logic_half": ("nmos",  0.5,   0.13,  1),    # xin
-    "amb_hold_p":     ("pmos",  0.5,   0.13,  1),    # xhi_p
-    "amb_hold_n":     ("nmos",  0.5,   0.13,  1),    # xhi_n
+    "amb_inv_p":      ("pmos",  0.5,   0.13,  1),    # xwi1p, xwi2p
+    "amb_inv_n":      ("nmos",  0.5,   0.13,  1),    # xwi1n, xwi2n
     "amb_pull":       ("pmos",  0.5,   0.5,   1),    # xhp
     "amb_off":        ("pmos",  1.0,   0.5,   1),    # xpdl
-    "amb_sink":       ("nmos",  0.15,  30.0,  1),    # xhn
+    "amb_sink":       ("nmos",  0.3,   30.0,  1),    # xhn
     "amb_dump":       ("nmos",  8.0,   2.0,   1),    # xdump
-    "amb_filter":     ("rhigh", 0.5,   90.0,  1),    # xrf1 to xrf4
+    "amb_filter":     ("rhigh", 0.5,   90.0,  1),    # xrf1 to xrf8, xrv1 to xrv8
     "amb_ptap":       ("ptap1", 4.0,   0.78,  1),
     "amb_ntap":       ("ntap1", 8.0,   1.0,   1),
     "amb_ntap_row":   ("ntap1", 53.0,  1.0,   1),
+    "amb_ntap_bank":  ("ntap1", 23.0,  1.0,   1),
     "amb_ntap_side":  ("ntap1", 1.0,   94.0,  1),
     "amb_ntap_inner": ("ntap1", 36.0,  1.0,   1),
 }
 COPY_FINGERS = 4
+LEVEL_FINGERS = 16
 
 # ---------------------------------------------------------------- floorplan
 PITCH       = 0.9        # unit fingers, one above the other
@@ -72,12 +73,14 @@ VSS_X       = 53.9
 RIGHT_EDGE  = 54.5
 TWIN_VDD_X  = -9.82
 TWIN_VCASP_X = -10.42
-FILTER_X    = [-12.5, -14.5, -16.5, -18.5]   # left edges, line end first
+FILTER_PITCH = 1.4
+FILTER_X    = [-12.5 - FILTER_PITCH * k for k in range(16)]   # left edges, lgate end first
 FILTER_Y    = 2.0
-LEFT_EDGE   = -19.5
+BANK_X      = FILTER_X[-1] - 0.5                              # left edge of the ladders' n-well and ntap
+LEFT_EDGE   = FILTER_X[-1] - 1.0
 EXIT_Y      = -2.8       # array lines turn onto Metal4 here
-HOLD_CAP    = (AXIS - 13.0, 6.0)
-VCASP_CAP   = (AXIS - 20.0, 40.0)
+VCD_X       = 36.2       # vcd from xcl_p down to the channel on Metal3
+CAP_GAP     = 5.0        # between the top capacitor and the two below it, for their tabs
 
 # Metal2 drain tracks right of the array; the twin's are their mirror image
 TRACKS = {"line": 37.4, "vdd": 38.0, "g4": 38.6, "g3": 39.2, "g2": 39.8, "g1": 40.4, "g0": 41.0}
@@ -322,30 +325,34 @@ def code_side(cell, devices, ends):
 
 # ---------------------------------------------------------------- bias devices
 BAND_Y      = -14.2      # bottom of the upper row, above the channel
-CHANNEL     = ["vdd", "pgate", "mir", "pbias", "vcas", "hold_b", "pd_off", "line", "lgate", "hold", "cas", "vcasp",
+CHANNEL     = ["vdd", "pgate", "line", "lgate", "vcasp", "vcd", "pd_off", "win", "hold_b", "hold", "mir", "vcas", "cas",
                "dump", "nbias", "vss"]
+QUIET       = 6          # the first tracks, which follow vdd and run over an n-well on vdd
 CHANNEL_TOP = BAND_Y - 0.9
 LOW_TOP     = CHANNEL_TOP - 0.6 * (len(CHANNEL) - 1) - 0.9
 GAP         = 1.0
 
 # Upper row from the left: NMOS, PMOS in the vdd well, NMOS. Lower row: the
-# mirror group D S1 D1 S2 D and the hold sink. (cell, left, right, gate)
+# mirror group D L S1 D1 S2 L D, with xcl_n as L, and the hold sink.
+# (cell, left, right, gate)
 UPPER = [
     [("amb_cascode", "cas", "line", "vcas"), ("amb_cb_n", "vss", "vcas", "vcas")],
     [("amb_copy", "vdd", "mir", "pgate")] * COPY_FINGERS
-    + [("amb_cb_p", "vdd", "vcas", "pbias"), ("amb_off", "vdd", "lgate", "pd_off"),
-       ("amb_pull", "vdd", "hold", "pd_off"), ("amb_hold_p", "vdd", "hold_b", "hold"),
-       ("amb_bypass_p", "line", "lgate", "hold_b")],
-    [("amb_bypass_n", "line", "lgate", "hold"), ("amb_hold_n", "vss", "hold_b", "hold"),
-     ("amb_dump", "vss", "dump", "dump"), ("amb_cl_n", "vss", "vcasp", "mir")],
+    + [("amb_cb_p", "vdd", "vcas", "pgate"), ("amb_off", "vdd", "lgate", "pd_off"),
+       ("amb_pull", "vdd", "hold", "pd_off"), ("amb_inv_p", "vdd", "hold_b", "hold"),
+       ("amb_inv_p", "vdd", "win", "hold_b")],
+    [("amb_bypass", "line", "lgate", "win"), ("amb_bypass", "vcd", "vcasp", "win"),
+     ("amb_inv_n", "vss", "hold_b", "hold"), ("amb_inv_n", "vss", "win", "hold_b"),
+     ("amb_dump", "vss", "dump", "dump")],
 ]
 LOWER = [
-    [("amb_mirror", "vss", "vss", "vss"), ("amb_mirror", "vss", "cas", "mir"), ("amb_mirror", "vss", "mir", "mir"),
-     ("amb_mirror", "vss", "cas", "mir"), ("amb_mirror", "vss", "vss", "vss")],
+    [("amb_mirror", "vss", "vss", "vss"), ("amb_mirror", "vss", "vcd", "mir"), ("amb_mirror", "vss", "cas", "mir"),
+     ("amb_mirror", "vss", "mir", "mir"), ("amb_mirror", "vss", "cas", "mir"), ("amb_mirror", "vss", "vcd", "mir"),
+     ("amb_mirror", "vss", "vss", "vss")],
     [("amb_sink", "vss", "hold", "nbias")],
 ]
 UPPER_X     = [LEFT_EDGE + 1.0, -7.0, None]
-HOLD_X      = 20.0
+HOLD_X      = 32.0
 VDD_EXIT_X  = 30.0
 
 
@@ -389,13 +396,19 @@ def finger(cell, devices, name, x, edge, upward, connect):
 
 
 def clear(x, group, taken, exits):
-    """True if a lower group started at x keeps its strips and gates off the upper row's and the exits."""
-    for name, *_ in group:
+    """True if a lower group started at x keeps its strips and gates off the upper row's and the exits.
+
+    An upper line only meets a lower one at the same x if it reaches down to
+    the lower one's track or below it.
+    """
+    ends = taken["gates"] + [(other, channel_y(net)) for other, (net, _) in exits.items()]
+    for name, left, right, gate_net in group:
         length = SIZES[name][2]
         strips, gate = (x + 0.15, x + length + 0.53), x + 0.34 + length / 2
-        if any(abs(strip - other) < 0.7 for strip in strips for other in taken["strips"]):
-            return False
-        if any(abs(gate - other) < 0.8 for other in taken["gates"] + list(exits)):
+        for strip, net in zip(strips, (left, right)):
+            if any(abs(strip - other) < 0.7 and low < channel_y(net) + 0.3 for other, low in taken["strips"]):
+                return False
+        if any(abs(gate - other) < 0.8 and low < channel_y(gate_net) + 0.3 for other, low in ends):
             return False
         x += length + 0.68 + GAP
     return True
@@ -416,8 +429,8 @@ def bias_devices(cell, devices, exits):
             strips, gate = finger(cell, devices, name, x, BAND_Y, False, nets)
             for position, net in zip(strips + (gate,), nets):
                 used[net].append(position)
-            taken["strips"] += strips
-            taken["gates"].append(gate)
+            taken["strips"] += [(strip, channel_y(net)) for strip, net in zip(strips, nets)]
+            taken["gates"].append((gate, channel_y(nets[2])))
             x += length + 0.68 + GAP
         groups.append((first, x - GAP))
 
@@ -448,18 +461,63 @@ def tap_row(cell, devices, name, x0, x1, y):
 
 # ---------------------------------------------------------------- filter
 def filter_strips(cell, devices):
-    """xrf1 to xrf4 side by side, line at the bottom of the first and lgate at the bottom of the last."""
+    """Both ladders side by side, xrf8 to xrf1 then xrv1 to xrv8, each with both ends at the bottom.
+
+    Returns the x of the four ends by net and the y of the ends.
+    """
     for x in FILTER_X:
         place(cell, devices["amb_filter"], x, FILTER_Y)
     length = SIZES["amb_filter"][2]
     bottom, top = FILTER_Y - 0.28, FILTER_Y + length + 0.28
     centres = [x + 0.25 for x in FILTER_X]
-    hline(cell, METAL1, centres[0], centres[1], top, 0.26)
-    hline(cell, METAL1, centres[1], centres[2], bottom, 0.26)
-    hline(cell, METAL1, centres[2], centres[3], top, 0.26)
-    for x in (centres[0], centres[3]):
-        via(cell, x, bottom, 0, 3)
-    return {"line": centres[0], "lgate": centres[3]}, bottom
+    heads = {}
+    for first, (start, end) in ((0, ("lgate", "line")), (8, ("vcd", "vcasp"))):
+        ladder = centres[first:first + 8]
+        for k in range(7):
+            hline(cell, METAL1, ladder[k], ladder[k + 1], top if k % 2 == 0 else bottom, 0.26)
+        heads[start], heads[end] = ladder[0], ladder[-1]
+        for x in (ladder[0], ladder[-1]):
+            via(cell, x, bottom, 0, 3)
+    return heads, bottom
+
+
+# ---------------------------------------------------------------- steering level
+def level_diode(cell, devices, top):
+    """xcl_p above the top dummy, unit fingers in bridged pairs with gates and drains on vcd.
+
+    Returns the y of vcd's Metal2 join above the last finger.
+    """
+    vdd_left = mirror(TRACKS["vdd"])
+    gate_x, drain_x = LINE_X, TRACKS["line"]
+
+    # An ntap row between the array and xcl_p keeps the upper runs within LU.a.
+    place(cell, devices["amb_ntap_inner"], 0.34, top + 1.3)
+    hline(cell, METAL1, vdd_left, TRACKS["vdd"], top + 1.8, 0.5)
+    for x in (vdd_left, TRACKS["vdd"]):
+        rect(cell, VIA1, x - 0.095, top + 1.705, x + 0.095, top + 1.895)
+
+    rows = [top + 3.0 + PITCH * k for k in range(LEVEL_FINGERS)]
+    for y in rows:
+        place(cell, devices["amb_unit"], 0.0, y)
+        for strip, x in ((0.15, vdd_left), (UNIT - 0.15, drain_x)):
+            hline(cell, METAL1, strip, x, y + 0.15)
+            rect(cell, VIA1, x - 0.095, y + 0.055, x + 0.095, y + 0.245)
+
+    # gate bridges, one a pair
+    for y in rows[::2]:
+        bridge = y + 0.6
+        rect(cell, POLY, gate_x - 0.15, bridge - 0.3, gate_x + 0.15, bridge + 0.3)
+        rect(cell, CONT, gate_x - 0.08, bridge - 0.08, gate_x + 0.08, bridge + 0.08)
+        rect(cell, METAL1, gate_x - 0.15, bridge - 0.17, gate_x + 0.15, bridge + 0.17)
+        via(cell, gate_x, bridge, 0, 1)
+
+    # gates and drains joined above the last finger
+    join = rows[-1] + 0.9
+    vline(cell, METAL2, gate_x, rows[0] + 0.6, join)
+    vline(cell, METAL2, drain_x, rows[0] + 0.15, join)
+    hline(cell, METAL2, gate_x, drain_x, join)
+    via(cell, VCD_X, join, 1, 2)
+    return join
 
 
 # ---------------------------------------------------------------- top
@@ -467,9 +525,10 @@ def build(devices_path, out_path):
     devices = read_devices(devices_path)
     dac = gdstk.Cell("ambdac")
 
-    # unit array, its drain tracks and its wells
+    # unit array, xcl_p above it, drain tracks and wells
     spans, top = unit_array(dac, devices)
-    roof = top + 3.3
+    join = level_diode(dac, devices, top)
+    roof = join + 0.8
     vdd_left = mirror(TRACKS["vdd"])
     ends = {LGATE_X: [EXIT_Y], TRACKS["line"]: [EXIT_Y], LINE_X: [-0.9],
             TRACKS["vdd"]: [-1.7, roof + 0.5], vdd_left: [-1.7, roof + 0.5]}
@@ -489,19 +548,10 @@ def build(devices_path, out_path):
         rect(dac, METAL1, x + 0.08, -1.3, x + 0.92, 1.2)
     rect(dac, NWELL, mirror(42.7), -2.44, 42.7, roof + 1.24)
 
-    # xcl_p above the top dummy, a diode onto vcasp
-    y = top + 1.6
-    place(dac, devices["amb_cl_p"], 0.0, y)
-    middle = y + SIZES["amb_cl_p"][1] / 2
-    hline(dac, METAL1, vdd_left, 0.15, middle)
-    rect(dac, VIA1, vdd_left - 0.095, middle - 0.095, vdd_left + 0.095, middle + 0.095)
-    hline(dac, METAL1, 36.0, VCASP_X, middle)
-    contact = y + SIZES["amb_cl_p"][1] + 0.4
-    rect(dac, POLY, 35.85, y, 36.15, contact + 0.15)
-    rect(dac, CONT, 35.92, contact - 0.08, 36.08, contact + 0.08)
-    vline(dac, METAL1, 36.0, middle, contact)
-    via(dac, VCASP_X, middle, 0, 2)
-    vline(dac, METAL3, VCASP_X, EXIT_Y, middle)
+    # vcd down the array, vcasp of the code side
+    vline(dac, METAL3, VCD_X, EXIT_Y, join)
+    via(dac, VCD_X, EXIT_Y, 2, 3)
+    vline(dac, METAL3, VCASP_X, EXIT_Y, ROW_Y + 4 * ROW_PITCH + 1.3)
     via(dac, VCASP_X, EXIT_Y, 2, 3)
 
     # vdd of the code side over the top ntap row
@@ -509,34 +559,45 @@ def build(devices_path, out_path):
     hline(dac, METAL3, 41.9, VDD_X, roof + 0.5)
     via(dac, 41.9, roof + 0.5, 0, 2)
 
-    # capacitors over the array, bottom plates on vdd
-    place(dac, devices["amb_hold_cap"], *HOLD_CAP)
-    place(dac, devices["amb_vcasp_cap"], *VCASP_CAP)
-    hold_pad = plate_tab(dac, HOLD_X, HOLD_CAP[1] + 0.47, -1)
-    via(dac, HOLD_X, hold_pad, 3, 4)
-    size = SIZES["amb_vcasp_cap"][1]
-    vcasp_pad = plate_tab(dac, 10.0, VCASP_CAP[1] + size - 0.47, 1)
-    via(dac, 10.0, vcasp_pad, 3, 4)
-    hline(dac, METAL4, TWIN_VCASP_X, VCASP_X, vcasp_pad)
-    for x in (TWIN_VCASP_X, VCASP_X):
-        via(dac, x, vcasp_pad, 2, 3)
-    vline(dac, METAL3, TWIN_VCASP_X, ROW_Y + 3.6, vcasp_pad)
-    for x in (TRACKS["vdd"], vdd_left):
-        via(dac, x, VCASP_CAP[1] + size / 2, 1, 4)
-    hold_right = HOLD_CAP[0] + SIZES["amb_hold_cap"][1] + 0.6
-    rect(dac, METAL5, hold_right - 0.5, 11.7, TRACKS["vdd"] + 0.3, 12.3)
-    via(dac, TRACKS["vdd"], 12.0, 1, 4)
-
-    # filter strips, both ends down to the channel
+    # filter ladders in their own n-well, tied by an ntap row under them
     heads, head_y = filter_strips(dac, devices)
+    place(dac, devices["amb_ntap_bank"], BANK_X, -2.2)
+    rect(dac, METAL1, BANK_X + SIZES["amb_ntap_bank"][1] - 0.3, -2.17, -10.3, -1.23)
+    rect(dac, NWELL, BANK_X - 0.24, -2.44, mirror(42.7), roof + 1.24)
 
-    # array lines onto Metal4, down to the channel
+    # Capacitors, bottom plates on vdd through the array's vdd tracks. xcf is
+    # kept over the n-wells, where Magic puts less of its top plate's fringe
+    # on vss, because each fF from lgate to vss moves the DAC current by about
+    # 0.04 %/V of supply.
+    sizes = {name: SIZES[name][1] for name in ("amb_line_cap", "amb_vcasp_cap", "amb_hold_cap")}
+    line_cap = (42.1 - sizes["amb_line_cap"], roof + 1.24 - 0.6 - sizes["amb_line_cap"])
+    below = line_cap[1] - CAP_GAP
+    vcasp_cap = (LEFT_EDGE + 0.6, below - sizes["amb_vcasp_cap"])
+    hold_cap = (RIGHT_EDGE - 0.6 - sizes["amb_hold_cap"], below - sizes["amb_hold_cap"])
+    for name, (x, y) in (("amb_line_cap", line_cap), ("amb_vcasp_cap", vcasp_cap), ("amb_hold_cap", hold_cap)):
+        place(dac, devices[name], x, y)
+
+    # top plates: lgate onto its array track, vcasp onto the twin gate line, hold down to the channel
+    lgate_pad = plate_tab(dac, LGATE_X, line_cap[1] + 0.47, -1)
+    via(dac, LGATE_X, lgate_pad, 1, 4)
+    vcasp_pad = plate_tab(dac, TWIN_VCASP_X, below - 0.47, 1)
+    via(dac, TWIN_VCASP_X, vcasp_pad, 2, 4)
+    vline(dac, METAL3, TWIN_VCASP_X, EXIT_Y, max(vcasp_pad, ROW_Y + 4 * ROW_PITCH + 3.6))
+    via(dac, TWIN_VCASP_X, EXIT_Y, 2, 3)
+    hold_pad = plate_tab(dac, HOLD_X, hold_cap[1] + 0.47, -1)
+    via(dac, HOLD_X, hold_pad, 3, 4)
+    for x, y in ((TRACKS["vdd"], line_cap[1] + 40.0), (vdd_left, line_cap[1] + 40.0),
+                 (vdd_left, 10.0), (TRACKS["vdd"], hold_cap[1] + 12.0)):
+        via(dac, x, y, 1, 4)
+
+    # array lines and ladder ends onto Metal4, down to the channel
     exits = {
         heads["line"]: ("line", head_y), heads["lgate"]: ("lgate", head_y),
-        LGATE_X: ("lgate", EXIT_Y), TRACKS["line"]: ("line", EXIT_Y),
+        heads["vcd"]: ("vcd", head_y), heads["vcasp"]: ("vcasp", head_y),
+        LGATE_X: ("lgate", EXIT_Y), TRACKS["line"]: ("line", EXIT_Y), VCD_X: ("vcd", EXIT_Y),
         DUMP_X: ("dump", EXIT_Y), mirror(DUMP_X): ("dump", EXIT_Y),
-        PD_OFF_X: ("pd_off", EXIT_Y), VCASP_X: ("vcasp", EXIT_Y), VSS_X: ("vss", EXIT_Y),
-        HOLD_X: ("hold", hold_pad), VDD_EXIT_X: ("vdd", -1.7),
+        PD_OFF_X: ("pd_off", EXIT_Y), VCASP_X: ("vcasp", EXIT_Y), TWIN_VCASP_X: ("vcasp", EXIT_Y),
+        VSS_X: ("vss", EXIT_Y), HOLD_X: ("hold", hold_pad), VDD_EXIT_X: ("vdd", -1.7),
     }
     via(dac, VDD_EXIT_X, -1.7, 0, 3)
     used, groups = bias_devices(dac, devices, exits)
@@ -546,17 +607,19 @@ def build(devices_path, out_path):
         used[net].append(x)
 
     # channel tracks; the bias pins leave on the left
-    for net in ("pgate", "pbias", "nbias", "vss"):
+    for net in ("pgate", "nbias", "vss"):
         used[net].append(LEFT_EDGE)
     for net, xs in used.items():
         if xs:
             hline(dac, METAL2, min(xs), max(xs), channel_y(net))
-    for net in ("pgate", "pbias", "nbias"):
+    for net in ("pgate", "nbias"):
         label(dac, net, METAL2, LEFT_EDGE, channel_y(net))
 
-    # well of the PMOS group
+    # Wells. The PMOS group's reaches left under the lgate exit, and a strip
+    # under the quiet tracks puts their substrate capacitance on vdd.
     left, right = groups[1]
-    rect(dac, NWELL, left - 0.5, BAND_Y - 0.5, right + 0.5, -2.2)
+    rect(dac, NWELL, min(left - 0.5, heads["lgate"] - 1.0), BAND_Y - 0.5, right + 0.5, -2.2)
+    rect(dac, NWELL, LEFT_EDGE, channel_y(CHANNEL[QUIET - 1]) - 0.4, RIGHT_EDGE, BAND_Y - 0.35)
 
     # substrate ties: above both upper NMOS groups, under the lower row
     low_tap = LOW_TOP - SIZES["amb_mirror"][1] - 2.4
@@ -569,9 +632,6 @@ def build(devices_path, out_path):
     via(dac, VSS_X, -4.41, 0, 2)
     vline(dac, METAL3, VSS_X, EXIT_Y, -4.41)
 
-    # ports not yet drawn
-    hline(dac, METAL2, VCASP_X - 0.5, RIGHT_EDGE, 80.0)
-    label(dac, "pd_on", METAL2, RIGHT_EDGE, 80.0)
     label(dac, "vdd", METAL1, 0.0, -1.7)
     label(dac, "vss", METAL1, LEFT_EDGE + 0.4, low_tap + 0.39)
 
