@@ -30,6 +30,7 @@ MINUTES = 10                        # per ngspice run
 
 LOOP_NETS = ("tia_lit", "tia_dark", "sum_p", "sum_n", "ctl", "pgate")
 RANGE_NETS = ("rng", "rng_drive", "xdut.rng_on")
+HEAD = re.compile(r"((?:^|\.)xcore\.xinv_(?:lit|dark))_head$")
 
 # The fault that ngspice reports only in its log. After a transient fallback
 # the small-signal values of the kit's r3_cmc resistors can be 40 % off.
@@ -70,6 +71,11 @@ def subcircuits(path, seen=None):
 def netlist_cells(text):
     return {words[1] for words in (line.split() for line in text.splitlines())
             if len(words) > 1 and words[0].lower() == ".subckt"}
+
+
+def core_text(netlist_text):
+    found = re.search(r"(?ms)^\.subckt\s+core\b.*?^\.ends", netlist_text)
+    return found[0] if found else ""
 
 
 def library(netlist_text):
@@ -113,6 +119,13 @@ def core_net(net):
     return None
 
 
+def schematic_net(net):
+    """A drawn core's inner net by its schematic name. opstart.sp names the
+    inverters' heads as the extractor flattens them (xinv_lit_head), and the
+    bench refuses a nodeset on a net that is not there."""
+    return HEAD.sub(r"\1.head", net)
+
+
 def range_net(net):
     """Nets that the range pin sets, as the rest deck names them."""
     return net in RANGE_NETS or net.startswith("xdut.xctrl.")
@@ -135,6 +148,7 @@ class Bench:
         text = self.netlist.read_text()
         (self.folder / "library.spice").write_text(library(text) + "\n")
         self.netlist_text = text
+        self.drawn_core = "xinv_lit_head" in core_text(text)
         self.rng = 0
         self.rest = {}
         self.rest_op = {}
@@ -147,7 +161,9 @@ class Bench:
         """Nodesets: the whole rest operating point of this corner once the
         rest deck has run, opstart.sp's before that or when asked."""
         if not (from_rest and self.rest_op):
-            return nodesets(rename)
+            if self.drawn_core:
+                return nodesets(rename)
+            return nodesets(lambda net: rename(net) and schematic_net(rename(net)))
         lines = []
         for net, value in self.rest_op.items():
             new = rename(net)

@@ -302,7 +302,8 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 
 def test_chain_takes_the_control_pins():
     ports = modeldecks.chain().split()
-    assert ports[1:10] == ["in_lit", "in_dark", "out_p", "out_n", "rng", "pd", "vdd", "0", "tia_lit"]
+    assert ports[1:15] == ["in_lit", "in_dark", "out_p", "out_n", "rng", "pd", "amb0", "amb1", "amb2", "amb3",
+                           "amb4", "vdd", "0", "tia_lit"]
     assert ports[-1] == "pipnirsfront_loops"
 
 
@@ -330,6 +331,19 @@ def test_parts_drive_the_control_pins_through_1k():
     assert ["rpd", "pd_drive", "pd", "1k"] in lines
     assert [".param", "rng=0", "trng=10u", "tfall=1"] in lines
     assert any(line[:2] == [".param", "pd=0"] for line in lines)
+
+
+@pytest.mark.parametrize("core, expected", [
+    (".subckt core in_lit\nxinv_lit in_lit tia_lit pbias vdd vss inverter\n.ends core\n", "xdut.xcore.xinv_lit.head"),
+    (".subckt core in_lit\nX12 xinv_lit_head pbias vdd vdd sg13_lv_pmos\n.ends core\n", "xdut.xcore.xinv_lit_head"),
+])
+def test_opstart_heads_follow_the_core(tmp_path, core, expected):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(core)
+    bench = modeldecks.Bench(tmp_path, tmp_path / "header.spice", netlist)
+    lines = bench.starts(modeldecks.chain_net).splitlines()
+    assert f".nodeset v({expected})=0.63" in lines
+    assert ".nodeset v(xdut.xcore.xinv_dark" in "\n".join(lines)
 
 
 def test_range_nets_are_released():
