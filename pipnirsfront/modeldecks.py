@@ -30,6 +30,7 @@ MINUTES = 10                        # per ngspice run
 
 LOOP_NETS = ("tia_lit", "tia_dark", "sum_p", "sum_n", "ctl", "pgate")
 RANGE_NETS = ("rng", "rng_drive", "xdut.rng_on")
+STRIPS = ("rhigh", "rppd", "rsil")
 HEAD = re.compile(r"((?:^|\.)xcore\.xinv_(?:lit|dark))_head$")
 
 # The fault that ngspice reports only in its log. After a transient fallback
@@ -76,6 +77,56 @@ def netlist_cells(text):
 def core_text(netlist_text):
     found = re.search(r"(?ms)^\.subckt\s+core\b.*?^\.ends", netlist_text)
     return found[0] if found else ""
+
+
+def cell_lines(text):
+    """{cell: [(words of one element)]} of every .subckt, continuations joined;
+    the first entry is the header."""
+    plain = re.sub(r"(?m)(^\*.*|\s[$;].*)$", "", text)
+    joined = re.sub(r"\n\+", " ", plain)
+    return {found[1]: [line.split() for line in found[0].splitlines() if line.split()]
+            for found in re.finditer(r"(?ms)^\.subckt\s+(\S+).*?^\.ends", joined)}
+
+
+def strip_nodes(text, top="pipnirsfront_loops", path="xdut"):
+    """Names, as the rest deck gives them, of the nets that join nothing but
+    the ends of resistor strips, in a cell or through the ports of the cells
+    below it. The kit's r3_cmc strips leave no matrix entry on such a net,
+    and KLU cannot add one for a nodeset there."""
+    cells, found, bare = cell_lines(text), set(), {}
+
+    def ends_only(cell):
+        """The nets of a cell that join only strip ends, and its instances."""
+        if cell not in bare:
+            ends, others, below = set(), set(), []
+            for words in cells[cell][1:]:
+                nets = [word.lower() for word in words[1:] if "=" not in word]
+                if words[0][:1].lower() != "x" or not nets:
+                    others.update(nets)
+                elif nets[-1] in STRIPS:
+                    ends.update(nets[:2])
+                    others.update(nets[2:-1])
+                elif nets[-1] in cells:
+                    ports = [word.lower() for word in cells[nets[-1]][0][2:] if "=" not in word]
+                    inside = ends_only(nets[-1])[0]
+                    for net, port in zip(nets, ports):
+                        (ends if port in inside else others).add(net)
+                    below.append((words[0].lower(), nets[-1]))
+                else:
+                    others.update(nets[:-1])
+            bare[cell] = (ends - others, below)
+        return bare[cell]
+
+    def walk(cell, prefix):
+        nets, below = ends_only(cell)
+        ports = {word.lower() for word in cells[cell][0][2:] if "=" not in word}
+        found.update(f"{prefix}.{net}" for net in nets - ports)
+        for instance, child in below:
+            walk(child, f"{prefix}.{instance}")
+
+    if top in cells:
+        walk(top, path)
+    return found
 
 
 def library(netlist_text):
@@ -148,6 +199,7 @@ class Bench:
         text = self.netlist.read_text()
         (self.folder / "library.spice").write_text(library(text) + "\n")
         self.netlist_text = text
+        self.strips = strip_nodes(text + "\n" + library(text))
         self.drawn_core = "xinv_lit_head" in core_text(text)
         self.rng = 0
         self.rest = {}
@@ -244,10 +296,12 @@ def rest(bench):
                          "are not a live operating point")
     bench.rest = levels
     # Every node of this corner's rest, as the start of the other decks.
-    # Branch currents and the models' inner nodes (named with '#') are left out.
+    # Branch currents, the models' inner nodes (named with '#') and the nets
+    # between resistor strips are left out.
     table = read_raw_table(bench.folder / f"{name}_op.raw")
     bench.rest_op = {key[2:-1]: float(value[0]) for key, value in table.items()
-                     if key.startswith("v(") and key.endswith(")") and "#" not in key}
+                     if key.startswith("v(") and key.endswith(")") and "#" not in key
+                     and key[2:-1] not in bench.strips}
     if len(bench.rest_op) < 20:
         raise BenchError(f"{name}: only {len(bench.rest_op)} node voltages in {name}_op.raw")
     return levels

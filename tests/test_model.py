@@ -346,6 +346,13 @@ def test_opstart_heads_follow_the_core(tmp_path, core, expected):
     assert ".nodeset v(xdut.xcore.xinv_dark" in "\n".join(lines)
 
 
+def test_nets_between_strips_take_no_nodeset():
+    text = (".subckt ladder a b vdd\nx1 a m1 vdd rhigh w=0.5u l=90u $ first strip\nx2 m1 m2 vdd rhigh w=0.5u l=90u\n"
+            "x3 m2 b vdd rhigh w=0.5u l=90u\nc1 m2 vdd 1p\n.ends ladder\n"
+            ".subckt pipnirsfront_loops a b\n+ vdd\nxl a mid vdd ladder\nxk mid b vdd ladder\n.ends pipnirsfront_loops\n")
+    assert modeldecks.strip_nodes(text) == {"xdut.xl.m1", "xdut.xk.m1", "xdut.mid"}
+
+
 def test_range_nets_are_released():
     assert all(modeldecks.range_net(net) for net in ("rng", "rng_drive", "xdut.rng_on", "xdut.xctrl.rng_b"))
     assert not any(modeldecks.range_net(net) for net in ("tia_lit", "xdut.xcore.sw_lit", "xdut.pbias"))
