@@ -67,6 +67,17 @@ inverters but leaves their input-referred noise as it is, and it does not
 reach the FDA. The same sum then refers them to the input through range 2's
 C_in, Y_F2, C_gd and Z_lit (1 - delta).
 
+Ambient cancellation. The DAC sources its current into in_lit, so its
+noise density i_dac, from its own block run at the code that cancels the
+ambient, adds to the input noise as it stands:
+
+    i_n,amb^2 = i_n^2 + i_dac^2
+
+The code is the largest that does not cancel more than the ambient current
+I_amb, with the LSB from the DAC's own currents at codes 31 and 0:
+
+    LSB = (I_31 - I_0) / 31,    code = min(floor(I_amb / LSB), 31)
+
 Step response. A photocurrent step I at t = 0 gives
 
     v_od(t) = L^-1{ Z_t(s) I / s }
@@ -95,6 +106,8 @@ BOLTZMANN = 1.380649e-23
 FULL_SCALE = 150e-9                 # A, peak photocurrent of the specification
 BAND = (1e3, 150e3)                 # Hz, the band of the agreement figure
 NOISE_SPOT = 10e3                   # Hz
+AMBIENT = 1.2e-6                    # A, ambient photocurrent to cancel
+DAC_TOP = 31                        # full-scale code of the ambient DAC
 
 
 class ModelError(Exception):
@@ -131,6 +144,7 @@ class Parameters:
     e_fda: list = field(default_factory=list)       # V/rtHz
     e_gain: list = field(default_factory=list)      # V/rtHz
     e_cm: list = field(default_factory=list)        # V/rtHz
+    i_dac: list = field(default_factory=list)       # A/rtHz, ambient DAC at its code
 
     def __post_init__(self):
         for item in fields(self):
@@ -150,13 +164,13 @@ class Parameters:
             if getattr(self, name) < 0:
                 raise ModelError(f"parameter {name} is {getattr(self, name)!r}; it must not be negative")
         lengths = {len(getattr(self, name)) for name in NOISE_TABLES}
-        if len(lengths) != 1:
+        if len(lengths) != 1 or (self.i_dac and len(self.i_dac) != len(self.noise_f)):
             raise ModelError("the noise tables differ in length")
 
     @classmethod
     def from_dict(cls, values):
         names = {item.name for item in fields(cls)}
-        missing = sorted(names - set(values) - set(BRANCH))
+        missing = sorted(names - set(values) - set(BRANCH) - set(DAC))
         if missing:
             raise ModelError(f"parameters missing: {', '.join(missing)}")
         return cls(**{name: values[name] for name in names if name in values})
@@ -167,6 +181,7 @@ class Parameters:
 
 NOISE_TABLES = ("noise_f", "i_rf", "e_inv", "e_fda", "e_gain", "e_cm")
 BRANCH = ("r_f2", "tau_f2")         # absent from a range-1 set written before range 2
+DAC = ("i_dac",)                    # absent from a set written before the ambient DAC
 
 
 def _s(frequency):
@@ -269,20 +284,25 @@ def step_response(p, step, times, points=2 ** 15):
     return np.interp(times, grid, output) - output[-1]
 
 
-def noise_groups(p, frequency):
-    """Input-referred noise density of each group, A/rtHz, at the given frequencies."""
+def _spectrum(p, name, f):
+    """One noise table at the frequencies f, interpolated on log scales."""
     if not p.noise_f:
         raise ModelError("no noise tables")
-    f = np.asarray(frequency, dtype=float)
     table = np.asarray(p.noise_f, dtype=float)
     if f.min() < table[0] * 0.999 or f.max() > table[-1] * 1.001:
         raise ModelError(f"noise wanted from {f.min():g} to {f.max():g} Hz, tables hold {table[0]:g} to {table[-1]:g} Hz")
+    values = np.asarray(getattr(p, name), dtype=float)
+    if np.any(values < 0):
+        raise ModelError(f"noise table {name} holds a negative density")
+    return np.exp(np.interp(np.log(f), np.log(table), np.log(np.maximum(values, 1e-40))))
+
+
+def noise_groups(p, frequency):
+    """Input-referred noise density of each group, A/rtHz, at the given frequencies."""
+    f = np.asarray(frequency, dtype=float)
 
     def spectrum(name):
-        values = np.asarray(getattr(p, name), dtype=float)
-        if np.any(values < 0):
-            raise ModelError(f"noise table {name} holds a negative density")
-        return np.exp(np.interp(np.log(f), np.log(table), np.log(np.maximum(values, 1e-40))))
+        return _spectrum(p, name, f)
 
     s = _s(f)
     input_node = np.abs(s * p.c_in + feedback_admittance(p, f))
@@ -314,6 +334,27 @@ def with_branch_noise(p, kelvin):
 def input_noise(p, frequency):
     """Total input-referred noise density, A/rtHz."""
     return np.sqrt(sum(part ** 2 for part in noise_groups(p, frequency).values()))
+
+
+def ambient_code(lsb, ambient=AMBIENT, top=DAC_TOP):
+    """The largest code whose current does not exceed the ambient, at most top.
+    An ambient on a code boundary takes that code, though the division can
+    fall a rounding error short of it."""
+    if not (math.isfinite(lsb) and lsb > 0) or not (math.isfinite(ambient) and ambient >= 0):
+        raise ModelError(f"no code for an LSB of {lsb!r} A and an ambient of {ambient!r} A")
+    return min(math.floor(ambient / lsb * (1 + 1e-9)), top)
+
+
+def dac_noise(p, frequency):
+    """Noise density of the ambient DAC at its code, A/rtHz."""
+    if not p.i_dac:
+        raise ModelError("no DAC noise table")
+    return _spectrum(p, "i_dac", np.asarray(frequency, dtype=float))
+
+
+def ambient_noise(p, frequency):
+    """Input-referred noise density with the ambient cancelled, A/rtHz."""
+    return np.hypot(input_noise(p, frequency), dac_noise(p, frequency))
 
 
 def integrated_noise(p, low, high, points=400):

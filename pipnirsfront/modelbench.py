@@ -22,6 +22,9 @@ and fitted in modelread.py.
     gain_net    one Rin unit alone                        R_in
     chain       whole chain, photocurrent at in_lit       Z_t and input noise of the transistors
     step        whole chain, photocurrent step            step response of the transistors
+    ambdac_lsb  DAC, bias, reference, refamp and ctrl,    I_31, I_0, so the LSB and the code
+                output into in_lit held at rest
+    ambdac_noise  as ambdac_lsb, at the code              i_dac
 
 Every deck includes the benches' own parts (benches/parts.sp): the supply
 resistance, the photodiodes, the output loads, and the range and power-down
@@ -61,12 +64,12 @@ from types import SimpleNamespace
 import numpy as np
 
 from pipnirsfront import measure, model
-from pipnirsfront.modeldecks import (STEP, Bench, chain_run, fda_dc_run, fda_run, gain_network_run,
-                                     input_run, inverter_run, netlist_cells, range_net, rest, rf_noise,
-                                     spot_run, step_run, tia_out_run)
+from pipnirsfront.modeldecks import (STEP, Bench, chain_run, dac_lsb_run, dac_noise_run, fda_dc_run, fda_run,
+                                     gain_network_run, input_run, inverter_run, netlist_cells, range_net, rest,
+                                     rf_noise, spot_run, step_run, tia_out_run)
 from pipnirsfront.modelread import BenchError, branch_fit
 
-CELLS = ("core", "fda", "cmfb", "bias", "reference", "refamp", "ctrl")
+CELLS = ("core", "fda", "cmfb", "bias", "reference", "refamp", "ctrl", "ambdac")
 
 
 def main():
@@ -114,6 +117,8 @@ def check_cells(text):
     core = "\n".join(hierarchy(text, "core"))
     if "sg13_lv_nmos" not in core or "sg13_lv_pmos" not in core:
         raise BenchError("the netlist's core holds no sg13_lv transistors")
+    if "sg13_lv_pmos" not in "\n".join(hierarchy(text, "ambdac")):
+        raise BenchError("the netlist's ambdac holds no sg13_lv units")
 
 
 def hierarchy(text, cell):
@@ -159,11 +164,13 @@ def nominal(bench, kelvin):
     values |= gain_network_run(bench)
 
     rf_f, i_rf = rf_noise(bench, core_groups, feedback_of(values))
-    for other in (rf_f, fda_f):
+    ambient, dac_f, i_dac = ambient_run(bench)
+    for other in (rf_f, fda_f, dac_f):
         if other.shape != noise_f.shape or np.any(np.abs(other / noise_f - 1) > 1e-6):
             raise BenchError("the noise runs do not share their frequencies")
     values |= {"noise_f": list(noise_f), "i_rf": list(i_rf), "e_inv": list(e_inv),
-               "e_fda": list(e_fda), "e_gain": list(e_gain), "e_cm": list(e_cm)}
+               "e_fda": list(e_fda), "e_gain": list(e_gain), "e_cm": list(e_cm),
+               "i_dac": list(i_dac)}
     parameters = model.Parameters.from_dict(values)
     curves = model.StaticCurves(**static)
 
@@ -188,6 +195,7 @@ def nominal(bench, kelvin):
                                             "im": list(transistors.imag)},
         "chain_noise": {"f": list(noise_f), "in": list(chain_noise)},
         "chain_step": {"step": STEP, "t": list(step_t), "vod": list(step_v)},
+        "ambient": ambient,
         "range2": {"parameters": second.to_dict(),
                    "chain": {"f": list(second_f), "re": list(second_zt.real), "im": list(second_zt.imag)}},
     }, indent=1))
@@ -223,7 +231,28 @@ def nominal(bench, kelvin):
         ("peaking_range2", model.peaking(second)),
         ("in_10k_range2", float(model.input_noise(second, model.NOISE_SPOT)) * 1e12),
         ("r_f2", second.r_f2 / 1e6),
+        ("amb_code", ambient["code"]),
+        ("amb_noise", float(model.dac_noise(parameters, model.NOISE_SPOT)) * 1e12),
+        ("in_10k_ambient", float(model.ambient_noise(parameters, model.NOISE_SPOT)) * 1e12),
     ]
+
+
+def ambient_run(bench):
+    """The LSB from codes 31 and 0, the code that cancels model.AMBIENT, and
+    the DAC's noise density at that code. The current at the code must lie within
+    half an LSB of code times LSB, so that the code pins took the code."""
+    top, bottom = dac_lsb_run(bench)
+    lsb = (top - bottom) / model.DAC_TOP
+    code = model.ambient_code(lsb)
+    current, frequency, density = dac_noise_run(bench, code)
+    if abs(current - bottom - code * lsb) > 0.5 * lsb:
+        raise BenchError(f"ambdac_noise: {current * 1e9:.2f} nA at code {code}, "
+                         f"{(bottom + code * lsb) * 1e9:.2f} nA expected from the LSB")
+    print(f"modelbench: ambient DAC LSB {lsb * 1e9:.3f} nA, code {code}, {current * 1e9:.1f} nA",
+          file=sys.stderr)
+    summary = {"ambient": model.AMBIENT, "top": top, "bottom": bottom, "lsb": lsb, "code": code,
+               "current": current}
+    return summary, frequency, density
 
 
 def range_two(bench, values, input_response, kelvin):

@@ -495,6 +495,61 @@ def chain_run(bench, noise=True):
     return frequency, zt, noise_f, density
 
 
+# ---------------------------------------------------------------- ambient DAC
+FEEDS = ("xbias.", "xref.", "xamp.", "xctrl.", "xamb.")
+FEED_NETS = ("pbias", "nbias", "vref", "sense_a", "sense_b", "rng_on", "pd_on", "pd_off")
+
+
+def dac_net(net):
+    """Nets of the DAC and the blocks that feed it (ambdac decks)."""
+    net = chain_net(net)
+    if net in ("in_lit", "pgate", "rng", "rng_drive", "pd", "pd_drive", "vsrc", "vdd"):
+        return net
+    if net.startswith("xdut.") and (net[5:] in FEED_NETS or net[5:].startswith(FEEDS)):
+        return net[5:]
+    return None
+
+
+def dac_body(code):
+    """The DAC with its bias, reference, refamp and ctrl as benches/ambdac.sp
+    holds them, at one code. Both outputs run into in_lit, held at the TIA
+    input's rest level by one core inverter with its input on its output,
+    the lit one through vlit, whose current hout gives as a voltage."""
+    return ("xctrl rng pd rng_on pd_on pd_off vdd 0 ctrl\n"
+            "xbias pbias nbias pd_on pd_off vdd 0 bias\n"
+            "xref vref pgate sense_a sense_b pbias pd_on pd_off vdd 0 reference\n"
+            "xamp sense_a sense_b pgate nbias vdd 0 refamp\n"
+            "xamb amb0 amb1 amb2 amb3 amb4 dac_lit dac_dark pgate pbias nbias pd_on pd_off vdd 0 ambdac\n"
+            "vlit dac_lit in_lit dc 0 ac 1\n"
+            "vdark dac_dark in_dark dc 0\n"
+            "vtie in_dark in_lit dc 0\n"
+            "xrest in_lit in_lit pbias vdd 0 inverter\n"
+            "hout dac_out 0 vlit 1\n"
+            + OUTPUT_TIES + f".param code={code}\n")
+
+
+def dac_lsb_run(bench):
+    """The DAC's output at codes 31 and 0, A."""
+    # The pins fall to code 0 by alter, not alterparam, because alterparam
+    # needs a reset that loads the whole deck again.
+    low = "\n".join(f"alter vamb{bit} dc=0" for bit in range(5))
+    control = f"op\nlet top = i(vlit)\nprint top\n{low}\nop\nlet bottom = i(vlit)\nprint bottom\n"
+    log = bench.run("ambdac_lsb", dac_body(model.DAC_TOP), control, rename=dac_net)
+    found = printed(log, ["top", "bottom"], "ambdac_lsb")
+    return found["top"], found["bottom"]
+
+
+def dac_noise_run(bench, code):
+    """The DAC's output current at one code, A, and its noise density, A/rtHz."""
+    control = (f"op\nlet current = i(vlit)\nprint current\n"
+               f"noise v(dac_out) vlit {NOISE_SWEEP.rsplit(' ', 1)[0]}\nsetplot noise1\n"
+               "wrdata ambdac_noise.txt onoise_spectrum\n")
+    log = bench.run("ambdac_noise", dac_body(code), control, rename=dac_net, outputs=("ambdac_noise.txt",))
+    current = printed(log, ["current"], "ambdac_noise")["current"]
+    frequency, (density,) = read_real(bench.folder / "ambdac_noise.txt", 1)
+    return current, frequency, density
+
+
 SUPPLY_SPOT = 100e3                  # Hz, the specification's supply rejection frequency
 
 

@@ -105,6 +105,54 @@ def test_range2_noise_closed_form():
     assert model.input_noise(second, 10e3) == pytest.approx(expected, rel=1e-9)
 
 
+def flat_tables(p, i_rf, i_dac):
+    return replace(p, noise_f=[1.0, 1e6], i_rf=[i_rf, i_rf], e_inv=[0.0, 0.0], e_fda=[0.0, 0.0],
+                   e_gain=[0.0, 0.0], e_cm=[0.0, 0.0], i_dac=i_dac)
+
+
+def test_ambient_noise_adds_the_dac_in_quadrature():
+    """i_F alone gives sqrt(2) i_F; a DAC falling as 1/f^(1/6) from 1 pA at
+    1 Hz has 1/sqrt(10) pA at 1 kHz."""
+    p = flat_tables(first_order_tia(), 1e-13, [1e-12, 1e-13])
+    assert model.dac_noise(p, 1e3) == pytest.approx(1e-12 / math.sqrt(10), rel=1e-9)
+    assert model.ambient_noise(p, 1e3) == pytest.approx(math.sqrt(2e-26 + 1e-25), rel=1e-9)
+    flat = flat_tables(first_order_tia(), 1e-13, [1e-13, 1e-13])
+    assert model.ambient_noise(flat, [10.0, 10e3]) == pytest.approx([math.sqrt(3) * 1e-13] * 2, rel=1e-9)
+    assert model.input_noise(flat, 10e3) == model.input_noise(replace(flat, i_dac=[]), 10e3)
+
+
+def test_ambient_noise_needs_the_dac_table():
+    p = flat_tables(first_order_tia(), 1e-13, [])
+    with pytest.raises(ModelError, match="DAC"):
+        model.ambient_noise(p, 10e3)
+    with pytest.raises(ModelError):
+        flat_tables(first_order_tia(), 1e-13, [1e-13])
+
+
+@pytest.mark.parametrize("lsb, ambient, code", [
+    (50e-9, 1.2e-6, 24),                # on a boundary, 24.000000000000004
+    (40e-9, 1.2e-6, 30),                # on a boundary, 29.999999999999996
+    (48.762e-9, 1.2e-6, 24),            # tt
+    (1.2e-6 / 23.9, 1.2e-6, 23),        # just short of a boundary
+    (1.2e-6 / 31, 1.2e-6, 31),          # full scale exactly
+    (30e-9, 1.2e-6, 31),                # above full scale
+    (44e-9, 0.0, 0),
+])
+def test_ambient_code(lsb, ambient, code):
+    assert model.ambient_code(lsb, ambient) == code
+
+
+def test_ambient_code_of_the_specified_ambient():
+    assert model.ambient_code(54e-9) == 22
+    assert model.ambient_code(44e-9) == 27
+
+
+@pytest.mark.parametrize("lsb", [0.0, -49e-9, float("nan"), float("inf")])
+def test_unusable_lsb_fails(lsb):
+    with pytest.raises(ModelError):
+        model.ambient_code(lsb)
+
+
 def test_step_settles_to_transimpedance():
     p = first_order_tia()
     tau = p.r_f * p.c_in / (1 + p.a_0)
@@ -325,6 +373,29 @@ def test_only_noise_decks_select_sparse():
     assert ".options sparse" not in plain.splitlines()
 
 
+def test_dac_deck_holds_its_code_and_selects_sparse():
+    text = modeldecks.deck_text("ambdac_noise", "header.spice", "cells.spice", modeldecks.dac_body(24),
+                                "op\nnoise v(dac_out) vlit dec 10 1 1meg\nsetplot noise1\n")
+    lines = [line.split() for line in text.splitlines()]
+    parts = lines.index([".include", f'"{modeldecks.PARTS}"'])
+    assert lines.index([".param", "code=24"]) > parts
+    assert ["hout", "dac_out", "0", "vlit", "1"] in lines
+    assert ["xrest", "in_lit", "in_lit", "pbias", "vdd", "0", "inverter"] in lines
+    assert [".options", "sparse"] in lines
+    assert "set num_threads=1" in text
+
+
+def test_dac_nets():
+    assert modeldecks.dac_net("xdut.xamb.lgate") == "xamb.lgate"
+    assert modeldecks.dac_net("xdut.xref.emit") == "xref.emit"
+    assert modeldecks.dac_net("xdut.pbias") == "pbias"
+    assert modeldecks.dac_net("xdut.pgate") == "pgate"
+    assert modeldecks.dac_net("in_lit") == "in_lit"
+    assert modeldecks.dac_net("in_dark") is None
+    assert modeldecks.dac_net("xdut.xcore.xinv_lit.head") is None
+    assert modeldecks.dac_net("tia_lit") is None
+
+
 def test_parts_drive_the_control_pins_through_1k():
     lines = [line.split() for line in modeldecks.PARTS.read_text().splitlines()]
     assert ["rrng", "rng_drive", "rng", "1k"] in lines
@@ -406,18 +477,24 @@ xsw_lit sw_lit rng_on in_lit vss sg13_lv_nmos w=4u l=0.5u
 """
 OTHERS = "".join(f".subckt {cell} a b\nr1 a b 1k\n.ends {cell}\n"
                  for cell in ("fda", "cmfb", "bias", "reference", "refamp", "ctrl"))
+DAC = ".subckt ambdac amb0 in_lit lgate vdd\nxu0_00 g0 lgate vdd vdd sg13_lv_pmos w=0.3u l=36u\n.ends ambdac\n"
 
 
 def test_schematic_core_has_its_transistors_below():
-    modelbench.check_cells(SCHEMATIC + OTHERS)
+    modelbench.check_cells(SCHEMATIC + OTHERS + DAC)
 
 
-@pytest.mark.parametrize("change", ["no ctrl", "no pmos"])
-def test_core_without_transistors_or_ctrl_fails(change):
-    text = SCHEMATIC + OTHERS
+@pytest.mark.parametrize("change, named", [("no ctrl", "ctrl"), ("no pmos", "core"), ("no ambdac", "ambdac"),
+                                           ("behavioral ambdac", "ambdac")])
+def test_cells_without_transistors_or_a_block_fail(change, named):
+    text = SCHEMATIC + OTHERS + DAC
     if change == "no ctrl":
         text = text.replace(".subckt ctrl", ".subckt ctrl_old")
-    else:
+    elif change == "no pmos":
         text = text.replace("sg13_lv_pmos", "behavioral_pmos")
-    with pytest.raises(BenchError):
+    elif change == "no ambdac":
+        text = SCHEMATIC + OTHERS
+    else:
+        text = SCHEMATIC + OTHERS + DAC.replace("xu0_00 g0 lgate vdd vdd sg13_lv_pmos w=0.3u l=36u", "gdac in_lit 0 lgate 0 1u")
+    with pytest.raises(BenchError, match=named):
         modelbench.check_cells(text)
