@@ -30,6 +30,8 @@ MINUTES = 10                        # per ngspice run
 
 LOOP_NETS = ("tia_lit", "tia_dark", "sum_p", "sum_n", "ctl", "pgate")
 RANGE_NETS = ("rng", "rng_drive", "xdut.rng_on")
+STRIPS = ("rhigh", "rppd", "rsil")
+HEAD = re.compile(r"((?:^|\.)xcore\.xinv_(?:lit|dark))_head$")
 
 # The fault that ngspice reports only in its log. After a transient fallback
 # the small-signal values of the kit's r3_cmc resistors can be 40 % off.
@@ -70,6 +72,61 @@ def subcircuits(path, seen=None):
 def netlist_cells(text):
     return {words[1] for words in (line.split() for line in text.splitlines())
             if len(words) > 1 and words[0].lower() == ".subckt"}
+
+
+def core_text(netlist_text):
+    found = re.search(r"(?ms)^\.subckt\s+core\b.*?^\.ends", netlist_text)
+    return found[0] if found else ""
+
+
+def cell_lines(text):
+    """{cell: [(words of one element)]} of every .subckt, continuations joined;
+    the first entry is the header."""
+    plain = re.sub(r"(?m)(^\*.*|\s[$;].*)$", "", text)
+    joined = re.sub(r"\n\+", " ", plain)
+    return {found[1]: [line.split() for line in found[0].splitlines() if line.split()]
+            for found in re.finditer(r"(?ms)^\.subckt\s+(\S+).*?^\.ends", joined)}
+
+
+def strip_nodes(text, top="pipnirsfront_loops", path="xdut"):
+    """Names, as the rest deck gives them, of the nets that join nothing but
+    the ends of resistor strips, in a cell or through the ports of the cells
+    below it. The kit's r3_cmc strips leave no matrix entry on such a net,
+    and KLU cannot add one for a nodeset there."""
+    cells, found, bare = cell_lines(text), set(), {}
+
+    def ends_only(cell):
+        """The nets of a cell that join only strip ends, and its instances."""
+        if cell not in bare:
+            ends, others, below = set(), set(), []
+            for words in cells[cell][1:]:
+                nets = [word.lower() for word in words[1:] if "=" not in word]
+                if words[0][:1].lower() != "x" or not nets:
+                    others.update(nets)
+                elif nets[-1] in STRIPS:
+                    ends.update(nets[:2])
+                    others.update(nets[2:-1])
+                elif nets[-1] in cells:
+                    ports = [word.lower() for word in cells[nets[-1]][0][2:] if "=" not in word]
+                    inside = ends_only(nets[-1])[0]
+                    for net, port in zip(nets, ports):
+                        (ends if port in inside else others).add(net)
+                    below.append((words[0].lower(), nets[-1]))
+                else:
+                    others.update(nets[:-1])
+            bare[cell] = (ends - others, below)
+        return bare[cell]
+
+    def walk(cell, prefix):
+        nets, below = ends_only(cell)
+        ports = {word.lower() for word in cells[cell][0][2:] if "=" not in word}
+        found.update(f"{prefix}.{net}" for net in nets - ports)
+        for instance, child in below:
+            walk(child, f"{prefix}.{instance}")
+
+    if top in cells:
+        walk(top, path)
+    return found
 
 
 def library(netlist_text):
@@ -113,6 +170,13 @@ def core_net(net):
     return None
 
 
+def schematic_net(net):
+    """A drawn core's inner net by its schematic name. opstart.sp names the
+    inverters' heads as the extractor flattens them (xinv_lit_head), and the
+    bench refuses a nodeset on a net that is not there."""
+    return HEAD.sub(r"\1.head", net)
+
+
 def range_net(net):
     """Nets that the range pin sets, as the rest deck names them."""
     return net in RANGE_NETS or net.startswith("xdut.xctrl.")
@@ -135,6 +199,8 @@ class Bench:
         text = self.netlist.read_text()
         (self.folder / "library.spice").write_text(library(text) + "\n")
         self.netlist_text = text
+        self.strips = strip_nodes(text + "\n" + library(text))
+        self.drawn_core = "xinv_lit_head" in core_text(text)
         self.rng = 0
         self.rest = {}
         self.rest_op = {}
@@ -147,7 +213,9 @@ class Bench:
         """Nodesets: the whole rest operating point of this corner once the
         rest deck has run, opstart.sp's before that or when asked."""
         if not (from_rest and self.rest_op):
-            return nodesets(rename)
+            if self.drawn_core:
+                return nodesets(rename)
+            return nodesets(lambda net: rename(net) and schematic_net(rename(net)))
         lines = []
         for net, value in self.rest_op.items():
             new = rename(net)
@@ -228,10 +296,12 @@ def rest(bench):
                          "are not a live operating point")
     bench.rest = levels
     # Every node of this corner's rest, as the start of the other decks.
-    # Branch currents and the models' inner nodes (named with '#') are left out.
+    # Branch currents, the models' inner nodes (named with '#') and the nets
+    # between resistor strips are left out.
     table = read_raw_table(bench.folder / f"{name}_op.raw")
     bench.rest_op = {key[2:-1]: float(value[0]) for key, value in table.items()
-                     if key.startswith("v(") and key.endswith(")") and "#" not in key}
+                     if key.startswith("v(") and key.endswith(")") and "#" not in key
+                     and key[2:-1] not in bench.strips}
     if len(bench.rest_op) < 20:
         raise BenchError(f"{name}: only {len(bench.rest_op)} node voltages in {name}_op.raw")
     return levels
@@ -423,6 +493,61 @@ def chain_run(bench, noise=True):
         return frequency, zt, None, None
     noise_f, (density,) = read_real(bench.folder / f"{name}_noise.txt", 1)
     return frequency, zt, noise_f, density
+
+
+# ---------------------------------------------------------------- ambient DAC
+FEEDS = ("xbias.", "xref.", "xamp.", "xctrl.", "xamb.")
+FEED_NETS = ("pbias", "nbias", "vref", "sense_a", "sense_b", "rng_on", "pd_on", "pd_off")
+
+
+def dac_net(net):
+    """Nets of the DAC and the blocks that feed it (ambdac decks)."""
+    net = chain_net(net)
+    if net in ("in_lit", "pgate", "rng", "rng_drive", "pd", "pd_drive", "vsrc", "vdd"):
+        return net
+    if net.startswith("xdut.") and (net[5:] in FEED_NETS or net[5:].startswith(FEEDS)):
+        return net[5:]
+    return None
+
+
+def dac_body(code):
+    """The DAC with its bias, reference, refamp and ctrl as benches/ambdac.sp
+    holds them, at one code. Both outputs run into in_lit, held at the TIA
+    input's rest level by one core inverter with its input on its output,
+    the lit one through vlit, whose current hout gives as a voltage."""
+    return ("xctrl rng pd rng_on pd_on pd_off vdd 0 ctrl\n"
+            "xbias pbias nbias pd_on pd_off vdd 0 bias\n"
+            "xref vref pgate sense_a sense_b pbias pd_on pd_off vdd 0 reference\n"
+            "xamp sense_a sense_b pgate nbias vdd 0 refamp\n"
+            "xamb amb0 amb1 amb2 amb3 amb4 dac_lit dac_dark pgate pbias nbias pd_on pd_off vdd 0 ambdac\n"
+            "vlit dac_lit in_lit dc 0 ac 1\n"
+            "vdark dac_dark in_dark dc 0\n"
+            "vtie in_dark in_lit dc 0\n"
+            "xrest in_lit in_lit pbias vdd 0 inverter\n"
+            "hout dac_out 0 vlit 1\n"
+            + OUTPUT_TIES + f".param code={code}\n")
+
+
+def dac_lsb_run(bench):
+    """The DAC's output at codes 31 and 0, A."""
+    # The pins fall to code 0 by alter, not alterparam, because alterparam
+    # needs a reset that loads the whole deck again.
+    low = "\n".join(f"alter vamb{bit} dc=0" for bit in range(5))
+    control = f"op\nlet top = i(vlit)\nprint top\n{low}\nop\nlet bottom = i(vlit)\nprint bottom\n"
+    log = bench.run("ambdac_lsb", dac_body(model.DAC_TOP), control, rename=dac_net)
+    found = printed(log, ["top", "bottom"], "ambdac_lsb")
+    return found["top"], found["bottom"]
+
+
+def dac_noise_run(bench, code):
+    """The DAC's output current at one code, A, and its noise density, A/rtHz."""
+    control = (f"op\nlet current = i(vlit)\nprint current\n"
+               f"noise v(dac_out) vlit {NOISE_SWEEP.rsplit(' ', 1)[0]}\nsetplot noise1\n"
+               "wrdata ambdac_noise.txt onoise_spectrum\n")
+    log = bench.run("ambdac_noise", dac_body(code), control, rename=dac_net, outputs=("ambdac_noise.txt",))
+    current = printed(log, ["current"], "ambdac_noise")["current"]
+    frequency, (density,) = read_real(bench.folder / "ambdac_noise.txt", 1)
+    return current, frequency, density
 
 
 SUPPLY_SPOT = 100e3                  # Hz, the specification's supply rejection frequency
