@@ -39,3 +39,10 @@
 .nodeset v(xdut.xchain.xref.emit)=0.56   v(xdut.xchain.xref.copy)=0.25
 .nodeset v(xdut.xchain.xref.kick)=0.02
 .nodeset v(xdut.xchain.xamp.mirror)={vdd-0.35} v(xdut.xchain.xamp.tail)=0.37
+
+* ---------------------------------------------------------------- ambient DAC
+.nodeset v(xdut.xchain.xamb.line)={vdd-0.68}  v(xdut.xchain.xamb.mir)=0.30
+.nodeset v(xdut.xchain.xamb.cas)=0.20         v(xdut.xchain.xamb.vcas)=0.45
+.nodeset v(xdut.xchain.xamb.vcd)={vdd-0.9}    v(xdut.xchain.xamb.vcasp)={vdd-0.9}
+.nodeset v(xdut.xchain.xamb.hold)=0           v(xdut.xchain.xamb.win)=0
+.nodeset v(xdut.xchain.xamb.dump)=0.25
