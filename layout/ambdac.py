@@ -6,9 +6,9 @@
 Places the kit device cells of build/gds/devices.gds (made by
 layout/devices.py) and wires them. The unit array is one column of fingers
 in the middle with xcl_p on top, the lit steering and code buffers on its
-right, the twin steering and both filter ladders on its left in one n-well
-on vdd, the three capacitors over everything and the bias devices below on
-one routing channel. Dimensions are in um.
+right, the twin steering and the vcasp ladder on its left in one n-well on
+vdd, both capacitors over everything and the bias devices below on one
+routing channel. Dimensions are in um.
 """
 import sys
 
@@ -27,10 +27,9 @@ SIZES = {
     "amb_cascode":    ("nmos",  8.0,   4.0,   1),    # xcas
     "amb_cb_p":       ("pmos",  10.0,  4.0,   1),    # xcb_p
     "amb_cb_n":       ("nmos",  0.15,  6.0,   1),    # xcb_n
-    "amb_bypass":     ("nmos",  1.0,   0.13,  1),    # xbyp, xbyv
+    "amb_bypass":     ("nmos",  1.0,   0.13,  1),    # xbyv
     "amb_hold_cap":   ("cmim",  26.0,  26.0,  1),    # xhc
     "amb_vcasp_cap":  ("cmim",  56.0,  56.0,  1),    # xcl_c
-    "amb_line_cap":   ("cmim",  70.0,  70.0,  1),    # xcf
     "amb_unit":       ("pmos",  0.3,   36.0,  1),    # units, twins, line, xcl_p and dummies
     "amb_steer":      ("pmos",  1.0,   0.5,   2),    # one steering pair
     "amb_logic_p":    ("pmos",  1.0,   0.13,  1),    # code buffers
@@ -42,11 +41,11 @@ SIZES = {
     "amb_off":        ("pmos",  1.0,   0.5,   1),    # xpdl
     "amb_sink":       ("nmos",  0.3,   30.0,  1),    # xhn
     "amb_dump":       ("nmos",  8.0,   2.0,   1),    # xdump
-    "amb_filter":     ("rhigh", 0.5,   90.0,  1),    # xrf1 to xrf8, xrv1 to xrv8
+    "amb_filter":     ("rhigh", 0.5,   90.0,  1),    # xrv1 to xrv8
     "amb_ptap":       ("ptap1", 4.0,   0.78,  1),
     "amb_ntap":       ("ntap1", 8.0,   1.0,   1),
     "amb_ntap_row":   ("ntap1", 53.0,  1.0,   1),
-    "amb_ntap_bank":  ("ntap1", 23.0,  1.0,   1),
+    "amb_ntap_bank":  ("ntap1", 11.8,  1.0,   1),
     "amb_ntap_side":  ("ntap1", 1.0,   94.0,  1),
     "amb_ntap_inner": ("ntap1", 36.0,  1.0,   1),
 }
@@ -57,8 +56,7 @@ LEVEL_FINGERS = 16
 PITCH       = 0.9        # unit fingers, one above the other
 UNIT        = SIZES["amb_unit"][2] + 0.68
 AXIS        = UNIT / 2   # lit and twin sides are mirror images about x = AXIS
-LGATE_X     = 35.0       # gate contacts of the unit runs and their Metal2 line
-LINE_X      = 35.6       # gate contacts of the line runs
+LINE_X      = 35.6       # gate contacts of every run and their Metal2 line
 TAP_AFTER   = (34, 68)   # mirror images, each between two runs, for LU.a
 TAP_GAP     = 1.8
 ROW_Y       = 22.0       # bottom of bit 0's buffer row
@@ -74,9 +72,9 @@ RIGHT_EDGE  = 54.5
 TWIN_VDD_X  = -9.82
 TWIN_VCASP_X = -10.42
 FILTER_PITCH = 1.4
-FILTER_X    = [-12.5 - FILTER_PITCH * k for k in range(16)]   # left edges, lgate end first
+FILTER_X    = [-12.5 - FILTER_PITCH * k for k in range(8)]    # left edges, vcd end first
 FILTER_Y    = 2.0
-BANK_X      = FILTER_X[-1] - 0.5                              # left edge of the ladders' n-well and ntap
+BANK_X      = FILTER_X[-1] - 0.5                              # left edge of the ladder's n-well and ntap
 LEFT_EDGE   = FILTER_X[-1] - 1.0
 EXIT_Y      = -2.8       # array lines turn onto Metal4 here
 VCD_X       = 36.2       # vcd from xcl_p down to the channel on Metal3
@@ -161,15 +159,14 @@ def unit_array(cell, devices):
             spans.setdefault((net, x), []).append(middle)
 
     # gate bridges, one contact a run
+    x = LINE_X
     for index in range(1, len(order) - 1, 2):
-        kind = order[index][0]
-        x = LINE_X if kind == "line" else LGATE_X
         y = finger_y(index) + 0.3 + (PITCH - 0.3) / 2
         rect(cell, POLY, x - 0.15, y - 0.3, x + 0.15, y + 0.3)
         rect(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
         rect(cell, METAL1, x - 0.15, y - 0.17, x + 0.15, y + 0.17)
         via(cell, x, y, 0, 1)
-        spans.setdefault(("line" if kind == "line" else "lgate", x), []).append(y)
+        spans.setdefault(("line", x), []).append(y)
 
     # ntap rows inside the array, onto both vdd tracks
     for after in TAP_AFTER:
@@ -325,9 +322,9 @@ def code_side(cell, devices, ends):
 
 # ---------------------------------------------------------------- bias devices
 BAND_Y      = -14.2      # bottom of the upper row, above the channel
-CHANNEL     = ["vdd", "pgate", "line", "lgate", "vcasp", "vcd", "pd_off", "win", "hold_b", "hold", "mir", "vcas", "cas",
+CHANNEL     = ["vdd", "pgate", "line", "vcasp", "vcd", "pd_off", "win", "hold_b", "hold", "mir", "vcas", "cas",
                "dump", "nbias", "vss"]
-QUIET       = 6          # the first tracks, which follow vdd and run over an n-well on vdd
+QUIET       = 5          # the first tracks, which follow vdd and run over an n-well on vdd
 CHANNEL_TOP = BAND_Y - 0.9
 LOW_TOP     = CHANNEL_TOP - 0.6 * (len(CHANNEL) - 1) - 0.9
 GAP         = 1.0
@@ -338,10 +335,10 @@ GAP         = 1.0
 UPPER = [
     [("amb_cascode", "cas", "line", "vcas"), ("amb_cb_n", "vss", "vcas", "vcas")],
     [("amb_copy", "vdd", "mir", "pgate")] * COPY_FINGERS
-    + [("amb_cb_p", "vdd", "vcas", "pgate"), ("amb_off", "vdd", "lgate", "pd_off"),
+    + [("amb_cb_p", "vdd", "vcas", "pgate"), ("amb_off", "vdd", "line", "pd_off"),
        ("amb_pull", "vdd", "hold", "pd_off"), ("amb_inv_p", "vdd", "hold_b", "hold"),
        ("amb_inv_p", "vdd", "win", "hold_b")],
-    [("amb_bypass", "line", "lgate", "win"), ("amb_bypass", "vcd", "vcasp", "win"),
+    [("amb_bypass", "vcd", "vcasp", "win"),
      ("amb_inv_n", "vss", "hold_b", "hold"), ("amb_inv_n", "vss", "win", "hold_b"),
      ("amb_dump", "vss", "dump", "dump")],
 ]
@@ -461,24 +458,20 @@ def tap_row(cell, devices, name, x0, x1, y):
 
 # ---------------------------------------------------------------- filter
 def filter_strips(cell, devices):
-    """Both ladders side by side, xrf8 to xrf1 then xrv1 to xrv8, each with both ends at the bottom.
+    """The vcasp ladder, xrv1 to xrv8 from the array outward, both ends at the bottom.
 
-    Returns the x of the four ends by net and the y of the ends.
+    Returns the x of both ends by net and the y of the ends.
     """
     for x in FILTER_X:
         place(cell, devices["amb_filter"], x, FILTER_Y)
     length = SIZES["amb_filter"][2]
     bottom, top = FILTER_Y - 0.28, FILTER_Y + length + 0.28
-    centres = [x + 0.25 for x in FILTER_X]
-    heads = {}
-    for first, (start, end) in ((0, ("lgate", "line")), (8, ("vcd", "vcasp"))):
-        ladder = centres[first:first + 8]
-        for k in range(7):
-            hline(cell, METAL1, ladder[k], ladder[k + 1], top if k % 2 == 0 else bottom, 0.26)
-        heads[start], heads[end] = ladder[0], ladder[-1]
-        for x in (ladder[0], ladder[-1]):
-            via(cell, x, bottom, 0, 3)
-    return heads, bottom
+    ladder = [x + 0.25 for x in FILTER_X]
+    for k in range(len(ladder) - 1):
+        hline(cell, METAL1, ladder[k], ladder[k + 1], top if k % 2 == 0 else bottom, 0.26)
+    for x in (ladder[0], ladder[-1]):
+        via(cell, x, bottom, 0, 3)
+    return {"vcd": ladder[0], "vcasp": ladder[-1]}, bottom
 
 
 # ---------------------------------------------------------------- steering level
@@ -530,13 +523,12 @@ def build(devices_path, out_path):
     join = level_diode(dac, devices, top)
     roof = join + 0.8
     vdd_left = mirror(TRACKS["vdd"])
-    ends = {LGATE_X: [EXIT_Y], TRACKS["line"]: [EXIT_Y], LINE_X: [-0.9],
+    ends = {TRACKS["line"]: [EXIT_Y], LINE_X: [-0.9],
             TRACKS["vdd"]: [-1.7, roof + 0.5], vdd_left: [-1.7, roof + 0.5]}
     code_side(dac, devices, ends)
     array_tracks(dac, spans, ends)
     hline(dac, METAL2, LINE_X, TRACKS["line"], -0.9)
-    for x in (LGATE_X, TRACKS["line"]):
-        via(dac, x, EXIT_Y, 1, 3)
+    via(dac, TRACKS["line"], EXIT_Y, 1, 3)
     for x in (TRACKS["vdd"], mirror(TRACKS["vdd"])):
         via(dac, x, -1.7, 0, 1)
         via(dac, x, roof + 0.5, 0, 1)
@@ -559,42 +551,34 @@ def build(devices_path, out_path):
     hline(dac, METAL3, 41.9, VDD_X, roof + 0.5)
     via(dac, 41.9, roof + 0.5, 0, 2)
 
-    # filter ladders in their own n-well, tied by an ntap row under them
+    # vcasp ladder in its own n-well, tied by an ntap row under it
     heads, head_y = filter_strips(dac, devices)
     place(dac, devices["amb_ntap_bank"], BANK_X, -2.2)
     rect(dac, METAL1, BANK_X + SIZES["amb_ntap_bank"][1] - 0.3, -2.17, -10.3, -1.23)
     rect(dac, NWELL, BANK_X - 0.24, -2.44, mirror(42.7), roof + 1.24)
 
-    # Capacitors, bottom plates on vdd through the array's vdd tracks. xcf is
-    # kept over the n-wells, where Magic puts less of its top plate's fringe
-    # on vss, because each fF from lgate to vss moves the DAC current by about
-    # 0.04 %/V of supply.
-    sizes = {name: SIZES[name][1] for name in ("amb_line_cap", "amb_vcasp_cap", "amb_hold_cap")}
-    line_cap = (42.1 - sizes["amb_line_cap"], roof + 1.24 - 0.6 - sizes["amb_line_cap"])
-    below = line_cap[1] - CAP_GAP
-    vcasp_cap = (LEFT_EDGE + 0.6, below - sizes["amb_vcasp_cap"])
+    # capacitors, bottom plates on vdd through the array's vdd tracks
+    sizes = {name: SIZES[name][1] for name in ("amb_vcasp_cap", "amb_hold_cap")}
+    vcasp_cap = (LEFT_EDGE + 0.6, roof + 0.64 - sizes["amb_vcasp_cap"])
+    below = vcasp_cap[1] - CAP_GAP
     hold_cap = (RIGHT_EDGE - 0.6 - sizes["amb_hold_cap"], below - sizes["amb_hold_cap"])
-    for name, (x, y) in (("amb_line_cap", line_cap), ("amb_vcasp_cap", vcasp_cap), ("amb_hold_cap", hold_cap)):
+    for name, (x, y) in (("amb_vcasp_cap", vcasp_cap), ("amb_hold_cap", hold_cap)):
         place(dac, devices[name], x, y)
 
-    # top plates: lgate onto its array track, vcasp onto the twin gate line, hold down to the channel
-    lgate_pad = plate_tab(dac, LGATE_X, line_cap[1] + 0.47, -1)
-    via(dac, LGATE_X, lgate_pad, 1, 4)
-    vcasp_pad = plate_tab(dac, TWIN_VCASP_X, below - 0.47, 1)
+    # top plates: vcasp onto the twin gate line, hold down to the channel
+    vcasp_pad = plate_tab(dac, TWIN_VCASP_X, vcasp_cap[1] + 0.47, -1)
     via(dac, TWIN_VCASP_X, vcasp_pad, 2, 4)
     vline(dac, METAL3, TWIN_VCASP_X, EXIT_Y, max(vcasp_pad, ROW_Y + 4 * ROW_PITCH + 3.6))
     via(dac, TWIN_VCASP_X, EXIT_Y, 2, 3)
     hold_pad = plate_tab(dac, HOLD_X, hold_cap[1] + 0.47, -1)
     via(dac, HOLD_X, hold_pad, 3, 4)
-    for x, y in ((TRACKS["vdd"], line_cap[1] + 40.0), (vdd_left, line_cap[1] + 40.0),
-                 (vdd_left, 10.0), (TRACKS["vdd"], hold_cap[1] + 12.0)):
+    for x, y in ((vdd_left, vcasp_cap[1] + 40.0), (TRACKS["vdd"], hold_cap[1] + 12.0)):
         via(dac, x, y, 1, 4)
 
     # array lines and ladder ends onto Metal4, down to the channel
     exits = {
-        heads["line"]: ("line", head_y), heads["lgate"]: ("lgate", head_y),
         heads["vcd"]: ("vcd", head_y), heads["vcasp"]: ("vcasp", head_y),
-        LGATE_X: ("lgate", EXIT_Y), TRACKS["line"]: ("line", EXIT_Y), VCD_X: ("vcd", EXIT_Y),
+        TRACKS["line"]: ("line", EXIT_Y), VCD_X: ("vcd", EXIT_Y),
         DUMP_X: ("dump", EXIT_Y), mirror(DUMP_X): ("dump", EXIT_Y),
         PD_OFF_X: ("pd_off", EXIT_Y), VCASP_X: ("vcasp", EXIT_Y), TWIN_VCASP_X: ("vcasp", EXIT_Y),
         VSS_X: ("vss", EXIT_Y), HOLD_X: ("hold", hold_pad), VDD_EXIT_X: ("vdd", -1.7),
@@ -615,10 +599,10 @@ def build(devices_path, out_path):
     for net in ("pgate", "nbias"):
         label(dac, net, METAL2, LEFT_EDGE, channel_y(net))
 
-    # Wells. The PMOS group's reaches left under the lgate exit, and a strip
-    # under the quiet tracks puts their substrate capacitance on vdd.
+    # Wells. A strip under the quiet tracks puts their substrate capacitance
+    # on vdd.
     left, right = groups[1]
-    rect(dac, NWELL, min(left - 0.5, heads["lgate"] - 1.0), BAND_Y - 0.5, right + 0.5, -2.2)
+    rect(dac, NWELL, left - 0.5, BAND_Y - 0.5, right + 0.5, -2.2)
     rect(dac, NWELL, LEFT_EDGE, channel_y(CHANNEL[QUIET - 1]) - 0.4, RIGHT_EDGE, BAND_Y - 0.35)
 
     # substrate ties: above both upper NMOS groups, under the lower row
