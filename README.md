@@ -225,8 +225,8 @@ The planted layout faults `rppd_link_crossed` (core), `fda_unit_crossed`
 and `reference_unit_cell_added` (one array cell added to the unit's
 coordinate table, so that the unit has nine emitters) must be refused by
 LVS, and all three are. The faults `bias_resistor_shorted`,
-`range_line_inverted` and `pgate_switch_missing` make their slip in the
-block's netlist and its layout alike, because a netlist alone no longer
+`range_line_inverted`, `pgate_switch_missing` and `amb_bits_crossed` make
+their slip in the block's netlist and its layout alike, because a netlist alone no longer
 reaches an extracted block. The layouts are shown in `doc/core_layout.png`,
 `doc/fda_layout.png`, `doc/cmfb_layout.png`, `doc/bias_layout.png`,
 `doc/reference_layout.png`, `doc/refamp_layout.png` and
