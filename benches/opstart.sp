@@ -46,3 +46,8 @@
 .nodeset v(xdut.xchain.xamb.vcd)={vdd-0.9}    v(xdut.xchain.xamb.vcasp)={vdd-0.9}
 .nodeset v(xdut.xchain.xamb.hold)=0           v(xdut.xchain.xamb.win)=0
 .nodeset v(xdut.xchain.xamb.dump)=0.25
+.nodeset v(xdut.xchain.xamb.g0)={vdd-0.43} v(xdut.xchain.xamb.t0)={vdd-0.43}
+.nodeset v(xdut.xchain.xamb.g1)={vdd-0.43} v(xdut.xchain.xamb.t1)={vdd-0.43}
+.nodeset v(xdut.xchain.xamb.g2)={vdd-0.43} v(xdut.xchain.xamb.t2)={vdd-0.43}
+.nodeset v(xdut.xchain.xamb.g3)={vdd-0.43} v(xdut.xchain.xamb.t3)={vdd-0.43}
+.nodeset v(xdut.xchain.xamb.g4)={vdd-0.43} v(xdut.xchain.xamb.t4)={vdd-0.43}

@@ -74,6 +74,25 @@ iirf     0         pgate_ref dc 0 ac 0
 .nodeset v(xdut.xref.kick)=0.02
 .nodeset v(xdut.xamp.mirror)={vdd-0.35}
 .nodeset v(xdut.xamp.tail)=0.37
+.nodeset v(xdut.xamb.line)={vdd-0.68}
+.nodeset v(xdut.xamb.mir)=0.30
+.nodeset v(xdut.xamb.cas)=0.20
+.nodeset v(xdut.xamb.vcas)=0.45
+.nodeset v(xdut.xamb.vcd)={vdd-0.9}
+.nodeset v(xdut.xamb.vcasp)={vdd-0.9}
+.nodeset v(xdut.xamb.hold)=0
+.nodeset v(xdut.xamb.win)=0
+.nodeset v(xdut.xamb.dump)=0.25
+.nodeset v(xdut.xamb.g0)={vdd-0.43}
+.nodeset v(xdut.xamb.t0)={vdd-0.43}
+.nodeset v(xdut.xamb.g1)={vdd-0.43}
+.nodeset v(xdut.xamb.t1)={vdd-0.43}
+.nodeset v(xdut.xamb.g2)={vdd-0.43}
+.nodeset v(xdut.xamb.t2)={vdd-0.43}
+.nodeset v(xdut.xamb.g3)={vdd-0.43}
+.nodeset v(xdut.xamb.t3)={vdd-0.43}
+.nodeset v(xdut.xamb.g4)={vdd-0.43}
+.nodeset v(xdut.xamb.t4)={vdd-0.43}
 .options method=gear reltol=1e-4
 
 .control

@@ -519,7 +519,7 @@ def dac_body(code):
             "xbias pbias nbias pd_on pd_off vdd 0 bias\n"
             "xref vref pgate sense_a sense_b pbias pd_on pd_off vdd 0 reference\n"
             "xamp sense_a sense_b pgate nbias vdd 0 refamp\n"
-            "xamb amb0 amb1 amb2 amb3 amb4 dac_lit dac_dark pgate pbias nbias pd_on pd_off vdd 0 ambdac\n"
+            "xamb amb0 amb1 amb2 amb3 amb4 dac_lit dac_dark pgate nbias pd_off vdd 0 ambdac\n"
             "vlit dac_lit in_lit dc 0 ac 1\n"
             "vdark dac_dark in_dark dc 0\n"
             "vtie in_dark in_lit dc 0\n"
