@@ -414,3 +414,103 @@ tt, slow, fast and ss_cold_low_bcs, in that order.
        model bench's fitted branch, switch included, gives RF/R_F2 of 6.947
        to 6.976. Row range2_transimpedance: 0.2379, 0.3090, 0.1738 and
        0.2039 Mohm (limits 0.1625 to 0.3375).
+
+8. Review of the ambient-light cancellation plan
+------------------------------------------------
+
+The plan of the ambient DAC was reviewed twice before it was built, each
+time by a reviewer who had no part in it and got the specification and the
+plan. The first review found A1 to A5 in the first draft, which switched
+the DAC's groups at their gates and fed it from the beta multiplier. The
+plan was then changed in three places before design work: the copy of
+pgate without a cascode (design failures, section 38), a filter against the
+supply with a fast-settle window, and the noise row expected unmet. The
+second review, on that changed plan, found A6 to A10. The figures come from
+the sign-off run of the front end (``make signoff``, every block extracted,
+the DAC included) at tt, slow, fast and ss_cold_low_bcs, in that order,
+unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The DAC's noise with 1.2 uA cancelled is about twice its bound once
+       the chain that sets the line is counted.
+     - serious
+     - Groups steered at their drains, units at gm/ID 5. The bound is not
+       met: the units alone give about 0.42 pA/rtHz at fast, and the
+       current of any copy of pgate carries a relative noise of 1.06e-6
+       /rtHz at 10 kHz. A filter that removed it failed the wake-up.
+     - Row amb_noise, unmet and listed in the pending list: 1.58, 1.72,
+       1.47 and 1.57 pA/rtHz. Three attempts in the design failures,
+       section 46.
+   * - A2
+     - With the beta multiplier's current the supply rejection with the
+       DAC on falls by 40 dB or more.
+     - serious
+     - The DAC copies pgate, and the steering level follows vdd through a
+       filter. pgate itself moves the copy by 2.9 %/V at 100 kHz, so the
+       row is not met with the line unfiltered.
+     - Row amb_supply_rejection, unmet and listed: 23.5, 18.6, 27.0 and
+       23.0 dB. Attempts in the design failures, sections 45 and 47.
+   * - A3
+     - The beta multiplier's spread cannot hold the LSB window.
+     - serious
+     - The reference's branch current, 0.92 to 1.10 of typical.
+     - Rows amb_full_scale (DAC configuration, extracted): 1.553, 1.391
+       and 1.744 uA. amb_lsb: 50.3, 45.0, 56.6 and 54.9 nA.
+   * - A4
+     - The DNL row cannot fail, because the corners carry no mismatch.
+     - serious
+     - amb_lsb and amb_dnl also run on 20 samples, every unit its own
+       instance.
+     - Rows amb_lsb_mismatch (47.4 to 55.5 nA) and amb_dnl_mismatch (0.022
+       to 0.104 LSB). The fault amb_bits_crossed fails amb_dnl.
+   * - A5
+     - With 1.0 uA of ambient and the DAC off in power-down, in_lit clamps
+       and the wake-up overruns 20 us.
+     - serious
+     - pd is released with rng high, and rng returns low 4 us later.
+     - Row amb_wake_up: 6.34, 7.16, 5.50 and 6.03 us. amb_pd_current: at
+       most 195.5 nA.
+   * - A6
+     - The sink and its cascode have too little headroom at slow, and the
+       sink's output conductance breaks the supply budget.
+     - serious
+     - The sink and its cascode run in weak inversion at 4 um length, and
+       the cascode gate comes from a quarter of the copy, because pbias
+       moved it with the supply. The sink's share is not the largest part
+       of what remains (section 47).
+     - ambdac bench, supply_sensitivity of the extracted DAC: 4.37, 5.75
+       and 3.66 %/V.
+   * - A7
+     - The fast-settle window does not settle the DAC at slow before it
+       closes.
+     - serious
+     - The window now drives only the steering level's filter, from a full
+       logic level, and the line has no filter (design failures, sections
+       43 and 45).
+     - Row amb_wake_up as A5.
+   * - A8
+     - The filter resistor adds noise that the plan left out.
+     - minor
+     - The line filter was taken out. Every stage's share is in the noise
+       attempts.
+     - Design failures, section 46.
+   * - A9
+     - A supply ramp with pd low gets no window.
+     - minor
+     - hold has its capacitor to vdd, so a ramp carries it up.
+     - ambdac bench, which starts from a supply ramp with pd low: amb_lsb
+       and amb_dnl as A3 and A4.
+   * - A10
+     - A DNL referred to the largest step cannot fail.
+     - minor
+     - DNL is referred to the mean step from code 0 to code 31.
+     - tests/test_measure.py, a step of 1.9 mean steps reads 0.9 LSB.
