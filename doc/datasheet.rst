@@ -25,7 +25,9 @@ an NMOS switch at the TIA input. It divides the transimpedance by 8, to
 about 0.24 Mohm for photocurrents up to 1.2 uA, with the same output swing.
 A power-down pin, pd, turns every current source off between measurements
 and holds the outputs at vss, and the chain is back within 20 us of its
-release.
+release. A 5-bit current DAC set by the pins amb0 to amb4 cancels up to
+1.39 uA of ambient photocurrent at the lit input, so that range 1's 150 nA
+are left to the signal.
 Every device is an sg13_lv transistor or a kit passive. The core (both
 TIAs, their feedback resistors and range branches, and the FDA input pair),
 the FDA and the CMFB are drawn and extracted.
@@ -92,6 +94,12 @@ pins are listed below in the order of the subcircuit's ports.
        every current source and holds out_p and out_n at vss. The inputs
        are not held and drift toward vss. Low runs the chain, which is back
        within 1 % of its output within the wake-up time of section 5.
+   * - amb0 to amb4
+     - input
+     - Code of the ambient DAC, amb4 the most significant bit, CMOS levels
+       from logic on the same rail, static between measurements. The DAC
+       sources the code times one LSB into in_lit (section 9). Low on every
+       pin leaves in_lit as it is without the DAC.
    * - vdd
      - supply
      - 1.08 to 1.32 V, may be shared with digital logic
@@ -154,9 +162,10 @@ diode made up to 10 pF with a shunt of 1 Gohm).
 -----------------------------
 
 The figures come from two runs. Run S is the sign-off run of
-signoff/pipnirsfront.toml (``make signoff``, folder build/signoff/pipnirsfront).
-It simulates the whole chain as transistors, with all seven blocks
-extracted from their layouts, so its view reads "extracted". Run R is the
+signoff/pipnirsfront.toml (``make signoff`` in ``.ci/run`` on a clean clone,
+folder build/signoff/pipnirsfront). It simulates the whole chain as
+transistors, with all eight blocks extracted from their layouts, the ambient
+DAC at code 0 for every row of this section, so its view reads "extracted". Run R is the
 records run (``make records``, folder build/records). It fits the
 error-and-noise model of pipnirsfront/model.py to transistor-level block
 runs at each corner, and its view reads "model" where the figure comes from
@@ -294,37 +303,37 @@ over 20 fixed-seed mismatch samples at tt.
      - S op, extracted
    * - Supply rejection, 20 samples
      - 100 kHz
-     - 54.9
-     - 61.5
-     - 74.9
+     - 56.0
+     - 61.4
+     - 71.2
      - dB
      - S psrr, extracted
    * - Supply rejection, 20 samples
      - 1 MHz
-     - 55.0
-     - 61.7
-     - 79.3
+     - 53.7
+     - 60.2
+     - 68.6
      - dB
      - S psrr, extracted
    * - Output spur, 20 samples
      - 20 MHz square-wave aggressor on vdd
-     - -97.8
-     - -96.5
-     - -94.3
+     - -98.3
+     - -97.1
+     - -94.8
      - dBV
      - S aggressor, extracted
    * - Power
      - tt
      -
-     - 119.8
+     - 130.1
      -
      - uW
      - S op, extracted
    * - Start-up after a supply ramp
      - 10 us and 1 ms ramps
      - 0.0
-     - 0.0
-     - 2.5
+     - 4.9
+     - 6.4
      - us
      - S startup, extracted
    * - Phase margin, TIA loop
@@ -350,9 +359,9 @@ over 20 fixed-seed mismatch samples at tt.
      - S stb, extracted
    * - Phase margin, reference loop
      -
-     - 62.3
-     - 62.3
-     - 63.9
+     - 64.4
+     - 64.4
+     - 65.7
      - deg
      - S stb, extracted
    * - Model against transistors
@@ -484,9 +493,9 @@ after pd is timed from the release of pd, 50 us after a supply ramp of
      - Run, view
    * - Supply current in power-down
      - pd high, 75 nA on in_lit
-     - 0.34
-     - 5.0
-     - 141
+     - 0.90
+     - 7.2
+     - 195
      - nA
      - S powerdown, extracted
    * - Wake-up time
@@ -505,9 +514,9 @@ after pd is timed from the release of pd, 50 us after a supply ramp of
      - S powerdown, extracted
    * - Start-up after pd
      - ramp with pd high, then pd released
-     - 1.62
-     - 2.90
-     - 5.08
+     - 6.56
+     - 9.14
+     - 9.80
      - us
      - S startup_pd, extracted
 
@@ -869,8 +878,9 @@ A matched chain rejects the supply by its symmetry, so the supply gain at
 100 kHz is set by mismatch. It is split below into the TIA pair's share, the
 FDA's gain times the difference of the two TIA outputs' supply gains, and
 the FDA's share. The TIA pair's mismatch sets the rejection. The worst
-sample, 1.795 mV/V, matches the 54.9 dB that the psrr bench of run S gives
-for the same seed.
+sample, 1.795 mV/V, matched the 54.9 dB that the psrr bench of the sign-off
+run gave for the same seed before the ambient DAC was added (56.0 dB at
+worst in run S).
 
 .. list-table::
    :header-rows: 1
@@ -1099,3 +1109,188 @@ errors.
    Layout of ctrl: the range and power-down buffers, one inverter a
    column (build/gds/ctrl.gds, drawn by layout/ctrl.py, picture by
    layout/plot.py).
+
+.. figure:: ambdac_layout.png
+
+   Layout of the ambient DAC: the column of 104 unit-width fingers (lit
+   and twin units and the line diode, between dummies) with the steering
+   pairs and code buffers beside it, the vcasp ladder in its n-well, the
+   bias row and the two capacitors (build/gds/ambdac.gds, drawn by
+   layout/ambdac.py, picture by layout/plot.py).
+
+9. Ambient-light cancellation
+-----------------------------
+
+The ambient DAC (ambdac) sources a current into in_lit that cancels the DC
+photocurrent of ambient light and of LED light returned unmodulated, so that
+range 1's 150 nA of full scale is left to the signal. A PMOS copy of the
+reference's branch current (pgate) feeds an NMOS mirror and a cascoded sink,
+which sets the line, a PMOS diode of 40 unit widths. The 31 unit PMOS of
+0.3 um by 36 um sit on the line in binary groups of 1, 2, 4, 8 and 16, each
+unit its own device, and run whenever the chain is up. A PMOS pair steers
+each group's current to in_lit or to a dump diode, so the line never moves
+with the code, and the pair's on level, vcasp, follows vdd through a filter
+so that the units' drains follow their sources. A twin array of 31 units
+with the same pairs sits on in_dark, always steered to the dump, so both
+inputs carry the same junctions and leakage. The code pins enter through a
+NAND with pd_off, so in power-down every group is steered to the dump, and
+the line is pulled to vdd. A timer on nbias holds vcasp's filter shorted for
+about 10 us after a supply ramp or a release of pd.
+
+The currents of a few codes are given below, from the ambdac bench of the
+sign-off run (``make signoff``, every block extracted), the DAC with its
+bias, reference, refamp and ctrl and its outputs at the TIA input's rest
+level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt (nA)
+     - slow (nA)
+     - fast (nA)
+     - ss_cold_low_bcs (nA)
+   * - 1
+     - 50.2
+     - 45.0
+     - 56.5
+     - 54.8
+   * - 8
+     - 401.0
+     - 359.1
+     - 450.5
+     - 438.1
+   * - 15
+     - 752.2
+     - 673.7
+     - 844.9
+     - 821.8
+   * - 16
+     - 801.1
+     - 717.2
+     - 899.6
+     - 874.9
+   * - 24
+     - 1202.0
+     - 1076.3
+     - 1349.9
+     - 1313.0
+   * - 31
+     - 1553.2
+     - 1390.9
+     - 1744.0
+     - 1696.8
+
+The characteristics of the DAC and of the chain with ambient cancelled are
+listed below. The chain's rows run on the ambtrim bench, which finds by a
+binary search on the sign of v_od, one operating point a bit, the largest
+code that does not over-cancel the ambient, and then runs the chain at that
+code (codes 19, 22, 17 and 18 for 1.0 uA at tt, slow, fast and
+ss_cold_low_bcs on the schematic). The residual left by the search lies
+between 0 and one LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+   * - LSB, largest step
+     - every corner
+     - 44.99
+     - 50.28
+     - 56.60
+     - at most 75
+     - nA
+   * - LSB, largest step
+     - tt, 20 samples
+     - 47.37
+     -
+     - 55.47
+     - at most 75
+     - nA
+   * - DNL, worst of 31 steps
+     - every corner; 20 samples at tt
+     -
+     - 0.025
+     - 0.104
+     - at most 0.5
+     - LSB
+   * - Full scale, code 31
+     - DAC configuration, tt, slow, fast
+     - 1.391
+     - 1.553
+     - 1.744
+     - at least 1.2
+     - uA
+   * - Supply sensitivity of the DAC current at 100 kHz
+     - code 31, tt, slow, fast
+     - 3.66
+     - 4.37
+     - 5.75
+     -
+     - %/V
+   * - DAC's share of input noise at 10 kHz
+     - 1.2 uA cancelled
+     - 1.47
+     - 1.58
+     - 1.72
+     - at most 0.35, not met
+     - pA/rtHz
+   * - THD of 37.5 nA (1 - cos 2 pi 10 kHz t)
+     - 1.0 uA cancelled
+     -
+     - -65.7
+     - -63.1
+     - at most -40
+     - dBc
+   * - Supply rejection at 100 kHz
+     - 1.0 uA cancelled
+     - 18.6
+     - 23.5
+     -
+     - at least 34, not met
+     - dB
+   * - Settling after a code step from 0, v_od within 3 mV
+     - 1.0 uA cancelled
+     -
+     - 4.98
+     - 10.18
+     - at most 20
+     - us
+   * - Wake-up, v_od within 1 %
+     - 1.0 uA cancelled, 75 nA on top, rng high for 4 us
+     -
+     - 6.34
+     - 7.16
+     - at most 20
+     - us
+   * - Supply current in power-down
+     - 1.0 uA of ambient
+     -
+     - 7.3
+     - 195.5
+     - at most 1000
+     - nA
+
+The wake-up with ambient present must follow one sequence. In power-down
+the ambient current still flows and pulls in_lit to the photodiode's forward
+clamp, so pd is released with rng high, and rng is returned low 4 us after
+the release. The input then recharges through RF/8, and v_od is within 1 %
+of its settled value 5.5 to 7.2 us after the release.
+
+The DAC's noise with 1.2 uA cancelled is 2.4 to 2.8 times the shot noise of
+the current that it cancels (0.62 pA/rtHz), so it is the largest input noise
+whenever ambient is cancelled. Its units alone give about 0.42 pA/rtHz at
+fast, and the current of any copy of pgate carries the reference's own
+noise, a relative 1.06e-6 /rtHz at 10 kHz, which no mirror removes. A
+filter that removes it at 10 kHz needs hundreds of Mohm against the
+gates' leakage. The model's figure, which counts the reference's share
+too, is 1.91 pA/rtHz at tt and 1.83 at fast. The supply rejection with
+ambient cancelled is set by pgate, which does not follow vdd at 100 kHz.
+Both rows are listed as unmet in signoff/pending, with three recorded
+attempts each in the design failures, sections 45 to 47.

@@ -12,7 +12,9 @@ only as the reference's diodes). The supply is 1.08 to 1.32 V over -20 to
 85 C. A logic-level range pin, rng, closes a second feedback branch of
 RF/7 beside each RF through an NMOS switch at the TIA input, which divides
 the transimpedance by 8 for photocurrents up to 1.2 uA. A second pin, pd,
-powers the chain down to a supply current under 1 uA.
+powers the chain down to a supply current under 1 uA. Five code pins,
+amb0 to amb4, set a current DAC that cancels up to 1.39 uA of ambient
+photocurrent at in_lit in steps of at most 57 nA.
 
 ```
             vdd (1.2 V, shared with logic)
@@ -22,6 +24,7 @@ powers the chain down to a supply current under 1 uA.
    |  reference + refamp ------vref (0.45 V)--> cmfb   |
    |  rng --[ctrl]--rng_on--> switches to RF2 = RF/7   |
    |  pd  --[ctrl]--pd_on/off--> power-down switches   |
+   |  amb0..4 --[ambdac]--> current into in_lit        |
    |                                                   |
    |  in_lit --[inverter]--tia_lit--Rin--+             |
    |     +-----[RF 1 MOhm]-----+          |  +-----+   |
@@ -37,7 +40,7 @@ powers the chain down to a supply current under 1 uA.
 
 The tables below give the figures of the sign-off run of
 `signoff/pipnirsfront.toml` (`make signoff`). Every bench of that run
-simulates the whole chain with all seven blocks (core, FDA, CMFB, bias,
+simulates the whole chain with all eight blocks (core, FDA, CMFB, bias,
 reference, refamp and ctrl) extracted from their layouts (capacitance only,
 Magic through `signoff`), so the column View reads "extracted" for each
 figure. The corners are tt
@@ -51,21 +54,21 @@ range 1 (rng low).
 |---|---|---|---|---|---|---|
 | Transimpedance at 1 kHz (ac) | 1.3 to 2.7 Mohm | 1.929 | 2.502 | 1.409 | 1.653 | extracted |
 | Step transimpedance, whole chain (func) | 1.3 to 2.7 Mohm | 1.934 | 2.510 | 1.418 | 1.656 | extracted |
-| -3 dB bandwidth (ac) | >= 150 kHz | 234.4 | 190.2 | 284.2 | 286.0 | extracted |
+| -3 dB bandwidth (ac) | >= 150 kHz | 234.2 | 190.1 | 284.0 | 285.8 | extracted |
 | Peaking (ac) | <= 1 dB | 0.0 | 0.0 | 0.0 | 0.0 | extracted |
 | Input noise at 10 kHz (noise) | <= 0.35 pA/rtHz | 0.217 | 0.170 | 0.288 | 0.220 | extracted |
 | Input noise at 10 kHz, own bound (noise, stretch) | <= 0.25 pA/rtHz | 0.217 | 0.170 | 0.288, unmet | 0.220 | extracted |
 | THD, 150 nA peak at 10 kHz (thd) | <= -40 dBc | -59.6 | -57.8 | -57.7 | -62.9 | extracted |
 | Output common mode (op) | 0.42 to 0.48 V | 0.444 | 0.446 | 0.441 | 0.441 | extracted |
-| Power (op) | <= 180 uW at tt | 119.8 | | | | extracted |
-| Start-up after 10 us and 1 ms ramps (startup) | <= 20 us | 0.0 | 2.5 | 0.0 | 0.8 | extracted |
+| Power (op) | <= 180 uW at tt | 130.1 | | | | extracted |
+| Start-up after 10 us and 1 ms ramps (startup) | <= 20 us | 4.9 | 6.4 | 3.6 | 3.1 | extracted |
 | Phase margin, TIA loop (stb) | >= 45 deg | 91.6 | 91.6 | 92.0 | 91.3 | extracted |
 | Phase margin, FDA loop (stb) | >= 45 deg, own row >= 60 deg | 76.5 | 78.0 | 74.1 | 70.5 | extracted |
 | Phase margin, CMFB loop (stb) | >= 45 deg | 70.4 | 72.0 | 67.3 | 65.4 | extracted |
-| Phase margin, reference loop (stb) | >= 45 deg | 62.3 | 63.9 | 62.3 | 62.4 | extracted |
-| Model against transistors, 1 to 150 kHz (model) | <= 0.5 dB | 0.015 | 0.026 | 0.010 | 0.009 | model over extracted |
+| Phase margin, reference loop (stb) | >= 45 deg | 64.4 | 65.7 | 64.5 | 64.5 | extracted |
+| Model against transistors, 1 to 150 kHz (model) | <= 0.5 dB | 0.015 | 0.025 | 0.010 | 0.008 | model over extracted |
 | Transimpedance at 1 kHz (model) | 1.3 to 2.7 Mohm | 1.929 | 2.502 | 1.409 | 1.653 | model |
-| -3 dB bandwidth (model) | >= 150 kHz | 232.5 | 188.6 | 281.7 | 283.7 | model |
+| -3 dB bandwidth (model) | >= 150 kHz | 232.3 | 188.4 | 281.5 | 283.5 | model |
 | Input noise at 10 kHz (model) | <= 0.35 pA/rtHz | 0.216 | 0.170 | 0.287 | 0.219 | model |
 
 Range 2 (rng high) adds a feedback branch of RF/7 in parallel with each RF,
@@ -78,7 +81,7 @@ v_od stays within 1 % of its new level.
 | Row | Limit | tt | slow | fast | ss_cold_low_bcs | View |
 |---|---|---|---|---|---|---|
 | Range-2 transimpedance at 1 kHz (ac) | 0.1625 to 0.3375 Mohm | 0.2380 | 0.3092 | 0.1739 | 0.2040 | extracted |
-| Range-2 -3 dB bandwidth (ac) | >= 150 kHz | 1252 | 993 | 1560 | 1512 | extracted |
+| Range-2 -3 dB bandwidth (ac) | >= 150 kHz | 1251 | 993 | 1559 | 1511 | extracted |
 | Range-2 peaking (ac) | <= 1 dB | 0.0 | 0.0 | 0.0 | 0.0 | extracted |
 | Range-2 input noise at 10 kHz (noise) | <= 2.0 pA/rtHz | 1.10 | 0.82 | 1.55 | 1.15 | extracted |
 | Range-2 THD, 0.6 uA (1 - cos) at 10 kHz (thd) | <= -40 dBc | -68.0 | -73.3 | -63.0 | -76.9 | extracted |
@@ -86,6 +89,7 @@ v_od stays within 1 % of its new level.
 | Range-2 phase margin, FDA loop (stb) | >= 60 deg | 82.5 | 85.3 | 78.9 | 77.8 | extracted |
 | Range change, worse edge (rangechange) | <= 10 us | 3.01 | 3.69 | 2.44 | 2.48 | extracted |
 | Range-2 model against transistors, 1 to 150 kHz (model) | <= 0.5 dB | 0.0012 | 0.0014 | 0.0007 | 0.0013 | model over extracted |
+| Range-2 input noise at 10 kHz (model) | <= 2.0 pA/rtHz | 1.09 | 0.81 | 1.54 | 1.14 | model |
 
 A second logic-level pin, pd, powers the chain down. High, it pulls pbias to
 vdd, nbias to vss and the reference's pgate to vdd through switches of their
@@ -99,13 +103,67 @@ pd high. Every other row runs with pd low.
 
 | Row | Limit | tt | slow | fast | ss_cold_low_bcs | View |
 |---|---|---|---|---|---|---|
-| Supply current in power-down, nA (powerdown) | <= 1000 nA | 5.03 | 0.37 | 140.6 | 0.34 | extracted |
+| Supply current in power-down, nA (powerdown) | <= 1000 nA | 7.18 | 0.94 | 194.5 | 0.90 | extracted |
 | Wake-up to 1 % of v_od, 75 nA (powerdown) | <= 20 us | 7.45 | 10.96 | 4.68 | 7.32 | extracted |
-| Start-up after pd, 10 us and 1 ms ramps (startup_pd) | <= 20 us | 2.90 | 5.08 | 1.62 | 3.66 | extracted |
+| Start-up after pd, 10 us and 1 ms ramps (startup_pd) | <= 20 us | 9.14 | 9.80 | 7.66 | 6.56 | extracted |
 
 The planted fault `pgate_switch_missing` leaves the reference's pgate switch
 out and must fail the power-down current row, which it does at every corner
-by drawing 4.12 to 6.46 uA.
+by drawing 7.55 to 11.75 uA, the ambient DAC's copy of pgate included.
+
+With the ambient DAC in the chain, at code 0, the power at tt rose from
+119.8 to 130.1 uW, the supply current in power-down at fast from 140.6 to
+194.5 nA, the reference loop's margin by about 2 deg, and the start-up
+rows from at most 5.08 to at most 9.80 us (startup_pd at slow). The cause
+of the slower start-up was not traced further. The bandwidths fell by
+0.1 to 0.2 kHz in range 1 and by up to 1 kHz in range 2, and the other
+rows of the tables above are as before within their last printed digit.
+
+Five logic-level pins, amb0 to amb4 (amb4 the most significant), set the
+code of an ambient-light DAC (ambdac) that sources a current into in_lit
+and so cancels the DC photocurrent of ambient light. Its 31 unit PMOS run
+whenever the chain is up, and each binary group is steered at its drains to
+in_lit or to a dump, so the DAC's line never moves with the code. A twin
+array of the same devices sits on in_dark, always steered to the dump. The
+current comes from a copy of the reference's branch current (pgate). With
+the code pins low no unit feeds in_lit, and every row above runs so. The
+ambient rows run on the ambtrim bench, which finds by a binary search on
+the sign of v_od the largest code that does not over-cancel 1.0 or 1.2 uA
+of ambient, and runs the chain at that code. In power-down the DAC is off
+whatever its pins hold, and the chain wakes with rng held high for 4 us
+after pd falls, so that the input recharges through RF/8.
+
+| Row | Limit | tt | slow | fast | ss_cold_low_bcs | View |
+|---|---|---|---|---|---|---|
+| Largest step between codes (ambdac) | <= 75 nA | 50.28 | 44.99 | 56.60 | 54.89 | extracted |
+| Worst DNL (ambdac) | <= 0.5 LSB | 0.025 | 0.031 | 0.028 | 0.030 | extracted |
+| Code 31 into the input rest level (ambdac, own configuration) | >= 1.2 uA | 1.553 | 1.391 | 1.744 | | extracted |
+| DAC's share of input noise at 10 kHz, 1.2 uA cancelled (ambtrim) | <= 0.35 pA/rtHz | 1.58, unmet | 1.72, unmet | 1.47, unmet | 1.57, unmet | extracted |
+| THD, 37.5 nA (1 - cos) on 1.0 uA cancelled (ambtrim) | <= -40 dBc | -65.7 | -63.1 | -65.4 | -68.6 | extracted |
+| Supply rejection at 100 kHz, 1.0 uA cancelled (ambtrim) | >= 34 dB | 23.5, unmet | 18.6, unmet | 27.0, unmet | 23.0, unmet | extracted |
+| Code stepped from 0 to the trimmed code, v_od within 3 mV (ambtrim) | <= 20 us | 4.98 | 10.18 | 3.28 | 4.39 | extracted |
+| Wake-up with 1.0 uA cancelled and 75 nA on top (ambtrim) | <= 20 us | 6.34 | 7.16 | 5.50 | 6.03 | extracted |
+| Supply current in power-down, 1.0 uA of ambient (ambtrim) | <= 1000 nA | 7.32 | 0.89 | 195.5 | 0.86 | extracted |
+
+Over the 20 mismatch samples at tt the largest step lies between 47.37 and
+55.47 nA and the worst DNL between 0.022 and 0.104 LSB. Two rows are not
+met, and both stand in `signoff/pending` with three recorded attempts each
+(design failures, sections 45 to 47). The DAC's noise with 1.2 uA cancelled
+is two to three times the shot noise of the current that it cancels (0.62
+pA/rtHz), because the current of any copy of pgate carries the reference's
+own noise (a relative 1.06e-6 /rtHz at 10 kHz) and the units alone give
+about 0.42 pA/rtHz at the lowest gm/ID that 1.08 V allows. pgate does not
+follow vdd at 100 kHz, so the DAC current moves by 3.7 to 5.8 %/V of supply
+there (ambdac bench, extracted). A filter on the DAC line met the supply
+row at tt, but the units' gate leakage through its resistor held the DAC
+off its current for tens of microseconds after each release of pd, which
+broke the wake-up row, so the line is not filtered. The planted fault
+`amb_bits_crossed` crosses the code buffers of bits 3 and 4, in the netlist
+and the drawn wires alike, and must fail amb_dnl, which it does at every
+corner. The model takes the DAC's noise at the code that cancels 1.2 uA
+from a block run of the DAC and its feeding blocks (model.amb_noise, 1.91
+pA/rtHz at tt and 1.83 at fast, `signoff sim` of the model bench), which
+counts the reference's share that the chain's DAC group leaves out.
 
 The stretch row of input noise at 0.25 pA/rtHz is not met at fast. RF, the
 inverters and the bench parts alone give 0.2345 pA/rtHz there, and three
@@ -114,15 +172,18 @@ attempts on the FDA's gain network, loads and input pair reached at best
 none was kept. The attempts are recorded in the design failures and the row
 in `signoff/pending`.
 
-The model rows come from the model bench (`pipnirsfront/modelbench.py`) of
-the same run. At each corner it simulates the blocks alone (RF, the inverter
+The model rows come from the model bench (`pipnirsfront/modelbench.py`,
+with its decks in `modeldecks.py` and its readers and fits in
+`modelread.py`) of the same run. At each corner it simulates the blocks alone (RF, the inverter
 with its real load, the dark TIA's output impedance, the FDA closed at gain
 2, one Rin unit, each group's noise), fits the error-and-noise model of
 `pipnirsfront/model.py` to them, and compares the model's transimpedance with
 the whole chain's at 88 points from 1 kHz to 150 kHz. For range 2 it runs
 the RF input block, the inverter and the dark TIA's output impedance again
 with rng high, takes the RF2 branch as the difference of the two feedback
-admittances, and compares with a range-2 chain run. The model's own rows
+admittances, and compares with a range-2 chain run. Range 2's noise is
+modelled from range 1's noise tables with the RF2 branch's thermal noise
+added, and lies within 0.6 % of .noise at tt and fast. The model's own rows
 are held to the specification's limits of the transistor rows. The planted
 fault `fda_feedback_units_parallel` puts each half's two feedback units in
 parallel instead of in series, in the FDA's netlist and its layout alike, and
@@ -140,9 +201,9 @@ output common mode are not comparable one for one with earlier runs.
 
 | Row | Limit | Mean | Sigma | Range | View |
 |---|---|---|---|---|---|
-| Supply rejection at 100 kHz (psrr) | >= 34 dB | 61.5 | 5.8 | 54.9 to 74.9 | extracted |
-| Supply rejection at 1 MHz (psrr, stretch) | >= 40 dB | 61.7 | 6.0 | 55.0 to 79.3 | extracted |
-| 20 MHz aggressor spur (aggressor, stretch) | none, dBV | -96.5 | 1.0 | -97.8 to -94.3 | extracted |
+| Supply rejection at 100 kHz (psrr) | >= 34 dB | 61.4 | 4.9 | 56.0 to 71.2 | extracted |
+| Supply rejection at 1 MHz (psrr, stretch) | >= 40 dB | 60.2 | 4.1 | 53.7 to 68.6 | extracted |
+| 20 MHz aggressor spur (aggressor, stretch) | none, dBV | -97.1 | 1.0 | -98.3 to -94.8 | extracted |
 | Output common mode (op) | 0.42 to 0.48 V | 0.4430 | 0.0071 | 0.4343 to 0.4636 | extracted |
 | Step transimpedance (func) | 1.3 to 2.7 Mohm | 1.945 | 0.009 | 1.924 to 1.959 | extracted |
 | Differential offset at rest (op, stretch) | none, mV | 0.02 | 2.37 | -3.46 to 3.87 | extracted |
@@ -157,7 +218,8 @@ reference_start_offset_fast).
 
 Every block is drawn: the core (both TIAs with their RF and RF2 strips
 and range switches, and the FDA input pair), the FDA, the CMFB, the bias,
-the reference, its amplifier (refamp) and the control buffers (ctrl). Each
+the reference, its amplifier (refamp), the control buffers (ctrl) and the
+ambient DAC (ambdac). Each
 block but the refamp, which shares the reference's configuration, has a
 configuration of its own in `signoff/`, run by the same `make
 signoff`, with the three corners and one row on that block alone, and each
@@ -176,6 +238,7 @@ every point of N+ active by `pipnirsfront/latchup.py` (limit 20 um).
 | reference | vref after a 10 us ramp, bias and ctrl as schematics (0.438 to 0.462 V) | 0.4495 | 0.4512 | 0.4495 | 23,999 um2 | 1,100 fF | 19 fF | 6.13 um |
 | refamp | none of its own, extracted in the reference's row | | | | 1,380 um2 | 80 fF | 4 fF | 8.06 um |
 | ctrl | rng pin to rng_on, both range switches as load, worse edge (<= 1000 ps) | 274 | 439 | 187 | 85 um2 | 6 fF | 2 fF | 1.76 um |
+| ambdac | code 31 into the input rest level, with bias, reference, refamp and ctrl (>= 1.2 uA) | 1.553 | 1.391 | 1.744 | 11,322 um2 | 945 fF | none | 9.44 um |
 
 The FDA's row runs `benches/fda_loop.sp`, which drives the FDA's inputs
 from one core inverter with its input on its output (the TIA's rest level
@@ -219,6 +282,17 @@ section 36), so the array's own outer cells now surround the unit cells.
 The extracted npn13G2 devices carry only their emitter count (nx), so they
 are simulated with the model's self-heating, while the schematic sets
 selft=0. No stall was seen at any corner of the sign-off run.
+
+In the ambient DAC the 62 units (31 lit, 31 twin) and the 40 fingers of
+its line diode are one column of 104 fingers of 0.3 um by 36 um between
+two dummies, lit and twin in pairs interleaved with pairs of line fingers,
+mirror-symmetric about a centre pair of the two bit-0 units, so that the
+centroid of every group and of its twin lies on the array's centre (bit 0
+half a finger either side). The twin's fingers are drawn as mirror images of
+the lit ones, so that in_lit and in_dark see mirrored steering pairs and
+wires. The eight rhigh strips that filter the steering level lie in an
+n-well on vdd, because their body capacitance to the substrate pulled the
+filtered node toward vss (design failures, section 42).
 
 The planted layout faults `rppd_link_crossed` (core), `fda_unit_crossed`
 (the n half's second feedback unit started on the p half's middle node)
@@ -272,21 +346,19 @@ that failed is listed in `signoff/pending`.
 make test       # pytest, then the sign-off run
 make signoff    # the layouts, signoff run on every configuration in
                 # signoff/, then the LU.b measurement of every drawn block
-make layout     # build/gds/BLOCK.gds of all seven blocks from the kit's PCells
-make pictures   # doc/BLOCK_layout.png of all seven blocks
+make layout     # build/gds/BLOCK.gds of all eight blocks from the kit's PCells
+make pictures   # doc/BLOCK_layout.png of all eight blocks
 make crossings  # crossings and overload recovery, outside CI
 make records    # the model's records over corners and temperature, outside CI
 ```
 
-A whole `.ci/run` on a clean clone took 14 min 3 s of wall time on 8 cores
-(69 min 39 s of CPU time), most of it the sign-off run of the front end
+A whole `.ci/run` on a clean clone took 26 min 8 s of wall time on 8 cores
+(131 min 50 s of CPU time), most of it the sign-off run of the front end
 with its mismatch samples, its range-2 rows, the power-down benches, the
-model bench and the faults. On a 2-core machine the same CPU time gives
-about 35 minutes. The model bench at fast is the longest single run (about
-4 minutes), because there Newton needs gmin stepping from the nodesets in
-most of its decks. With the FDA and the CMFB drawn, `make crossings` took
-37 min 17 s and `make records` 7 min 53 s of wall time while `make signoff`
-shared the 8 cores. Neither was run again with all seven blocks drawn.
+model bench, the ambtrim bench and the faults. On a 2-core machine the same
+CPU time gives about 66 minutes, over the 30 minutes that CI aims at. The
+model bench at fast is the longest single run, because there Newton needs
+gmin stepping from the nodesets in most of its decks.
 
 Both commands set up their own Python environment in `build/venv` (numpy,
 scipy, matplotlib, pytest, gdstk from the package registry), sweep the
@@ -300,10 +372,10 @@ module). No GDS is kept in the repository. `.ci/run` calls
 
 | Folder | Contents |
 |---|---|
-| circuit/ | one block a file: core, fda, cmfb, bias, reference, refamp, ctrl (range and power-down pin buffers), and the top cell pipnirsfront |
+| circuit/ | one block a file: core, fda, cmfb, bias, reference, refamp, ctrl (range and power-down pin buffers), ambdac (ambient DAC), and the top cell pipnirsfront |
 | benches/ | ngspice decks, their fixture, and the bench parts that the model decks include too |
 | pipnirsfront/ | gm/ID sweeper, THD, spur, settling, recovery and noise measurement, bench post scripts, LU.b measurement, error-and-noise model and its bench |
-| layout/ | gdstk scripts of the seven blocks with their shared drawing helpers, the PCell device maker, the supply-coupling report and the layout pictures |
+| layout/ | gdstk scripts of the eight blocks with their shared drawing helpers, the PCell device maker, the supply-coupling report and the layout pictures |
 | signoff/ | sign-off configurations of the front end and of each drawn block (the reference with its refamp), the specification's limits, the pending list |
 | records/ | configurations and writers of the records outside CI (crossings, overload, model over temperature) |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
