@@ -50,7 +50,7 @@ xcl_c  vcasp vdd    cap_cmim w=56u l=56u                      $ 4.6 pF, a pole n
 
 * Fast settle. hold is carried up with vdd by its capacitor at a supply ramp
 * and pulled up in power-down, and the nbias copy discharges it once the bias
-* is up. Until hold passes the inverter's threshold, about 10 us later, win
+* is up. Until hold passes the inverter's threshold, 7 us later at tt, win
 * shorts the filter, so the steering level settles with the diode's own
 * speed. win is a full logic level because a gate on the slow ramp of hold
 * left the switch too weak at slow.

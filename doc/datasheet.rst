@@ -1134,8 +1134,9 @@ so that the units' drains follow their sources. A twin array of 31 units
 with the same pairs sits on in_dark, always steered to the dump, so both
 inputs carry the same junctions and leakage. The code pins enter through a
 NAND with pd_off, so in power-down every group is steered to the dump, and
-the line is pulled to vdd. A timer on nbias holds vcasp's filter shorted for
-about 10 us after a supply ramp or a release of pd.
+the line is pulled to vdd. A timer on nbias holds vcasp's filter shorted
+after a supply ramp or a release of pd, for about 7 us at tt once the bias
+is up.
 
 The currents of a few codes are given below, from the ambdac bench of the
 sign-off run (``make signoff``, every block extracted), the DAC with its
