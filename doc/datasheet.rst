@@ -1187,8 +1187,8 @@ listed below. The chain's rows run on the ambtrim bench, which finds by a
 binary search on the sign of v_od, one operating point a bit, the largest
 code that does not over-cancel the ambient, and then runs the chain at that
 code (codes 19, 22, 17 and 18 for 1.0 uA at tt, slow, fast and
-ss_cold_low_bcs on the schematic). The residual left by the search lies
-between 0 and one LSB.
+ss_cold_low_bcs in run S, leaving 48, 13, 44 and 15 nA). The residual left
+by the search lies between 0 and one LSB.
 
 .. list-table::
    :header-rows: 1
